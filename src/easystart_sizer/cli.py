@@ -3,20 +3,20 @@
 import argparse
 import sys
 
-from . import render, views
+from . import layout, render, views
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="easystart-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    views_command = commands.add_parser("views", help="write netlists and benches from a design file")
+    views_command = commands.add_parser("views", help="write netlists, layout scripts and benches from a design file")
     views_command.add_argument("design", nargs="?", default="design/ota1.toml")
     arguments = parser.parse_args(argv)
 
     try:
         for path in views.write_views(arguments.design):
             print(f"wrote {path}")
-    except render.DesignError as error:
+    except (render.DesignError, layout.LayoutError) as error:
         print(f"easystart-sizer: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,8 +1,8 @@
-"""Committed views: netlists and benches of each cell, written from the design file."""
+"""Committed views: netlists, layout scripts and benches of each cell, written from the design file."""
 
 from pathlib import Path
 
-from . import render
+from . import layout, render
 
 CELLS = {"ota1": ["ota1_core"]}
 BENCHES = {"ota1_core": ["core_ac", "core_op", "core_power", "core_off"]}
@@ -17,6 +17,10 @@ def write_views(design_path, root="."):
     for cell in CELLS[block]:
         text = render.render_cell(design, cell, source)
         written.append(write(root / "netlist" / f"{cell}.spice", text))
+        tcl = layout.emit_cell(
+            cell, render.netlist_devices(text), render.subckt_ports(text, cell), render.header(source)
+        )
+        written.append(write(root / "layout" / f"{cell}.tcl", tcl))
         for bench in BENCHES.get(cell, []):
             deck = render.render_bench(bench, design, cell, source)
             written.append(write(root / "benches" / f"{bench}.sp", deck))

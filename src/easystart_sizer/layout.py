@@ -1,0 +1,257 @@
+"""Magic Tcl for a cell: kit device generators in two rows, routed on straps and tracks.
+
+NMOS devices sit in a row at the bottom and PMOS devices in a row at the top. Every
+source, drain, gate and guard ring goes up or down on its own Metal2 strap to a
+horizontal Metal3 track of its net, in a channel beside its row. A net with tracks in
+both channels is joined by a Metal4 bridge right of the rows.
+"""
+
+from dataclasses import dataclass, field
+
+GRID = 0.005
+
+# geometry of the kit's generator with gate_ring 1, topc/botc 1, full_metal 0 (um)
+PITCH_EXTRA = 0.38      # strip pitch is l + 0.38
+GUARD_FROM_STRIP = 0.77  # guard ring centre line beyond the outer strip
+GATE_RING_FROM_STRIP = 0.41
+HALF_HEIGHT_EXTRA = 0.59  # guard ring centre line above w/2
+WELL_BEYOND_GUARD = 0.46
+
+# routing (um)
+DEVICE_GAP = 3.0        # between guard ring centre lines, for 1.8 um between wells
+GATE_VIA_OUT = 0.45     # gate via centre outside the left guard side
+BULK_VIA_OUT = 0.10     # bulk via centre outside the right guard side
+STRAP = 0.2
+PAD = 0.3
+CUT = 0.2
+TRACK = 0.3
+TRACK_PITCH = 0.7
+CHANNEL_CLEAR = 1.0
+BRIDGE_PITCH = 0.8
+
+# the generator leaves too little Metal1 on the contacts of a narrow device
+NARROW = 1.0
+
+GENERATOR_OPTIONS = (
+    "guard 1 glc 0 grc 1 gtc 1 gbc 1 topc 1 botc 1 gate_ring 1 conn_gates 1 "
+    "full_metal 0 doports 0 viasrc 100 viadrn 100 viagate 0"
+)
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def um(value):
+    return f"{snap(value):g}"
+
+
+@dataclass
+class Placed:
+    name: str
+    model: str
+    w: float
+    l: float
+    nf: int
+    nets: dict
+    x: float = 0.0
+    y: float = 0.0
+
+    @property
+    def pitch(self):
+        return self.l + PITCH_EXTRA
+
+    @property
+    def last_strip(self):
+        return self.nf * self.pitch / 2
+
+    @property
+    def half_width(self):
+        return self.last_strip + GUARD_FROM_STRIP
+
+    @property
+    def half_height(self):
+        return self.w / 2 + HALF_HEIGHT_EXTRA
+
+    def strips(self):
+        """(x, net) of each source/drain strip, drain first from the left."""
+        return [
+            (self.x + (index - self.nf / 2) * self.pitch, self.nets["d" if index % 2 == 0 else "s"])
+            for index in range(self.nf + 1)
+        ]
+
+    def gate_via(self):
+        return self.x - self.half_width - GATE_VIA_OUT
+
+    def bulk_via(self):
+        return self.x + self.half_width + BULK_VIA_OUT
+
+    def terminals(self):
+        return self.strips() + [(self.gate_via(), self.nets["g"]), (self.bulk_via(), self.nets["b"])]
+
+
+@dataclass
+class Channel:
+    nets: list
+    base: float
+    step: float
+    tracks: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.tracks = {net: self.base + index * self.step for index, net in enumerate(self.nets)}
+
+
+class Tcl:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, line=""):
+        self.lines.append(line)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        self.add(f"box {um(left)} {um(bottom)} {um(right)} {um(top)}; paint {layer}")
+
+    def square(self, layer, x, y, size):
+        half = size / 2
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def via(self, cut, below, above, x, y):
+        self.square(below, x, y, PAD)
+        self.square(above, x, y, PAD)
+        self.square(cut, x, y, CUT)
+
+
+def order_nets(nets, ports):
+    in_ports = [net for net in ports if net in nets]
+    return in_ports + sorted(net for net in nets if net not in ports)
+
+
+def place_row(devices):
+    cursor = 0.0
+    for device in devices:
+        device.x = snap(cursor + device.half_width)
+        cursor = device.x + device.half_width + DEVICE_GAP
+    return devices
+
+
+def emit_cell(cell, devices, ports, header):
+    """Magic Tcl text that draws the cell from netlist devices."""
+    if not devices:
+        raise LayoutError(f"{cell}: no devices to place")
+    placed = []
+    for device in devices:
+        nets = {key: device[key] for key in ("d", "g", "s", "b")}
+        placed.append(Placed(device["name"], device["model"], device["w"], device["l"], device["nf"], nets))
+    nmos = place_row([device for device in placed if device.model.endswith("nmos")])
+    pmos = place_row([device for device in placed if device.model.endswith("pmos")])
+
+    missing = sorted(set(ports) - {net for device in placed for net in device.nets.values()})
+    if missing:
+        raise LayoutError(f"{cell}: port {missing[0]} reaches no device")
+
+    nmos_nets = {net for device in nmos for _, net in device.terminals()}
+    pmos_nets = {net for device in pmos for _, net in device.terminals()}
+    n_reach = max((device.half_height for device in nmos), default=0) + WELL_BEYOND_GUARD
+    p_reach = max((device.half_height for device in pmos), default=0) + WELL_BEYOND_GUARD
+
+    lower = Channel(order_nets(nmos_nets, ports), n_reach + CHANNEL_CLEAR, TRACK_PITCH)
+    p_base = lower.base + len(lower.nets) * TRACK_PITCH + 2 * CHANNEL_CLEAR
+    upper = Channel(order_nets(pmos_nets, ports)[::-1], p_base, TRACK_PITCH)
+    p_row = snap(p_base + (len(upper.nets) - 1) * TRACK_PITCH + CHANNEL_CLEAR + p_reach)
+    for device in pmos:
+        device.y = p_row
+
+    tcl = Tcl()
+    tcl.add(f"# {header}")
+    tcl.add()
+    tcl.add("proc place_device {name device x y parameters} {")
+    tcl.add("    box 0 0 0 0")
+    tcl.add("    magic::gencell sg13g2::$device $name {*}$parameters")
+    tcl.add("    set def [instance list celldef $name]")
+    tcl.add("    select cell $name")
+    tcl.add("    delete")
+    tcl.add("    box 0 0 0 0")
+    tcl.add("    getcell $def child 0 0 parent $x $y")
+    tcl.add("    identify $name")
+    tcl.add("}")
+    tcl.add()
+    tcl.add("drc off")
+    tcl.add(f"load {cell} -silent")
+    tcl.add("units microns")
+
+    tcl.add()
+    tcl.add("# devices")
+    for device in placed:
+        kind = device.model.removeprefix("sg13_lv_")
+        tcl.add(
+            f"place_device {device.name} sg13_lv_{kind} {um(device.x)} {um(device.y)} "
+            f"{{w {device.w:g} l {device.l:g} nf {device.nf} {GENERATOR_OPTIONS}}}"
+        )
+
+    tcl.add()
+    tcl.add("# gate and bulk taps")
+    for device in placed:
+        gate = device.gate_via()
+        ring = device.x - device.last_strip - GATE_RING_FROM_STRIP
+        tcl.rect("metal1", gate, device.y - STRAP / 2, ring + 0.08, device.y + STRAP / 2)
+        tcl.via("via1", "metal1", "metal2", gate, device.y)
+        tcl.via("via1", "metal1", "metal2", device.bulk_via(), device.y)
+        if device.w < NARROW:
+            half_height = min(0.18, device.w / 2 - 0.045)
+            half_width = max(0.13, snap(0.095 / (4 * half_height) + GRID))
+            for x, _ in device.strips():
+                tcl.rect("metal1", x - half_width, device.y - half_height, x + half_width, device.y + half_height)
+
+    spans = {}
+    for row, channel, upward in ((nmos, lower, True), (pmos, upper, False)):
+        tcl.add()
+        tcl.add("# straps to the " + ("lower" if upward else "upper") + " channel")
+        for device in row:
+            for x, net in device.terminals():
+                track = channel.tracks[net]
+                tcl.rect("metal2", x - STRAP / 2, device.y, x + STRAP / 2, track)
+                tcl.via("via2", "metal2", "metal3", x, track)
+                spans.setdefault((id(channel), net), []).append(x)
+
+    right = max(device.x + device.half_width for device in placed) + 2.0
+    bridged = [net for net in order_nets(nmos_nets & pmos_nets, ports)]
+    bridge_x = {net: snap(right + index * BRIDGE_PITCH) for index, net in enumerate(bridged)}
+
+    tcl.add()
+    tcl.add("# tracks")
+    left = -2.0
+    labelled = {}
+    for channel in (lower, upper):
+        for net in channel.nets:
+            xs = spans[(id(channel), net)]
+            start = min(xs + [left]) if net in ports else min(xs)
+            end = max(xs + ([bridge_x[net]] if net in bridge_x else []))
+            y = channel.tracks[net]
+            tcl.rect("metal3", start - PAD / 2, y - TRACK / 2, end + PAD / 2, y + TRACK / 2)
+            if net in ports and net not in labelled:
+                labelled[net] = (start, y)
+
+    tcl.add()
+    tcl.add("# bridges between the channels")
+    for net in bridged:
+        x = bridge_x[net]
+        low, high = lower.tracks[net], upper.tracks[net]
+        tcl.rect("metal4", x - STRAP / 2, low, x + STRAP / 2, high)
+        tcl.via("via3", "metal3", "metal4", x, low)
+        tcl.via("via3", "metal3", "metal4", x, high)
+
+    tcl.add()
+    tcl.add("# ports")
+    for index, net in enumerate(ports, start=1):
+        x, y = labelled[net]
+        half = TRACK / 2
+        tcl.add(f"box {um(x - half)} {um(y - half)} {um(x + half)} {um(y + half)}")
+        tcl.add(f"label {net} c metal3")
+        tcl.add(f"port make {index}")
+    return "\n".join(tcl.lines) + "\n"
