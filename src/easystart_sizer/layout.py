@@ -25,8 +25,9 @@ STRAP = 0.2
 PAD = 0.3
 CUT = 0.2
 TRACK = 0.3
-TRACK_PITCH = 0.7
+TRACK_PITCH = 1.4
 CHANNEL_CLEAR = 1.0
+MIN_TRACK = 0.4         # a track with one via still meets the Metal3 area rule
 BRIDGE_PITCH = 0.8
 
 # the generator leaves too little Metal1 on the contacts of a narrow device
@@ -127,9 +128,38 @@ class Tcl:
         self.square(cut, x, y, CUT)
 
 
-def order_nets(nets, ports):
-    in_ports = [net for net in ports if net in nets]
-    return in_ports + sorted(net for net in nets if net not in ports)
+def partner(net):
+    """The other side of a differential net (outp and outn), or None."""
+    for this, other in (("p", "n"), ("n", "p")):
+        if net.endswith(this) and len(net) > 1:
+            return net[:-1] + other
+    return None
+
+
+def order_nets(nets):
+    """Track order that keeps the two sides of every differential net far apart."""
+    nets = sorted(nets)
+    paired = [net for net in nets if partner(net) in nets]
+    first = [net for net in paired if net.endswith("p")]
+    second = [net for net in paired if net.endswith("n")]
+    return first + [net for net in nets if net not in paired] + second
+
+
+def bridge_positions(lower, upper, spans):
+    """Metal4 bridge x of each net in both channels, inside or between its spans."""
+    wanted = {}
+    for net in set(lower) & set(upper):
+        low_span = spans[("lower", net)]
+        up_span = spans[("upper", net)]
+        start = max(min(low_span), min(up_span))
+        end = min(max(low_span), max(up_span))
+        wanted[net] = (start + end) / 2
+    positions = {}
+    previous = None
+    for net in sorted(wanted, key=lambda name: (wanted[name], name)):
+        x = wanted[net] if previous is None else max(wanted[net], previous + BRIDGE_PITCH)
+        positions[net] = previous = snap(x)
+    return positions
 
 
 def place_row(devices):
@@ -140,7 +170,35 @@ def place_row(devices):
     return devices
 
 
-def emit_cell(cell, devices, ports, header):
+def arrange(cell, placed, rows):
+    """Each row's devices in the order that the design file gives, else the netlist's."""
+    arranged = {}
+    for kind in ("nmos", "pmos"):
+        members = {device.name: device for device in placed if device.model.endswith(kind)}
+        order = (rows or {}).get(kind)
+        if order is None:
+            arranged[kind] = list(members.values())
+            continue
+        where = f"layout.{cell}.{kind}"
+        if not isinstance(order, list) or not all(isinstance(name, str) for name in order):
+            raise LayoutError(f"{where}: expected a list of device names")
+        unknown = [name for name in order if name not in members]
+        if unknown:
+            raise LayoutError(f"{where}: {unknown[0]} is no {kind} device of {cell}")
+        repeated = sorted({name for name in order if order.count(name) > 1})
+        if repeated:
+            raise LayoutError(f"{where}: {repeated[0]} is listed twice")
+        left_out = sorted(set(members) - set(order))
+        if left_out:
+            raise LayoutError(f"{where}: {left_out[0]} is missing")
+        arranged[kind] = [members[name] for name in order]
+    unknown_keys = sorted(set(rows or {}) - {"nmos", "pmos"})
+    if unknown_keys:
+        raise LayoutError(f"layout.{cell}: unknown key {unknown_keys[0]}")
+    return arranged
+
+
+def emit_cell(cell, devices, ports, header, rows=None):
     """Magic Tcl text that draws the cell from netlist devices."""
     if not devices:
         raise LayoutError(f"{cell}: no devices to place")
@@ -148,8 +206,9 @@ def emit_cell(cell, devices, ports, header):
     for device in devices:
         nets = {key: device[key] for key in ("d", "g", "s", "b")}
         placed.append(Placed(device["name"], device["model"], device["w"], device["l"], device["nf"], nets))
-    nmos = place_row([device for device in placed if device.model.endswith("nmos")])
-    pmos = place_row([device for device in placed if device.model.endswith("pmos")])
+    arranged = arrange(cell, placed, rows)
+    nmos = place_row(arranged["nmos"])
+    pmos = place_row(arranged["pmos"])
 
     missing = sorted(set(ports) - {net for device in placed for net in device.nets.values()})
     if missing:
@@ -160,9 +219,9 @@ def emit_cell(cell, devices, ports, header):
     n_reach = max((device.half_height for device in nmos), default=0) + WELL_BEYOND_GUARD
     p_reach = max((device.half_height for device in pmos), default=0) + WELL_BEYOND_GUARD
 
-    lower = Channel(order_nets(nmos_nets, ports), n_reach + CHANNEL_CLEAR, TRACK_PITCH)
+    lower = Channel(order_nets(nmos_nets), n_reach + CHANNEL_CLEAR, TRACK_PITCH)
     p_base = lower.base + len(lower.nets) * TRACK_PITCH + 2 * CHANNEL_CLEAR
-    upper = Channel(order_nets(pmos_nets, ports)[::-1], p_base, TRACK_PITCH)
+    upper = Channel(order_nets(pmos_nets)[::-1], p_base, TRACK_PITCH)
     p_row = snap(p_base + (len(upper.nets) - 1) * TRACK_PITCH + CHANNEL_CLEAR + p_reach)
     for device in pmos:
         device.y = p_row
@@ -209,37 +268,33 @@ def emit_cell(cell, devices, ports, header):
                 tcl.rect("metal1", x - half_width, device.y - half_height, x + half_width, device.y + half_height)
 
     spans = {}
-    for row, channel, upward in ((nmos, lower, True), (pmos, upper, False)):
+    for row, channel, side in ((nmos, lower, "lower"), (pmos, upper, "upper")):
         tcl.add()
-        tcl.add("# straps to the " + ("lower" if upward else "upper") + " channel")
+        tcl.add(f"# straps to the {side} channel")
         for device in row:
             for x, net in device.terminals():
                 track = channel.tracks[net]
                 tcl.rect("metal2", x - STRAP / 2, device.y, x + STRAP / 2, track)
                 tcl.via("via2", "metal2", "metal3", x, track)
-                spans.setdefault((id(channel), net), []).append(x)
+                spans.setdefault((side, net), []).append(x)
 
-    right = max(device.x + device.half_width for device in placed) + 2.0
-    bridged = [net for net in order_nets(nmos_nets & pmos_nets, ports)]
-    bridge_x = {net: snap(right + index * BRIDGE_PITCH) for index, net in enumerate(bridged)}
+    bridge_x = bridge_positions(lower.nets, upper.nets, spans)
 
     tcl.add()
     tcl.add("# tracks")
-    left = -2.0
     labelled = {}
-    for channel in (lower, upper):
+    for channel, side in ((lower, "lower"), (upper, "upper")):
         for net in channel.nets:
-            xs = spans[(id(channel), net)]
-            start = min(xs + [left]) if net in ports else min(xs)
-            end = max(xs + ([bridge_x[net]] if net in bridge_x else []))
+            xs = spans[(side, net)] + ([bridge_x[net]] if net in bridge_x else [])
             y = channel.tracks[net]
-            tcl.rect("metal3", start - PAD / 2, y - TRACK / 2, end + PAD / 2, y + TRACK / 2)
+            end = max(max(xs), min(xs) + MIN_TRACK)
+            tcl.rect("metal3", min(xs) - PAD / 2, y - TRACK / 2, end + PAD / 2, y + TRACK / 2)
             if net in ports and net not in labelled:
-                labelled[net] = (start, y)
+                labelled[net] = (min(xs), y)
 
     tcl.add()
     tcl.add("# bridges between the channels")
-    for net in bridged:
+    for net in sorted(bridge_x):
         x = bridge_x[net]
         low, high = lower.tracks[net], upper.tracks[net]
         tcl.rect("metal4", x - STRAP / 2, low, x + STRAP / 2, high)

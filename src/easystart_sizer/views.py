@@ -18,7 +18,8 @@ def write_views(design_path, root="."):
         text = render.render_cell(design, cell, source)
         written.append(write(root / "netlist" / f"{cell}.spice", text))
         tcl = layout.emit_cell(
-            cell, render.netlist_devices(text), render.subckt_ports(text, cell), render.header(source)
+            cell, render.netlist_devices(text), render.subckt_ports(text, cell), render.header(source),
+            design.get("layout", {}).get(cell),
         )
         written.append(write(root / "layout" / f"{cell}.tcl", tcl))
         for bench in BENCHES.get(cell, []):

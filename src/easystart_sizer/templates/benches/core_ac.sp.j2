@@ -18,9 +18,9 @@ op
 let out_cm_v = (v(outp) + v(outn)) / 2
 echo "out_cm_v = $&out_cm_v"
 ac dec 40 1 10g
-let gdb = vdb(v(outp) - v(outn))
+let gdb = db(v(outp) - v(outn))
 let ph = 180 / pi * cph(v(outp) - v(outn))
-let gdbl = vdb(v(outpl) - v(outnl))
+let gdbl = db(v(outpl) - v(outnl))
 let phl = 180 / pi * cph(v(outpl) - v(outnl))
 meas ac gain_db find gdb at=1
 meas ac ft_hz when gdb=0 cross=last

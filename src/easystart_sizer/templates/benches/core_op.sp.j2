@@ -15,6 +15,15 @@ echo "out_cm_v = $&out_cm_v"
 echo "fold_v = $&fold_v"
 echo "i_vdd_ua = $&i_vdd_ua"
 
+* folding-node pole, cascode gm over the capacitance of foldn
+let c_fold = @n.xdut.xmncasn.nsg13_lv_nmos[css] + @n.xdut.xmncasn.nsg13_lv_nmos[cjs] + @n.xdut.xmnsinkn.nsg13_lv_nmos[cdd] + @n.xdut.xmnsinkn.nsg13_lv_nmos[cjd] + @n.xdut.xmpinp.nsg13_lv_pmos[cdd] + @n.xdut.xmpinp.nsg13_lv_pmos[cjd] + @n.xdut.xmnboostn.nsg13_lv_nmos[cgg]
+let c_fold_ff = c_fold * 1e15
+let gm_cas_us = @n.xdut.xmncasn.nsg13_lv_nmos[gm] * 1e6
+let f_fold_mhz = gm_cas_us / (2 * pi * c_fold_ff) * 1e3
+echo "c_fold_ff = $&c_fold_ff"
+echo "gm_cas_us = $&gm_cas_us"
+echo "f_fold_mhz = $&f_fold_mhz"
+
 * saturation margin, vds - vdsat, of every active device
 {%- for device in active %}
 let margin_{{ device.name }}_mv = 1000 * (abs(@n.xdut.x{{ device.name }}.n{{ device.model }}[vds]) - abs(@n.xdut.x{{ device.name }}.n{{ device.model }}[vdss]))

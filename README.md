@@ -1,0 +1,31 @@
+# easystart-sizer
+
+easystart-sizer sizes duty-cycled analog blocks for the IHP SG13G2 process at 1.2 V by the gm/ID method. From a design file it writes each cell's SPICE netlist, the Magic Tcl that draws its layout with the kit's device generators, and the testbenches that characterise it. The first block is ota1, the first-integrator OTA of a second-order incremental modulator, which is powered down between conversions.
+
+## Setting up
+
+The machine needs Python 3.11, Magic, ngspice, KLayout and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Install the package with its test extra:
+
+    python3.11 -m pip install -e ".[test]"
+
+Then
+
+    make          # views, layout and sign-off of the default design, design/ota1.toml
+    make test     # unit tests, then the layout and the sign-off run
+
+`make views` rewrites the committed netlists, layout scripts and benches from the design file. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`.
+
+## Sign-off
+
+The project needs `signoff`, a sign-off command installed on the machine. `make test` runs `signoff run signoff/ota1.toml`. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. `.ci/run` prints that list at the end of every CI run.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `design/` | device sizes of each cell |
+| `src/easystart_sizer/` | the package and its Jinja2 templates |
+| `netlist/`, `layout/`, `benches/` | generated views, committed, first line naming the generator |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `doc/` | design notes of each block and the design-review table |
+| `mk/` | Magic batch script used by `make layout` |
