@@ -11,7 +11,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all views layout signoff test unit clean
+.PHONY: all views layout signoff test unit study clean
 
 all: views layout signoff
 
@@ -31,6 +31,22 @@ unit:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q)
 
 test: unit signoff
+
+# single-finger operating points behind the first sizes, at the three corners
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+CORNERS := tt:1.2:27 ss:1.08:125 ff:1.32:-40
+
+study:
+	@mkdir -p build/study
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
+	for corner in $(CORNERS); do \
+	    set -- $$(echo $$corner | tr : ' '); \
+	    { head -n 1 study/finger_op.sp; \
+	      echo ".lib $(MODELS) mos_$$1"; echo ".temp $$3"; echo ".param vdd = $$2"; \
+	      tail -n +2 study/finger_op.sp; } > build/study/finger_op_$$1.sp; \
+	    (cd build/study && ngspice -b finger_op_$$1.sp > finger_op_$$1.log 2>&1) || exit 1; \
+	    echo "== $$1 $$2 V $$3 C"; grep " = " build/study/finger_op_$$1.log | grep -v "^\." ; \
+	done
 
 clean:
 	rm -rf build

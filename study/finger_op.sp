@@ -1,0 +1,74 @@
+* finger_op: gm/ID, current density, gm/gds and ft of one 2 um finger at the currents of ota1_core
+* each case is a diode fed by its design current, mirrored into a finger held at |vds| = 0.3 V
+
+.param vds_hold = 0.3
+vsup vdd 0 {vdd}
+
+* input pair, PMOS L 0.5 um, 0.63 uA a finger
+ipin dpin 0 0.63u
+xdpin dpin dpin vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+vhpin hpin 0 {vdd - vds_hold}
+xmpin hpin dpin vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+
+* PMOS current sources, L 1 um, 0.75 uA a finger
+ipsrc dpsrc 0 0.75u
+xdpsrc dpsrc dpsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+vhpsrc hpsrc 0 {vdd - vds_hold}
+xmpsrc hpsrc dpsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+
+* folding sinks, NMOS L 1 um, 1.75 uA a finger
+insink vdd dnsink 1.75u
+xdnsink dnsink dnsink 0 0 sg13_lv_nmos w=2u l=1u ng=1
+vhnsink hnsink 0 {vds_hold}
+xmnsink hnsink dnsink 0 0 sg13_lv_nmos w=2u l=1u ng=1
+
+* cascodes, NMOS L 0.5 um, 2.05 uA a finger
+incas vdd dncas 2.05u
+xdncas dncas dncas 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+vhncas hncas 0 {vds_hold}
+xmncas hncas dncas 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+
+.control
+op
+foreach case mpin mpsrc
+  let id = abs(@n.x{$case}.nsg13_lv_pmos[ids])
+  let gm = @n.x{$case}.nsg13_lv_pmos[gm]
+  let gds = @n.x{$case}.nsg13_lv_pmos[gds]
+  let cgg = @n.x{$case}.nsg13_lv_pmos[cgg]
+  let vgs = abs(@n.x{$case}.nsg13_lv_pmos[vgs])
+  let vdss = abs(@n.x{$case}.nsg13_lv_pmos[vdss])
+  let gm_id = gm / id
+  let id_w = id / 2e-6
+  let gm_gds = gm / gds
+  let ft_mhz = gm / (2 * pi * cgg) / 1e6
+  let vgs_mv = vgs * 1000
+  let vdsat_mv = vdss * 1000
+  echo "{$case}_gm_id = $&gm_id"
+  echo "{$case}_id_w = $&id_w"
+  echo "{$case}_gm_gds = $&gm_gds"
+  echo "{$case}_ft_mhz = $&ft_mhz"
+  echo "{$case}_vgs_mv = $&vgs_mv"
+  echo "{$case}_vdsat_mv = $&vdsat_mv"
+end
+foreach case mnsink mncas
+  let id = abs(@n.x{$case}.nsg13_lv_nmos[ids])
+  let gm = @n.x{$case}.nsg13_lv_nmos[gm]
+  let gds = @n.x{$case}.nsg13_lv_nmos[gds]
+  let cgg = @n.x{$case}.nsg13_lv_nmos[cgg]
+  let vgs = abs(@n.x{$case}.nsg13_lv_nmos[vgs])
+  let vdss = abs(@n.x{$case}.nsg13_lv_nmos[vdss])
+  let gm_id = gm / id
+  let id_w = id / 2e-6
+  let gm_gds = gm / gds
+  let ft_mhz = gm / (2 * pi * cgg) / 1e6
+  let vgs_mv = vgs * 1000
+  let vdsat_mv = vdss * 1000
+  echo "{$case}_gm_id = $&gm_id"
+  echo "{$case}_id_w = $&id_w"
+  echo "{$case}_gm_gds = $&gm_gds"
+  echo "{$case}_ft_mhz = $&ft_mhz"
+  echo "{$case}_vgs_mv = $&vgs_mv"
+  echo "{$case}_vdsat_mv = $&vdsat_mv"
+end
+.endc
+.end
