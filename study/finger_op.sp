@@ -28,8 +28,13 @@ xdncas dncas dncas 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 vhncas hncas 0 {vds_hold}
 xmncas hncas dncas 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
+* supply header when off, PMOS L 0.3 um, gate at vdd and full supply across it
+xmphdr 0 vdd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
+
 .control
 op
+let hdr_off_pa = abs(@n.xmphdr.nsg13_lv_pmos[ids]) * 1e12
+echo "hdr_off_pa = $&hdr_off_pa"
 foreach case mpin mpsrc
   let id = abs(@n.x{$case}.nsg13_lv_pmos[ids])
   let gm = @n.x{$case}.nsg13_lv_pmos[gm]

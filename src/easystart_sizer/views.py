@@ -5,7 +5,7 @@ from pathlib import Path
 from . import layout, render
 
 CELLS = {"ota1": ["ota1_core"]}
-BENCHES = {"ota1_core": ["core_ac", "core_op", "core_power", "core_off"]}
+BENCHES = {"ota1_core": ["core_ac", "core_op", "core_power", "core_off", "core_swing"]}
 
 
 def write_views(design_path, root="."):

@@ -1,0 +1,40 @@
+* core_swing: output common mode and gain of ota1_core with the outputs held 0.4 V apart either way
+* {{ header }}
+{% include "benches/_core_supply.j2" %}
+
+xdut vdd vss vdd inp inn outp outn vcm nbias pbias pcas ota1_core
+{% include "benches/_core_load.j2" %}
+
+* DC servo that holds outp - outn at vod
+vod vodt 0 0
+eerr err vodt outp outn 1
+rlp err lp 1g
+clp lp 0 1
+einp inp cmia lp 0 -0.5
+einn inn cmib lp 0 0.5
+vinp cmia cmi dc 0 ac 0.5
+vinn cmib cmi dc 0 ac -0.5
+
+.control
+foreach side 0 1 2
+  if $side = 1
+    alter vod dc = 0.4
+  end
+  if $side = 2
+    alter vod dc = -0.4
+  end
+  op
+  let out_cm_v = (v(outp) + v(outn)) / 2
+  let out_diff_v = v(outp) - v(outn)
+  echo "out_cm_{$side}_v = $&out_cm_v"
+  echo "out_diff_{$side}_v = $&out_diff_v"
+  ac dec 40 1 10g
+  let gdb = db(v(outp) - v(outn))
+  meas ac gain_db find gdb at=1
+  meas ac ft_hz when gdb=0 cross=last
+  let ft_mhz = ft_hz / 1e6
+  echo "gain_{$side}_db = $&gain_db"
+  echo "ft_{$side}_mhz = $&ft_mhz"
+end
+.endc
+.end
