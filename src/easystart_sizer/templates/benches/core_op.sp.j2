@@ -11,6 +11,8 @@ op
 let out_cm_v = (v(outp) + v(outn)) / 2
 let fold_v = v(xdut.foldn)
 let i_vdd_ua = -i(vsup) * 1e6
+let header_drop_mv = (v(vdd) - v(xdut.vddi)) * 1000
+echo "header_drop_mv = $&header_drop_mv"
 echo "out_cm_v = $&out_cm_v"
 echo "fold_v = $&fold_v"
 echo "i_vdd_ua = $&i_vdd_ua"
