@@ -270,10 +270,43 @@ Saturation margins at ss, 1.08 V and -40 °C (DR10)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/ota1.toml core_op --schematic --corner ss_1v08_125c --at temp=-40``
-prints ``vds - vdsat`` of every active device. Every margin is positive. The
-smallest are 61 mV (``mncmtaila``, ``mncmtailb``), 72 mV (``mncasn``,
-``mncasp``), 88 mV (``mpcmn``, ``mpcmp``) and 98 mV (``mpsrcn``, ``mpsrcp``). The
-tail keeps 199 mV and the input pair 331 mV, and the core draws 31.1 µA. As a
+prints ``vds - vdsat`` of every active device. Every margin is positive, and
+the core draws 31.1 µA. Both halves of each pair read the same.
+
+.. list-table:: Saturation margins at ss, 1.08 V and -40 °C
+   :header-rows: 1
+
+   * - device
+     - margin (mV)
+   * - ``mncmtaila``, ``mncmtailb``
+     - 61
+   * - ``mncasn``, ``mncasp``
+     - 72
+   * - ``mpcmn``, ``mpcmp``
+     - 88
+   * - ``mpsrcn``, ``mpsrcp``
+     - 98
+   * - ``mpboostn``, ``mpboostp``
+     - 178
+   * - ``mptail``
+     - 199
+   * - ``mpcasn``, ``mpcasp``
+     - 232
+   * - ``mnsinkn``, ``mnsinkp``
+     - 237
+   * - ``mncmra``, ``mncmrb``
+     - 296
+   * - ``mpinp``, ``mpinn``
+     - 331
+   * - ``mncmoa``, ``mncmob``
+     - 339
+   * - ``mpcmx``
+     - 374
+   * - ``mpcmdiode``
+     - 393
+   * - ``mnboostn``, ``mnboostp``
+     - 684
+ As a
 check at tt, the sink's margin of 144 mV equals the folding node's 272 mV less
 the 128 mV ``vdsat`` of a sink finger in ``make study``.
 
