@@ -22,7 +22,9 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl mk/gds.tcl
 	@mkdir -p build/gds build/mag/$*
+	@rm -f $@
 	$(call timed,layout $*,cd build/mag/$* && CELL=$* ROOT=$(ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/mk/gds.tcl > ../$*.log 2>&1 && grep "magic drc" ../$*.log)
+	@test -s $@ || { echo "layout $*: Magic wrote no GDS, see build/mag/$*.log"; exit 1; }
 
 signoff: layout
 	$(call timed,signoff,signoff run signoff/ota1.toml)

@@ -13,7 +13,7 @@ Then
     make          # views, layout and sign-off of the default design, design/ota1.toml
     make test     # unit tests, then the layout and the sign-off run
 
-`make views` rewrites the committed netlists, layout scripts and benches from the design file. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`.
+`make views` rewrites the committed netlists, layout scripts and benches from the design file. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`. `make study` runs the single-finger operating points behind the first sizes at the three corners of the specification.
 
 ## Sign-off
 
@@ -28,4 +28,5 @@ The project needs `signoff`, a sign-off command installed on the machine. `make 
 | `netlist/`, `layout/`, `benches/` | generated views, committed, first line naming the generator |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | design notes of each block and the design-review table |
+| `study/` | ngspice decks behind the design notes, run by `make study` |
 | `mk/` | Magic batch script used by `make layout` |
