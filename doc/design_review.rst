@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and the faults found are
-DR1 to DR12. The table gives each fault's failing case, its severity, what the
+The design review document lists twelve faults found in the plan before
+design work started, DR1 to DR12. The table gives each fault's failing case, its severity, what the
 project does about it and the test or run that covers it. Where the part that
 covers a fault is not built yet, the table names that part.
 

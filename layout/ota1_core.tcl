@@ -56,8 +56,6 @@ box -0.55 55.6 -0.35 55.8; paint via1
 box 2 55.55 2.3 55.85; paint metal1
 box 2 55.55 2.3 55.85; paint metal2
 box 2.05 55.6 2.25 55.8; paint via1
-box 0.635 55.52 0.905 55.88; paint metal1
-box 1.145 55.52 1.415 55.88; paint metal1
 box -0.45 -0.1 0.44 0.1; paint metal1
 box -0.6 -0.15 -0.3 0.15; paint metal1
 box -0.6 -0.15 -0.3 0.15; paint metal2
@@ -65,8 +63,6 @@ box -0.55 -0.1 -0.35 0.1; paint via1
 box 2.37 -0.15 2.67 0.15; paint metal1
 box 2.37 -0.15 2.67 0.15; paint metal2
 box 2.42 -0.1 2.62 0.1; paint via1
-box 0.635 -0.18 0.905 0.18; paint metal1
-box 1.515 -0.18 1.785 0.18; paint metal1
 box 4.97 -0.1 5.86 0.1; paint metal1
 box 4.82 -0.15 5.12 0.15; paint metal1
 box 4.82 -0.15 5.12 0.15; paint metal2
@@ -74,8 +70,6 @@ box 4.87 -0.1 5.07 0.1; paint via1
 box 7.79 -0.15 8.09 0.15; paint metal1
 box 7.79 -0.15 8.09 0.15; paint metal2
 box 7.84 -0.1 8.04 0.1; paint via1
-box 6.055 -0.18 6.325 0.18; paint metal1
-box 6.935 -0.18 7.205 0.18; paint metal1
 box 4.6 55.6 5.49 55.8; paint metal1
 box 4.45 55.55 4.75 55.85; paint metal1
 box 4.45 55.55 4.75 55.85; paint metal2

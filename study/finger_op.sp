@@ -35,39 +35,22 @@ xmphdr 0 vdd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
 op
 let hdr_off_pa = abs(@n.xmphdr.nsg13_lv_pmos[ids]) * 1e12
 echo "hdr_off_pa = $&hdr_off_pa"
-foreach case mpin mpsrc
-  let id = abs(@n.x{$case}.nsg13_lv_pmos[ids])
-  let gm = @n.x{$case}.nsg13_lv_pmos[gm]
-  let gds = @n.x{$case}.nsg13_lv_pmos[gds]
-  let cgg = @n.x{$case}.nsg13_lv_pmos[cgg]
-  let vgs = abs(@n.x{$case}.nsg13_lv_pmos[vgs])
-  let vdss = abs(@n.x{$case}.nsg13_lv_pmos[vdss])
+set cases = ( mpin mpsrc mnsink mncas )
+set kinds = ( pmos pmos nmos nmos )
+let index = 1
+foreach case $cases
+  set kind = $kinds[$&index]
+  let index = index + 1
+  let id = abs(@n.x{$case}.nsg13_lv_{$kind}[ids])
+  let gm = @n.x{$case}.nsg13_lv_{$kind}[gm]
+  let gds = @n.x{$case}.nsg13_lv_{$kind}[gds]
+  let cgg = @n.x{$case}.nsg13_lv_{$kind}[cgg]
   let gm_id = gm / id
   let id_w = id / 2e-6
   let gm_gds = gm / gds
   let ft_mhz = gm / (2 * pi * cgg) / 1e6
-  let vgs_mv = vgs * 1000
-  let vdsat_mv = vdss * 1000
-  echo "{$case}_gm_id = $&gm_id"
-  echo "{$case}_id_w = $&id_w"
-  echo "{$case}_gm_gds = $&gm_gds"
-  echo "{$case}_ft_mhz = $&ft_mhz"
-  echo "{$case}_vgs_mv = $&vgs_mv"
-  echo "{$case}_vdsat_mv = $&vdsat_mv"
-end
-foreach case mnsink mncas
-  let id = abs(@n.x{$case}.nsg13_lv_nmos[ids])
-  let gm = @n.x{$case}.nsg13_lv_nmos[gm]
-  let gds = @n.x{$case}.nsg13_lv_nmos[gds]
-  let cgg = @n.x{$case}.nsg13_lv_nmos[cgg]
-  let vgs = abs(@n.x{$case}.nsg13_lv_nmos[vgs])
-  let vdss = abs(@n.x{$case}.nsg13_lv_nmos[vdss])
-  let gm_id = gm / id
-  let id_w = id / 2e-6
-  let gm_gds = gm / gds
-  let ft_mhz = gm / (2 * pi * cgg) / 1e6
-  let vgs_mv = vgs * 1000
-  let vdsat_mv = vdss * 1000
+  let vgs_mv = abs(@n.x{$case}.nsg13_lv_{$kind}[vgs]) * 1000
+  let vdsat_mv = abs(@n.x{$case}.nsg13_lv_{$kind}[vdss]) * 1000
   echo "{$case}_gm_id = $&gm_id"
   echo "{$case}_id_w = $&id_w"
   echo "{$case}_gm_gds = $&gm_gds"

@@ -114,12 +114,15 @@ def test_bridges_keep_their_pitch_in_either_order():
     assert first["b"] == 17.5 + layout.BRIDGE_PITCH
 
 
-def test_narrow_device_gets_metal1_pads():
+@pytest.mark.parametrize("width, fails", [(0.495, True), (0.5, False)])
+def test_finger_under_half_micron_refused(width, fails):
     devices, ports = netlist()
-    narrow = [dict(device, w=0.5) if device["name"] == "mninv1" else device for device in devices]
-    wide = [dict(device, w=2.0) if device["name"] == "mninv1" else device for device in devices]
-    pads = lambda text: len(re.findall(r"paint metal1", text))
-    assert pads(layout.emit_cell("ota1_core", narrow, ports, "t")) > pads(layout.emit_cell("ota1_core", wide, ports, "t"))
+    devices = [dict(device, w=width) if device["name"] == "mninv1" else device for device in devices]
+    if fails:
+        with pytest.raises(layout.LayoutError, match=r"ota1_core\.mninv1: finger width 0\.495 um"):
+            layout.emit_cell("ota1_core", devices, ports, "t")
+    else:
+        layout.emit_cell("ota1_core", devices, ports, "t")
 
 
 def test_coordinates_on_grid():

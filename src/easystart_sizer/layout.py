@@ -1,10 +1,4 @@
-"""Magic Tcl for a cell: kit device generators in two rows, routed on straps and tracks.
-
-NMOS devices sit in a row at the bottom and PMOS devices in a row at the top. Every
-source, drain, gate and guard ring goes up or down on its own Metal2 strap to a
-horizontal Metal3 track of its net, in a channel beside its row. A net with tracks in
-both channels is joined by a Metal4 bridge right of the rows.
-"""
+"""Magic Tcl for a cell: kit device generators in two rows, routed on straps and tracks."""
 
 from dataclasses import dataclass, field
 
@@ -30,8 +24,22 @@ CHANNEL_CLEAR = 1.0
 MIN_TRACK = 0.4         # a track with one via still meets the Metal3 area rule
 BRIDGE_PITCH = 0.8
 
-# the generator leaves too little Metal1 on the contacts of a narrow device
-NARROW = 1.0
+# under this finger width the generator's contact Metal1 breaks the Metal1 area rule
+MIN_FINGER = 0.5
+
+# the generator places its instance at the box; we want the device centre at x, y
+PLACE_DEVICE = """
+proc place_device {name device x y parameters} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$parameters
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    box 0 0 0 0
+    getcell $def child 0 0 parent $x $y
+    identify $name
+}
+"""
 
 GENERATOR_OPTIONS = (
     "guard 1 glc 0 grc 1 gtc 1 gbc 1 topc 1 botc 1 gate_ring 1 conn_gates 1 "
@@ -204,6 +212,8 @@ def emit_cell(cell, devices, ports, header, rows=None):
         raise LayoutError(f"{cell}: no devices to place")
     placed = []
     for device in devices:
+        if device["w"] < MIN_FINGER:
+            raise LayoutError(f"{cell}.{device['name']}: finger width {device['w']:g} um is under {MIN_FINGER:g} um")
         nets = {key: device[key] for key in ("d", "g", "s", "b")}
         placed.append(Placed(device["name"], device["model"], device["w"], device["l"], device["nf"], nets))
     arranged = arrange(cell, placed, rows)
@@ -228,18 +238,7 @@ def emit_cell(cell, devices, ports, header, rows=None):
 
     tcl = Tcl()
     tcl.add(f"# {header}")
-    tcl.add()
-    tcl.add("proc place_device {name device x y parameters} {")
-    tcl.add("    box 0 0 0 0")
-    tcl.add("    magic::gencell sg13g2::$device $name {*}$parameters")
-    tcl.add("    set def [instance list celldef $name]")
-    tcl.add("    select cell $name")
-    tcl.add("    delete")
-    tcl.add("    box 0 0 0 0")
-    tcl.add("    getcell $def child 0 0 parent $x $y")
-    tcl.add("    identify $name")
-    tcl.add("}")
-    tcl.add()
+    tcl.add(PLACE_DEVICE)
     tcl.add("drc off")
     tcl.add(f"load {cell} -silent")
     tcl.add("units microns")
@@ -261,11 +260,6 @@ def emit_cell(cell, devices, ports, header, rows=None):
         tcl.rect("metal1", gate, device.y - STRAP / 2, ring + 0.08, device.y + STRAP / 2)
         tcl.via("via1", "metal1", "metal2", gate, device.y)
         tcl.via("via1", "metal1", "metal2", device.bulk_via(), device.y)
-        if device.w < NARROW:
-            half_height = min(0.18, device.w / 2 - 0.045)
-            half_width = max(0.13, snap(0.095 / (4 * half_height) + GRID))
-            for x, _ in device.strips():
-                tcl.rect("metal1", x - half_width, device.y - half_height, x + half_width, device.y + half_height)
 
     spans = {}
     for row, channel, side in ((nmos, lower, "lower"), (pmos, upper, "upper")):

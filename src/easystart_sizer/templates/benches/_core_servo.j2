@@ -1,5 +1,6 @@
-* DC servo holds the outputs balanced and opens above a nanohertz
-eerr{{ s }} err{{ s }} 0 outp{{ s }} outn{{ s }} 1
+* DC servo holds outp - outn at -v(vod) and opens above a nanohertz
+vod{{ s }} vod{{ s }} 0 0
+eerr{{ s }} err{{ s }} vod{{ s }} outp{{ s }} outn{{ s }} 1
 rlp{{ s }} err{{ s }} lp{{ s }} 1g
 clp{{ s }} lp{{ s }} 0 1
 einp{{ s }} inp{{ s }} cmia{{ s }} lp{{ s }} 0 -0.5

@@ -5,15 +5,7 @@
 xdut vdd vss vdd inp inn outp outn vcm nbias pbias pcas ota1_core
 {% include "benches/_core_load.j2" %}
 
-* DC servo that holds outp - outn at vod
-vod vodt 0 0
-eerr err vodt outp outn 1
-rlp err lp 1g
-clp lp 0 1
-einp inp cmia lp 0 -0.5
-einn inn cmib lp 0 0.5
-vinp cmia cmi dc 0 ac 0.5
-vinn cmib cmi dc 0 ac -0.5
+{% with s = "" %}{% include "benches/_core_servo.j2" %}{% endwith %}
 
 .control
 foreach side 0 1 2
