@@ -11,12 +11,22 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all views layout signoff test unit study clean
+.PHONY: all views gen docs layout signoff test unit study clean
 
 all: views layout signoff
 
 views:
 	easystart-sizer views $(DESIGN)
+
+# fresh views for the [[rebuilt]] comparison with the committed ones
+gen:
+	@rm -rf build/gen
+	$(call timed,views,easystart-sizer views $(DESIGN) --out build/gen > /dev/null)
+
+DOCS := $(wildcard doc/*.rst)
+
+docs:
+	$(call timed,docs,$(PYTHON) -m easystart_sizer.docs $(DOCS))
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -26,13 +36,13 @@ build/gds/%.gds: layout/%.tcl mk/gds.tcl
 	$(call timed,layout $*,cd build/mag/$* && CELL=$* ROOT=$(ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/mk/gds.tcl > ../$*.log 2>&1 && grep "magic drc" ../$*.log)
 	@test -s $@ || { echo "layout $*: Magic wrote no GDS, see build/mag/$*.log"; exit 1; }
 
-signoff: layout
+signoff: gen layout
 	$(call timed,signoff,signoff run signoff/ota1.toml)
 
 unit:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q)
 
-test: unit signoff
+test: unit docs signoff
 
 # single-finger operating points behind the first sizes, at the three corners
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib

@@ -45,9 +45,11 @@ covers a fault is not built yet, the table names that part.
        against its peaking at the fast corner. ``core_ac`` prints
        ``pm_light_deg``, and ``core_op`` prints the folding-node pole.
      - ``signoff sim signoff/ota1.toml core_ac --schematic``: 68.6 dB and
-       38.3 MHz at ss_1v08_125c. Folding-node pole 282 MHz there, 7.4 times
-       ``ft``. Extracted: the ``core_gain`` and ``core_ft`` stretch rows in every
-       ``signoff run``. The locked ``gain`` and ``ft`` rows come with the top cell.
+       38.3 MHz at ss_1v08_125c. ``core_fold --schematic``: signal-path pole
+       174 MHz there, 4.5 times ``ft``. Extracted (RC): the ``core_gain`` and
+       ``core_ft`` stretch rows in every ``signoff run``, and ``core_fold`` at
+       106 MHz for ``foldn``, 3.0 times ``ft``, at the bound. The locked
+       ``gain`` and ``ft`` rows come with the top cell.
    * - DR5
      - high
      - A switched-capacitor CMFB and storage capacitors leave the 2 µs wake
@@ -55,15 +57,18 @@ covers a fault is not built yet, the table names that part.
      - Continuous-time CMFB (a differential-difference pair). Storage
        capacitors are sized with the bias generator.
      - ``core_power``: the core's common mode settles to 1% in 203 to 277 ns
-       from a discharged state on the schematic. The ``wake`` rows come with
-       the top cell.
+       from a discharged state on the schematic. A hand estimate gives 198 ns
+       at tt against 231 ns simulated, and shows that the ``pbias`` line's
+       recovery from the header's kick sets the time, not the CMFB (design
+       notes of ota1). The ``wake`` rows come with the top cell.
    * - DR6
      - high
      - The benches' CPU time had no budget.
      - Each stage of ``make test`` prints its elapsed time, and the design notes
        keep the CPU seconds per simulated µs.
-     - ``.ci/run`` prints every stage's time. ``core_power`` on the extracted
-       netlist: about 2.4 CPU seconds per µs (design notes of ota1).
+     - ``.ci/run`` prints every stage's time. ``core_power`` on the
+       RC-extracted netlist: about 5.5 CPU seconds per µs, against 2.4 with
+       capacitance alone (design notes of ota1).
    * - DR7
      - medium
      - With a switched-capacitor CMFB, ``.op`` puts the outputs near ``vdd`` and
@@ -109,6 +114,16 @@ covers a fault is not built yet, the table names that part.
        ``core_op`` at tt: NMOS mirrors 0.98 to 1.00. PMOS mirrors 0.81 to 0.85,
        because the header drops 9 mV in front of them and not in front of the
        bench's diode. The unit test against ngspice comes with the tables.
+
+Views rebuilt from the design file
+----------------------------------
+
+The netlists, Magic scripts and benches are generated and committed. Every
+``signoff run signoff/ota1.toml`` in ``make test`` (and so in ``.ci/run``)
+compares them with a fresh copy that ``make gen`` writes from
+``design/ota1.toml`` into ``build/gen/``, through the three ``[[rebuilt]]``
+entries of ``signoff/ota1.toml``. A device changed in the design file without
+``make views`` fails that check.
 
 Second review
 -------------

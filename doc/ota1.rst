@@ -236,14 +236,70 @@ Open-loop response
      - 24.1
      - 0.679
 
-The schematic meets 60 dB and 36 MHz at ss_1v08_125c. The folding-node pole,
-the cascode's ``gm`` over the capacitance at ``foldn``, is printed by ``core_op``
-(``signoff sim signoff/ota1.toml core_op --schematic``). It is 357 MHz at tt
-(128 µS into 57 fF) and 282 MHz at ss_1v08_125c, 7.4 times ``ft`` there, so it
-stays above the three times that DR4 asks. The phase margin with ``cl`` alone is
-low (24 to 37°) because the sampling-phase load is only 40 fF. That figure is
-recorded, not a row, and the settling bench of the top cell will show whether
-it matters in the sampling phase.
+The schematic meets 60 dB and 36 MHz at ss_1v08_125c. The phase margin with
+``cl`` alone is low (24 to 37°) because the sampling-phase load is only 40 fF.
+That figure is recorded, not a row, and the settling bench of the top cell will
+show whether it matters in the sampling phase.
+
+Folding-node pole (DR4)
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The folding-node pole is the cascode's source conductance (``gm`` plus
+``gmb``) over the capacitance at ``foldn``. ``core_op`` estimates it from the
+operating point. Its first version summed the devices' ``cdd``, ``css`` and
+``cgg`` and read 357 MHz at tt. The kit's PSP model reports overlap capacitance
+apart from these (``cgdol``, ``cgsol``). On a single sink device at tt, ``cdd``
+plus ``cjd`` gave 10.3 fF where an AC run read 17.4 fF at the drain, and adding
+``cgdol`` gave 17.4 fF. ``core_op`` now adds the overlaps and ``gmb``.
+
+``core_fold`` reads the pole directly. It holds both outputs at ``vdd/2`` and
+injects a small AC current at ``foldn`` (and, in a second instance, at
+``foldp``). It prints two frequencies for each side. The node pole is where the
+phase of the node voltage per injected ampere reaches -45°. The signal-path
+figure is where the cascode's share of the injected current, read in the
+output's holding source, falls 3 dB below its value at 1 kHz.
+
+.. list-table:: Folding-node pole of ``foldn`` on the schematic (``signoff sim signoff/ota1.toml core_op --schematic`` and ``core_fold --schematic``)
+   :header-rows: 1
+
+   * - corner
+     - ``core_op`` estimate (MHz)
+     - ``core_fold`` node pole (MHz)
+     - ``core_fold`` signal path (MHz)
+     - ``ft`` of ``core_ac`` (MHz)
+   * - tt_1v20_27c
+     - 290
+     - 304
+     - 215
+     - 55.1
+   * - ss_1v08_125c
+     - 235
+     - 249
+     - 174
+     - 38.3
+   * - ff_1v32_m40c
+     - 329
+     - 342
+     - 243
+     - 76.0
+
+The estimate lies 4 to 6% below the node pole that the AC run reads, inside
+the 20% that we hold it to. The signal path rolls off earlier. Above the
+booster's band the cascode's share of the injected current falls to about 0.84
+of its low-frequency value before the node pole is reached, so the 3 dB point
+lies at about 0.7 times the node pole. We hold the lower, signal-path figure to
+DR4's three times ``ft``. On the schematic it is 4.5 times ``ft`` at
+ss_1v08_125c.
+
+The extracted netlist is less comfortable. ``signoff sim signoff/ota1.toml
+core_fold`` (extracted, "rc") reads a signal-path figure of 106 MHz for
+``foldn`` and 129 MHz for ``foldp`` at ss_1v08_125c, 3.0 and 3.6 times the
+extracted ``ft`` of 35.4 MHz. The node poles there are 151 and 190 MHz. The two
+sides differ because ``foldn`` carries 58.5 fF of wiring capacitance in the
+extracted netlist and ``foldp`` 28.4 fF (the sum of the capacitors on each
+net's pieces in ``build/signoff/ota1/netlists/ota1_core.spice``). ``foldn`` sits
+at DR4's bound, so the next layout must shorten its tracks and balance the two
+sides.
 
 The thesis' stage 1 opamp (Sections 4.5 and 5.1.2) is also a PMOS-input folded
 cascode, but its NMOS sources are driven as a second input pair and it adds a
@@ -257,14 +313,44 @@ first design, and the settling bench of the top cell will show whether the
 100 ns row needs it. The price is a core current about four times the thesis' at a supply
 about two thirds of it.
 
-Common mode after power-up (DR7)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Common mode after power-up (DR5, DR7)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``core_power`` starts with every node discharged and raises ``en`` at 1 µs
 (``signoff sim signoff/ota1.toml core_power --schematic``). The output common mode
 settles to 1% in 231 ns at tt, 277 ns at ss_1v08_125c and 203 ns at ff_1v32_m40c,
 and its final value (0.609, 0.538 and 0.679 V) equals the ``.op`` value of
 ``core_ac`` to 0.1 mV at each corner.
+
+The CMFB loop does not set this time. Its transconductance per side is::
+
+    G = 2 · gm_o·gm_r / (gm_o + gm_r) · gm_s / gm_d
+
+where the first factor is one half of the differential-difference pair
+(``mncmoa`` against ``mncmra``) and the second is the ratio of a steered source
+(``mpcmn``) to the CMFB diode (``mpcmdiode``). With the values that ``core_op``
+prints at tt (17.6, 15.6, 50.2 and 25.9 µS) G is 32.0 µS. Into ``cl`` plus ``ci``
+in series with ``cs``, 407 fF a side, that is a time constant of 12.7 ns, and 1%
+takes 4.6 of them, 58 ns.
+
+The time is set by the bench's ``pbias`` line. When the header raises
+``vddi``, the gate capacitance of the PMOS devices on ``pbias`` kicks the line
+up by 152 mV (``core_power`` prints ``pbias_kick_mv``), and the bench's
+one-finger diode pulls it back. ``core_op`` gives the line's capacitance as
+496 fF (gate capacitance with overlaps of the tail, both sources, both booster
+loads and the diode) and the diode's conductance as 12.5 µS, a time constant
+of 39.7 ns. A ``pbias`` error of δv moves each output's current by
+(``gm_src`` + ``gm_tail``/2)·δv, that is 186 µS·δv, and the CMFB turns that
+current into a common-mode error of 1/G. The common mode is within 1%
+(6.1 mV) once δv is below 6.1 mV · 32.0 / 186 = 1.05 mV, which takes
+39.7 ns · ln(152 / 1.05) = 198 ns. The simulation reads 231 ns, 17% longer.
+The estimate takes one figure from the same run, the size of the kick, and
+depends on it only through the logarithm.
+
+The bias generator must therefore hold its PMOS lines steady when ``vddi`` is
+switched, either with storage capacitance large against these 496 fF or with
+its PMOS diodes behind the same switched rail. This is carried into the bias
+generator issue, together with the header drop below.
 
 Saturation margins at ss, 1.08 V and -40 °C (DR10)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,8 +392,8 @@ the core draws 31.1 µA. Both halves of each pair read the same.
      - 393
    * - ``mnboostn``, ``mnboostp``
      - 684
- As a
-check at tt, the sink's margin of 144 mV equals the folding node's 272 mV less
+
+As a check at tt, the sink's margin of 144 mV equals the folding node's 272 mV less
 the 128 mV ``vdsat`` of a sink finger in ``make study``.
 
 Mirror ratios at tt (DR12)
@@ -379,12 +465,14 @@ ties every NMOS guard ring.
 Sign-off of the extracted core
 ------------------------------
 
-``signoff run signoff/ota1.toml`` on 2026-12-22 passed ``drc``, ``lvs`` and ``pex``
-on ``ota1_core`` and ended SIGNOFF OPEN, every failure being on the pending
-list. The extracted netlist carries 547 fF of wiring capacitance in all. The
+Every cell is extracted with resistance and capacitance (``parasitics = "rc"``
+in ``signoff/ota1.toml``). ``signoff run signoff/ota1.toml`` on 2026-12-22 with
+that setting passed ``drc``, ``lvs``, ``pex`` and ``rebuilt`` on ``ota1_core``
+and ended SIGNOFF OPEN, every failure being on the pending list. The extracted
+netlist carries 547 fF of wiring capacitance and 1065 resistors. The
 ``core_ac`` bench of that run gave:
 
-.. list-table:: ``core_ac`` on the extracted netlist (``signoff run``)
+.. list-table:: ``core_ac`` on the extracted netlist, RC extraction (``signoff run``)
    :header-rows: 1
 
    * - corner
@@ -392,39 +480,49 @@ list. The extracted netlist carries 547 fF of wiring capacitance in all. The
      - ft (MHz)
      - phase margin (°)
      - phase margin, ``cl`` alone (°)
+     - output common mode (V)
    * - tt_1v20_27c
-     - 73.7
-     - 51.2
-     - 69.7
-     - 34.8
-   * - ss_1v08_125c
-     - 68.6
-     - 35.8
-     - 72.7
-     - 39.8
-   * - ff_1v32_m40c
-     - 76.3
+     - 73.5
+     - 50.5
      - 69.8
-     - 65.7
+     - 34.8
+     - 0.607
+   * - ss_1v08_125c
+     - 68.5
+     - 35.4
+     - 72.8
+     - 39.8
+     - 0.535
+   * - ff_1v32_m40c
+     - 76.0
+     - 68.6
+     - 65.9
      - 30.0
+     - 0.677
 
 The stretch rows ``core_gain`` (60 dB) and ``core_ft`` (30 MHz) are met at every
-corner. Extraction costs about 7% of ``ft``.
+corner. The earlier run with capacitance alone gave 68.6 dB and 35.8 MHz at
+ss_1v08_125c, so the wiring resistance costs about 1% of ``ft``, and extraction
+as a whole about 8% against the schematic.
 
-For the simulation budget (DR6), ``core_power`` on the extracted netlist at tt
-simulates 6 µs with 1 ns steps. The whole ``signoff sim`` command took 14 s of
-user time, about 2.4 CPU seconds per simulated µs
+For the simulation budget (DR6), ``core_power`` on the RC-extracted netlist at
+tt simulates 6 µs with 1 ns steps. The whole ``signoff sim`` command took 33 s
+of user time, about 5.5 CPU seconds per simulated µs
 (``/usr/bin/time -v signoff sim signoff/ota1.toml core_power --corner tt_1v20_27c``).
-Its common mode settles to 1% in 263 ns there, against 231 ns on the schematic.
+With capacitance alone it had taken 2.4 CPU seconds per µs, so the resistors
+more than double the cost of a transient. Its common mode settles to 1% in
+324 ns there, against 231 ns on the schematic. The extracted ``pbias`` net
+carries 69 fF of wiring, which lengthens the recovery described above.
 
 Open items
 ----------
 
 The second design review found that two integration steps of one sign leave
 the outputs 0.2 V from ``vcm`` on each side. ``core_swing`` holds the outputs
-0.4 V apart with the servo. In the same run the gain falls to 53.6 dB at tt,
-52.8 dB at ss_1v08_125c and 61.2 dB at ff_1v32_m40c, and the output common mode
-moves by +64, -28 and +125 mV. The output cascodes leave the saturation region
+0.4 V apart with the servo. In the RC sign-off run the gain falls to 56.4 and
+58.2 dB at tt, 50.9 and 50.0 dB at ss_1v08_125c and 62.1 and 62.3 dB at
+ff_1v32_m40c (``outn`` high, then ``outp`` high), and the output common mode
+moves by up to +52, -38 and +122 mV. The output cascodes leave the saturation region
 and the CMFB pair is steered beyond its linear range. The project rows
 ``core_gain_swing_high`` and ``core_gain_swing_low`` hold this case and are on
 the pending list until the output stage and the CMFB sensor are redesigned.

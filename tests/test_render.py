@@ -97,8 +97,3 @@ def test_netlist_devices_read_back(design):
     assert (tail["d"], tail["g"], tail["s"], tail["b"]) == ("tail", "pbias", "vddi", "vdd")
     assert render.subckt_ports(text, "ota1_core")[:2] == ["vdd", "vss"]
 
-
-def test_committed_benches_match(design, tmp_path):
-    views.write_views(ROOT / "design" / "ota1.toml", tmp_path)
-    for path in (tmp_path / "benches").iterdir():
-        assert path.read_text() == (ROOT / "benches" / path.name).read_text(), path.name

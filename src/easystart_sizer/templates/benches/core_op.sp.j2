@@ -17,14 +17,37 @@ echo "out_cm_v = $&out_cm_v"
 echo "fold_v = $&fold_v"
 echo "i_vdd_ua = $&i_vdd_ua"
 
-* folding-node pole, cascode gm over the capacitance of foldn
-let c_fold = @n.xdut.xmncasn.nsg13_lv_nmos[css] + @n.xdut.xmncasn.nsg13_lv_nmos[cjs] + @n.xdut.xmnsinkn.nsg13_lv_nmos[cdd] + @n.xdut.xmnsinkn.nsg13_lv_nmos[cjd] + @n.xdut.xmpinp.nsg13_lv_pmos[cdd] + @n.xdut.xmpinp.nsg13_lv_pmos[cjd] + @n.xdut.xmnboostn.nsg13_lv_nmos[cgg]
+* folding-node pole, cascode source conductance over the capacitance of foldn
+* the kit's model reports overlap capacitance apart from cdd, css and cgg, so it is added here
+let c_fold = @n.xdut.xmncasn.nsg13_lv_nmos[css] + @n.xdut.xmncasn.nsg13_lv_nmos[cjs] + @n.xdut.xmncasn.nsg13_lv_nmos[cgsol] + @n.xdut.xmnsinkn.nsg13_lv_nmos[cdd] + @n.xdut.xmnsinkn.nsg13_lv_nmos[cjd] + @n.xdut.xmnsinkn.nsg13_lv_nmos[cgdol] + @n.xdut.xmpinp.nsg13_lv_pmos[cdd] + @n.xdut.xmpinp.nsg13_lv_pmos[cjd] + @n.xdut.xmpinp.nsg13_lv_pmos[cgdol] + @n.xdut.xmnboostn.nsg13_lv_nmos[cgg] + @n.xdut.xmnboostn.nsg13_lv_nmos[cgsol] + @n.xdut.xmnboostn.nsg13_lv_nmos[cgdol]
 let c_fold_ff = c_fold * 1e15
-let gm_cas_us = @n.xdut.xmncasn.nsg13_lv_nmos[gm] * 1e6
+let gm_cas_us = (@n.xdut.xmncasn.nsg13_lv_nmos[gm] + @n.xdut.xmncasn.nsg13_lv_nmos[gmb]) * 1e6
 let f_fold_mhz = gm_cas_us / (2 * pi * c_fold_ff) * 1e3
 echo "c_fold_ff = $&c_fold_ff"
 echo "gm_cas_us = $&gm_cas_us"
 echo "f_fold_mhz = $&f_fold_mhz"
+
+* pbias line and CMFB loop, for the hand estimate of the power-up settling in core_power
+let c_diode = @n.xdp.nsg13_lv_pmos[cgg] + @n.xdp.nsg13_lv_pmos[cgsol] + @n.xdp.nsg13_lv_pmos[cgdol]
+let c_tail = @n.xdut.xmptail.nsg13_lv_pmos[cgg] + @n.xdut.xmptail.nsg13_lv_pmos[cgsol] + @n.xdut.xmptail.nsg13_lv_pmos[cgdol]
+let c_src = @n.xdut.xmpsrcn.nsg13_lv_pmos[cgg] + @n.xdut.xmpsrcn.nsg13_lv_pmos[cgsol] + @n.xdut.xmpsrcn.nsg13_lv_pmos[cgdol]
+let c_boost = @n.xdut.xmpboostn.nsg13_lv_pmos[cgg] + @n.xdut.xmpboostn.nsg13_lv_pmos[cgsol] + @n.xdut.xmpboostn.nsg13_lv_pmos[cgdol]
+let c_pbias_ff = 1e15 * (c_diode + c_tail + 2 * c_src + 2 * c_boost)
+let g_pbias_us = 1e6 * (@n.xdp.nsg13_lv_pmos[gm] + @n.xdp.nsg13_lv_pmos[gds])
+let gm_tail_us = 1e6 * @n.xdut.xmptail.nsg13_lv_pmos[gm]
+let gm_src_us = 1e6 * @n.xdut.xmpsrcn.nsg13_lv_pmos[gm]
+let gm_cmo_us = 1e6 * @n.xdut.xmncmoa.nsg13_lv_nmos[gm]
+let gm_cmr_us = 1e6 * @n.xdut.xmncmra.nsg13_lv_nmos[gm]
+let gm_cmdiode_us = 1e6 * @n.xdut.xmpcmdiode.nsg13_lv_pmos[gm]
+let gm_cmsrc_us = 1e6 * @n.xdut.xmpcmn.nsg13_lv_pmos[gm]
+echo "c_pbias_ff = $&c_pbias_ff"
+echo "g_pbias_us = $&g_pbias_us"
+echo "gm_tail_us = $&gm_tail_us"
+echo "gm_src_us = $&gm_src_us"
+echo "gm_cmo_us = $&gm_cmo_us"
+echo "gm_cmr_us = $&gm_cmr_us"
+echo "gm_cmdiode_us = $&gm_cmdiode_us"
+echo "gm_cmsrc_us = $&gm_cmsrc_us"
 
 * saturation margin, vds - vdsat, of every active device
 {%- for device in active %}

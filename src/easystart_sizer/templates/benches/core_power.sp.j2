@@ -16,5 +16,11 @@ let cm_error = abs(out_cm - out_cm_tran_v)
 meas tran t_cm_ns when cm_error=0.01*out_cm_tran_v cross=last
 let cm_settle_ns = (t_cm_ns - 1e-6) * 1e9
 echo "cm_settle_ns = $&cm_settle_ns"
+
+* kick on the bench's pbias line when the header raises vddi
+meas tran pbias_peak max v(pbias) from=1u to=1.05u
+meas tran pbias_final avg v(pbias) from=5.5u to=6u
+let pbias_kick_mv = (pbias_peak - pbias_final) * 1000
+echo "pbias_kick_mv = $&pbias_kick_mv"
 .endc
 .end

@@ -1,0 +1,53 @@
+from pathlib import Path
+
+import pytest
+
+from easystart_sizer import cli, render, views
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "ota1.toml"
+
+
+def test_out_folder_holds_every_committed_view(tmp_path):
+    written = views.write_views(DESIGN, tmp_path / "gen")
+    for path in written:
+        relative = path.relative_to(tmp_path / "gen")
+        assert path.read_text() == (ROOT / relative).read_text(), relative
+    groups = {path.relative_to(tmp_path / "gen").parts[0] for path in written}
+    assert groups == {"netlist", "layout", "benches"}
+
+
+def test_every_committed_view_is_generated(tmp_path):
+    written = {path.relative_to(tmp_path).as_posix() for path in views.write_views(DESIGN, tmp_path)}
+    committed = {
+        path.relative_to(ROOT).as_posix()
+        for pattern in ("netlist/*.spice", "layout/*.tcl", "benches/*.sp")
+        for path in ROOT.glob(pattern)
+    }
+    assert committed == written
+
+
+def test_missing_design_file_is_named(tmp_path, capsys):
+    missing = tmp_path / "nothing.toml"
+    assert cli.main(["views", str(missing), "--out", str(tmp_path / "gen")]) == 2
+    assert f"{missing}: no such design file" in capsys.readouterr().err
+
+
+def test_design_of_unknown_block_is_named(tmp_path):
+    other = tmp_path / "nokit.toml"
+    other.write_text(DESIGN.read_text())
+    with pytest.raises(render.DesignError, match=r"nokit\.toml: no block named nokit"):
+        views.write_views(other, tmp_path / "gen")
+
+
+def test_unwritable_out_folder_is_named(tmp_path, capsys):
+    blocker = tmp_path / "gen"
+    blocker.write_text("a file where the output folder should be\n")
+    assert cli.main(["views", str(DESIGN), "--out", str(blocker)]) == 2
+    error = capsys.readouterr().err
+    assert f"{blocker}: cannot write netlist/ota1_core.spice there" in error
+
+
+def test_cli_reports_each_file(tmp_path, capsys):
+    assert cli.main(["views", str(DESIGN), "--out", str(tmp_path)]) == 0
+    assert f"wrote {tmp_path}/netlist/ota1_core.spice" in capsys.readouterr().out

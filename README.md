@@ -11,9 +11,9 @@ The machine needs Python 3.11, Magic, ngspice, KLayout and the IHP SG13G2 kit un
 Then
 
     make          # views, layout and sign-off of the default design, design/ota1.toml
-    make test     # unit tests, then the layout and the sign-off run
+    make test     # unit tests and the document check, then fresh views, the layout and the sign-off run
 
-`make views` rewrites the committed netlists, layout scripts and benches from the design file. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`. `make study` runs the single-finger operating points behind the first sizes at the three corners of the specification.
+`make views` rewrites the committed netlists, layout scripts and benches from the design file. `make gen` writes the same views into `build/gen/` (`easystart-sizer views design/ota1.toml --out build/gen`), and the sign-off run compares them with the committed ones, so a committed view that no longer follows the design file fails there. `make docs` renders `doc/*.rst` with docutils and fails on any warning. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`. `make study` runs the single-finger operating points behind the first sizes at the three corners of the specification.
 
 ## Sign-off
 
