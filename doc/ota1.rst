@@ -64,7 +64,10 @@ The gm/ID tables come in their own issue, so the first sizes were set from a
 hand calculation and checked against ngspice operating points of single 2 µm
 fingers. ``make study`` runs ``study/finger_op.sp`` at the three corners of the
 specification. Each case is a diode-connected finger fed by the design current
-and mirrored into a second finger held at ``|vds|`` of 0.3 V.
+and mirrored into a second finger held at ``|vds|`` of 0.3 V. fT is ``gm`` over
+2π times the gate capacitance, ``cgg`` plus the overlap capacitance that the
+kit's model reports apart from it (``cgsol``, ``cgdol``). Without the overlaps
+it read 16 to 68% higher.
 
 .. list-table:: One 2 µm finger at its design current (``make study``)
    :header-rows: 1
@@ -82,28 +85,28 @@ and mirrored into a second finger held at ``|vds|`` of 0.3 V.
      - 20.9
      - 16.6
      - 95
-     - 438
+     - 307
    * - PMOS sources
      - 1
      - 0.75
      - 16.5
      - 13.3
      - 104
-     - 159
+     - 137
    * - folding sinks
      - 1
      - 1.75
      - 18.6
      - 13.9
      - 24
-     - 556
+     - 440
    * - NMOS cascodes
      - 0.5
      - 2.05
      - 20.8
      - 15.9
      - 19
-     - 1875
+     - 1115
 
 The plan asks for ``ft`` of 36 MHz at ss, 1.08 V and 125 °C into about 0.6 pF,
 that is ``gm = 2*pi*ft*C`` of 136 µS a side (thesis equation 4.7). With a tail of
@@ -248,9 +251,11 @@ The folding-node pole is the cascode's source conductance (``gm`` plus
 ``gmb``) over the capacitance at ``foldn``. ``core_op`` estimates it from the
 operating point. Its first version summed the devices' ``cdd``, ``css`` and
 ``cgg`` and read 357 MHz at tt. The kit's PSP model reports overlap capacitance
-apart from these (``cgdol``, ``cgsol``). On a single sink device at tt, ``cdd``
-plus ``cjd`` gave 10.3 fF where an AC run read 17.4 fF at the drain, and adding
-``cgdol`` gave 17.4 fF. ``core_op`` now adds the overlaps and ``gmb``.
+apart from these (``cgdol``, ``cgsol``). ``make study`` also reads the drain
+capacitance of one sink finger at 0.3 V with its gate held. At tt ``cdd`` plus
+``cjd`` gives 0.73 fF, an AC run reads 1.94 fF, and ``cdd`` plus ``cjd`` plus
+``cgdol`` gives 1.94 fF, with the same agreement at the other two corners.
+``core_op`` now adds the overlaps and ``gmb``.
 
 ``core_fold`` reads the pole directly. It holds both outputs at ``vdd/2`` and
 injects a small AC current at ``foldn`` (and, in a second instance, at

@@ -28,6 +28,14 @@ xdncas dncas dncas 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 vhncas hncas 0 {vds_hold}
 xmncas hncas dncas 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
+* sink finger whose drain is held through an inductor, so that an AC current sees only the drain
+* its gate copies the diode's voltage through a buffer, so that the gate is an AC ground
+egcap gcap 0 dnsink 0 1
+vhcap hcap 0 {vds_hold}
+lhcap hcap dcap 1e3
+iacap 0 dcap dc 0 ac 1
+xmcap dcap gcap 0 0 sg13_lv_nmos w=2u l=1u ng=1
+
 * supply header when off, PMOS L 0.3 um, gate at vdd and full supply across it
 xmphdr 0 vdd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
 
@@ -44,7 +52,7 @@ foreach case $cases
   let id = abs(@n.x{$case}.nsg13_lv_{$kind}[ids])
   let gm = @n.x{$case}.nsg13_lv_{$kind}[gm]
   let gds = @n.x{$case}.nsg13_lv_{$kind}[gds]
-  let cgg = @n.x{$case}.nsg13_lv_{$kind}[cgg]
+  let cgg = @n.x{$case}.nsg13_lv_{$kind}[cgg] + @n.x{$case}.nsg13_lv_{$kind}[cgsol] + @n.x{$case}.nsg13_lv_{$kind}[cgdol]
   let gm_id = gm / id
   let id_w = id / 2e-6
   let gm_gds = gm / gds
@@ -58,5 +66,14 @@ foreach case $cases
   echo "{$case}_vgs_mv = $&vgs_mv"
   echo "{$case}_vdsat_mv = $&vdsat_mv"
 end
+
+* drain capacitance from the operating point, without and with the overlap that the model reports apart
+let cap_cdd_ff = (@n.xmcap.nsg13_lv_nmos[cdd] + @n.xmcap.nsg13_lv_nmos[cjd]) * 1e15
+let cap_overlap_ff = cap_cdd_ff + @n.xmcap.nsg13_lv_nmos[cgdol] * 1e15
+echo "cap_cdd_ff = $&cap_cdd_ff"
+echo "cap_overlap_ff = $&cap_overlap_ff"
+ac lin 1 100meg 100meg
+let cap_ac_ff = imag(1 / v(dcap)) / (2 * pi * 1e8) * 1e15
+echo "cap_ac_ff = $&cap_ac_ff"
 .endc
 .end
