@@ -289,10 +289,8 @@ output's holding source, falls 3 dB below its value at 1 kHz.
      - 76.0
 
 The estimate lies 4 to 6% below the node pole that the AC run reads, inside
-the 20% that we hold it to. The signal path rolls off earlier. Above the
-booster's band the cascode's share of the injected current falls to about 0.84
-of its low-frequency value before the node pole is reached, so the 3 dB point
-lies at about 0.7 times the node pole. We hold the lower, signal-path figure to
+the 20% that we hold it to. The signal path rolls off earlier, at 0.70 to 0.71
+times the node pole at each corner, so we hold the lower, signal-path figure to
 DR4's three times ``ft``. On the schematic it is 4.5 times ``ft`` at
 ss_1v08_125c.
 
