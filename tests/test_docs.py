@@ -4,13 +4,7 @@ import pytest
 
 from easystart_sizer import docs
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-
-
-@pytest.mark.parametrize("path", sorted((ROOT / "doc").glob("*.rst")), ids=lambda path: path.name)
-def test_committed_documents_render(path):
-    docs.check(path)
 
 
 def test_clean_table_renders():

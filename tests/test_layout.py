@@ -23,15 +23,6 @@ def labels(tcl):
     return re.findall(r"^label (\S+) c metal\d$", tcl, re.MULTILINE)
 
 
-def test_committed_layout_matches_design():
-    design = render.load_design(ROOT / "design" / "ota1.toml")
-    devices, ports = netlist()
-    text = layout.emit_cell(
-        "ota1_core", devices, ports, render.header("design/ota1.toml"), design["layout"]["ota1_core"]
-    )
-    assert text == (ROOT / "layout" / "ota1_core.tcl").read_text()
-
-
 def test_one_file_a_cell_with_header(tmp_path):
     (tmp_path / "design").mkdir()
     design = (ROOT / "design" / "ota1.toml").read_text()

@@ -23,6 +23,10 @@ def load_design(path):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
 

@@ -14,8 +14,6 @@ class OutputError(OSError):
 
 def write_views(design_path, root="."):
     root = Path(root)
-    if not Path(design_path).is_file():
-        raise render.DesignError(f"{design_path}: no such design file")
     design = render.load_design(design_path)
     source = f"design/{Path(design_path).name}"
     block = Path(design_path).stem
