@@ -11,7 +11,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all views gen docs layout signoff test unit study clean
+.PHONY: all views gen docs tables charts layout signoff test unit study clean
 
 all: views layout signoff
 
@@ -22,6 +22,16 @@ views:
 gen:
 	@rm -rf build/gen
 	$(call timed,views,easystart-sizer views $(DESIGN) --out build/gen > /dev/null)
+
+# gm/ID tables: CI builds the set that the sizer reads, the charts need the default set
+TABLE_CORNERS ?= ci
+JOBS ?= $(shell nproc)
+
+tables:
+	$(call timed,tables,easystart-sizer tables --corners $(TABLE_CORNERS) --jobs $(JOBS))
+
+charts:
+	easystart-sizer charts --tables build/tables --out doc/gmid
 
 DOCS := $(wildcard doc/*.rst)
 
@@ -42,7 +52,7 @@ signoff: gen layout
 unit:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q)
 
-test: unit docs signoff
+test: tables unit docs signoff
 
 # single-finger operating points behind the first sizes, at the three corners
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib

@@ -93,17 +93,22 @@ covers a fault is not built yet, the table names that part.
      - medium
      - A PMOS pair at ``vdd/2`` has 15 mV of tail headroom at ss, -40 °C and
        1.08 V.
-     - Inputs at ``vcmi`` of 0.3 V. The headroom check of the sizer comes with
-       the gm/ID tables.
+     - Inputs at ``vcmi`` of 0.3 V. The default table set holds ss at -40 °C
+       and the other crossing corners, and so does the ci set that CI builds
+       for the sizer. The headroom check comes with the sizer.
      - ``signoff sim signoff/ota1.toml core_op --schematic --corner ss_1v08_125c
        --at temp=-40``: every margin positive, tail 199 mV, smallest 61 mV.
-       The sizer's unit test comes with the tables.
+       Grid part: ``tests/test_tables.py::test_default_set_holds_every_corner_and_crossing``.
+       The unit test of the headroom check comes with the sizer.
    * - DR11
      - medium
      - A 50 mV ``vds`` grid misses ``gm/gds`` by up to 22% where the 1.08 V
        stack sits.
-     - ``vds`` in 10 mV steps up to 0.4 V.
-     - Not built yet: the gm/ID tables and their unit test.
+     - ``vds`` in 10 mV steps up to 0.4 V and 50 mV above.
+     - ``tests/test_tables.py::test_default_grid_steps`` checks the steps.
+       ``tests/test_lookup.py::test_table_against_operating_point`` compares
+       the tables with ngspice at ``vds`` of 0.175 V at ss_125c for both
+       devices, within 2% (0.4% at most in the run of the gm/ID notes).
    * - DR12
      - medium
      - Narrow fingers carry less current density, so mixed finger widths
@@ -113,7 +118,9 @@ covers a fault is not built yet, the table names that part.
      - ``tests/test_render.py`` checks the finger width of every active device.
        ``core_op`` at tt: NMOS mirrors 0.98 to 1.00. PMOS mirrors 0.81 to 0.85,
        because the header drops 9 mV in front of them and not in front of the
-       bench's diode. The unit test against ngspice comes with the tables.
+       bench's diode. ``tests/test_lookup.py::test_device_of_2um_fingers``
+       compares devices of 3, 8 and 24 fingers of 2 µm with the tables,
+       within 2%.
 
 Views rebuilt from the design file
 ----------------------------------
