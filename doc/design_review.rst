@@ -108,7 +108,7 @@ covers a fault is not built yet, the table names that part.
      - ``tests/test_tables.py::test_default_grid_steps`` checks the steps.
        ``tests/test_lookup.py::test_table_against_operating_point`` compares
        the tables with ngspice at ``vds`` of 0.175 V at ss_125c for both
-       devices, within 2% (0.4% at most in the run of the gm/ID notes).
+       devices, within 2% (0.15% at most in the run of the gm/ID notes).
    * - DR12
      - medium
      - Narrow fingers carry less current density, so mixed finger widths

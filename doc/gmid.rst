@@ -5,9 +5,7 @@ The sizer works from tables of one 2 µm finger of ``sg13_lv_nmos`` and
 ``sg13_lv_pmos``, swept by ngspice over the kit's MOS corner library. A device is
 then a whole number of such fingers, so a size taken from a table is a finger
 count (``nf = id / (2 µm * id_w)``, rounded up). The tables are build products
-under ``build/tables/`` and are never committed. This note covers what a table
-holds, how to query it, how far its answers can be trusted, and what building
-the tables costs.
+under ``build/tables/`` and are never committed.
 
 What a table holds
 ------------------
@@ -15,7 +13,8 @@ What a table holds
 ``easystart-sizer tables`` writes one file for each device and corner,
 ``build/tables/{device}_{corner}.npz``. Each quantity is a float32 array over
 length, ``vsb``, ``vds`` and ``vgs``, in that order. All voltages and currents
-are magnitudes, so the PMOS tables read like the NMOS ones.
+are magnitudes, so the PMOS tables read like the NMOS ones. Only ``gm`` keeps
+the model's sign, because gate current turns it negative far below threshold.
 
 .. list-table:: Stored quantities, one finger
    :header-rows: 1
@@ -34,10 +33,11 @@ are magnitudes, so the PMOS tables read like the NMOS ones.
      - F
      - gate capacitances, with the model's gate overlap terms (``cgsol``,
        ``cgdol``) added, because the PSP model reports them apart
-   * - ``cdd``
+   * - ``cdd``, ``cjd``
      - F
-     - drain capacitance, intrinsic plus overlap plus drain junction
-   * - ``cgg_array`` and the other three
+     - drain capacitance (intrinsic plus overlap plus drain junction), and the
+       drain junction alone
+   * - ``cgg_array`` and the other four
      - F
      - the same capacitances a finger of a ten-finger device
    * - ``vth``, ``vdsat``
@@ -55,9 +55,13 @@ the PSP model binary. A table built from other model files is refused.
 The model puts part of the overlap and junction capacitance at a device's ends.
 An operating point at tt, l 0.5 µm, ``vgs`` 0.505 V and ``vds`` 0.175 V gave
 2.50 fF of gate overlap for a lone finger but 1.81 fF a finger in an
-eight-finger device, and the table's ``ft`` came out 7% low against that device.
+eight-finger device, and in the first run of the finger test the table's ``ft``
+came out 7% low against that device.
 So every sweep deck also holds a ten-finger device, and the lookup scales the
-capacitances to the finger count that it is given.
+capacitances to the finger count that it is given: the share of the ends falls
+as one over the finger count. The drain junction is scaled apart, because an
+even finger count shares every drain between two fingers, as the ten-finger
+device does, while an odd count leaves one unshared drain at an end.
 
 Grid and corners
 ----------------
@@ -166,10 +170,18 @@ holds the stored quantities and ``gm_id``, ``id_w`` (A/m, which is µA/µm),
 ``worst`` returns the corner's name with its value.
 
 Lengths must be grid nodes. ``id``, the conductances and the noise densities are
-interpolated on a log scale, since they are exponential in weak inversion,
-linearly in ``vgs`` and ``vds`` and quadratically through three ``vsb`` nodes,
-since the threshold bends with ``vsb``. A query off the grid, a length, device
-or corner with no table, or a ``gm/ID`` that the device does not reach raises an
+interpolated on a log scale, since they are exponential in weak inversion.
+Interpolation is linear in ``vgs`` and quadratic through three nodes in ``vds``
+and ``vsb``, because ``gm/gds`` bends across the 50 mV ``vds`` nodes and the
+threshold bends with ``vsb``.
+
+Each answer must lie above the ``gm/ID`` peak, found by walking down from the
+top of the ``vgs`` grid while ``gm/ID`` still rises. Below the peak the drain
+current is leakage and gate current, and ``gm`` there is noise at femtoamperes,
+which can put the raw ratio far above the thermal limit of ``1/UT``. A query
+below the peak
+of any table node that it uses, a query off the grid, a length, device or
+corner with no table, or a ``gm/ID`` that the device does not reach raises an
 error that names the table file and the range. Nothing is extrapolated.
 
 How well the tables agree with ngspice
@@ -180,18 +192,17 @@ default steps, lengths 0.5 and 10 µm, corners tt_27c, ss_125c and ss_m40c)
 with the same builder and compare it with ngspice operating points midway
 between grid nodes. In the run of 2026-12-22
 (``pytest -s -q tests/test_lookup.py tests/test_equations.py``) every point
-agreed within 0.4% in ``gm/ID``, ``id_w``, ``gm/gds`` and ``ft``, among them
+agreed within 0.15% in ``gm/ID``, ``id_w``, ``gm/gds`` and ``ft``, among them
 ``vds`` of 0.175 V at ss_125c for both devices. Devices drawn as 3, 8 and 24
-fingers of 2 µm agreed within 0.3%.
+fingers of 2 µm agreed within 0.1%, and the drain capacitance of 1, 2, 3, 8 and
+11 fingers within 1.6%.
 
-Two cases are listed misses. The tests are kept and marked as expected to fail:
-
-* ``gm/gds`` of a 10 µm PMOS at ss_m40c in weak inversion (``vgs`` 0.305 V), with
-  ``vds`` of 1.025 V and ``vsb`` of 0.45 V, reads 2.4% high, between the 50 mV
-  ``vds`` nodes. No sized device sits there.
-* The drain capacitance of a two-finger device reads 6.6% high, because two
-  fingers share one drain, which the 1/fingers scaling of the device's ends does
-  not follow. Three and eight fingers agree within 1%.
+One case is a listed miss. Its test is kept and marked as expected to fail, and
+``signoff/pending`` carries it as a project row. A 10 µm PMOS at ss_m40c with
+``vgs`` of 0.305 V, ``vds`` of 1.025 V and ``vsb`` of 0.45 V read ``gm/gds`` 2.4%
+high. The lookup now refuses that point, because it lies below the ``gm/ID``
+peak (0.32 V at the 0.3 V ``vsb`` node), so the case fails with an error
+instead. No sized device sits there.
 
 Equations
 ---------
@@ -270,17 +281,19 @@ last line of each run gives the figures.
      - 6
      - 312
      - 2,448,264
-     - 90 s
-     - 27,250
+     - 101 s
+     - 24,233
      - 131 MB
    * - default
      - 22
      - 1144
      - 8,976,968
-     - 365 s
-     - 24,627
+     - 436 s
+     - 20,584
      - 479 MB
 
 The ci set fits the 6-minute table stage of the CI budget with room to spare.
-A deck costs about half a CPU second (157 CPU seconds for the ci set, 649 for
-the default set, user and system time together).
+A deck costs about 0.6 to 0.7 CPU seconds (177 CPU seconds for the ci set, 791
+for the default set, user and system time together). On all eight cores of this
+machine (``easystart-sizer tables --corners default``, eight jobs) the default
+set took 128 s.

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from conftest import operating_point
 
-from easystart_sizer.lookup import Lookup
+from easystart_sizer.lookup import Lookup, peak_index
 from easystart_sizer.tables import TableError
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -50,8 +50,8 @@ def test_table_against_operating_point(small_tables, tmp_path, device, corner, l
 
 @pytest.mark.xfail(
     strict=True,
-    reason="listed miss: gm/gds of a 10 um PMOS in weak inversion at vds 1.025 V, vsb 0.45 V, ss -40 C"
-    " reads 2.4% high, between the 50 mV vds nodes",
+    reason="listed miss: a 10 um PMOS at ss -40 C, vgs 0.305 V, vds 1.025 V, vsb 0.45 V read gm/gds 2.4% high;"
+    " the lookup now refuses the point, which lies below the gm/ID peak of its vsb nodes",
 )
 def test_long_pmos_weak_inversion_high_vds(small_tables, tmp_path):
     args = (PMOS, "ss_m40c", 10.0, 0.305, 1.025, 0.45)
@@ -71,13 +71,7 @@ def test_device_of_2um_fingers(small_tables, tmp_path, device, fingers):
     assert all(abs(error) < 0.02 for error in errors.values()), errors
 
 
-@pytest.mark.parametrize("fingers", [
-    1,
-    pytest.param(2, marks=pytest.mark.xfail(strict=True, reason="listed miss: the 1/fingers share of the"
-                                            " device ends misses the shared drain of two fingers, cdd reads high")),
-    3,
-    8,
-])
+@pytest.mark.parametrize("fingers", [1, 2, 3, 8, 11])
 def test_drain_capacitance_of_fingers(small_tables, tmp_path, fingers):
     table = Lookup(small_tables).at_vgs(NMOS, "tt_27c", 0.5, 0.175, 0.0, 0.505, fingers=fingers)
     drawn = operating_point(tmp_path, NMOS, "tt_27c", 0.5, 0.505, 0.175, 0.0, width_um=2.0 * fingers, fingers=fingers)
@@ -100,7 +94,7 @@ def test_inverse_against_operating_point(small_tables, tmp_path, device, corner,
 
 
 @pytest.mark.parametrize("field, value, inside", [
-    ("vgs", -0.001, False), ("vgs", 0.001, True), ("vgs", 1.319, True), ("vgs", 1.321, False),
+    ("vgs", -0.001, False), ("vgs", 1.319, True), ("vgs", 1.321, False),
     ("vds", 0.009, False), ("vds", 0.011, True), ("vds", 1.349, True), ("vds", 1.351, False),
     ("vsb", -0.001, False), ("vsb", 0.001, True), ("vsb", 0.599, True), ("vsb", 0.601, False),
 ])
@@ -112,6 +106,17 @@ def test_grid_edges(small_tables, field, value, inside):
     else:
         with pytest.raises(TableError, match=rf"sg13_lv_nmos_tt_27c\.npz: {field} .* is outside"):
             query()
+
+
+@pytest.mark.parametrize("device, corner", [(NMOS, "tt_27c"), (PMOS, "ss_m40c")])
+def test_below_the_gm_id_peak(small_tables, device, corner):
+    lookup = Lookup(small_tables)
+    curve = lookup.curve(device, corner, 10.0, 0.5, 0.6)
+    peak = curve["vgs"][peak_index(curve["gm_id"])]
+    assert 0.0 < peak < 0.5
+    assert lookup.at_vgs(device, corner, 10.0, 0.5, 0.6, peak + 0.001)["gm_id"] > 10
+    with pytest.raises(TableError, match=r"vgs .* is below the .* V where gm/ID peaks"):
+        lookup.at_vgs(device, corner, 10.0, 0.5, 0.6, peak - 0.001)
 
 
 def test_gm_id_edges(small_tables):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from conftest import CASES
 
-from easystart_sizer import cli, tables
+from easystart_sizer import cli, render, tables
 from easystart_sizer import kit as kits
 
 
@@ -19,6 +19,7 @@ def test_default_grid_steps():
     assert np.allclose(np.diff(grid.vgs), 0.01) and grid.vgs[0] == 0 and grid.vgs[-1] == pytest.approx(1.32)
     assert grid.vsb == (0.0, 0.15, 0.3, 0.6)
     assert grid.lengths_um[0] == 0.13 and grid.lengths_um[-1] == 10.0 and 11 <= len(grid.lengths_um) <= 14
+    assert grid.finger_um == render.FINGER_UM and grid.devices == render.MODELS
 
 
 def test_default_set_holds_every_corner_and_crossing():

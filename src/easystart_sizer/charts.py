@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .lookup import Lookup
+from .lookup import Lookup, peak_index
+from .render import MODELS
 
-DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 10.0)
 CORNERS = ("tt_27c", "ss_125c", "ff_m40c", "ss_m40c", "ff_125c")
 CORNER_LENGTH_UM = 1.0
@@ -18,15 +18,13 @@ PANELS = (
     ("gm_gds", "gm/gds", True),
 )
 COMMAND = "easystart-sizer charts"
-
-
 GM_ID_LOW = 3.0
 
 
 def falling_part(curve):
     """The curve from its gm/ID peak up in vgs, where gm/ID is a single-valued axis."""
     gm_id = curve["gm_id"]
-    start = int(np.argmax(gm_id))
+    start = peak_index(gm_id)
     keep = np.arange(len(gm_id)) >= start
     keep &= gm_id >= GM_ID_LOW
     return {name: values[keep] for name, values in curve.items()}
@@ -61,7 +59,7 @@ def draw_charts(tables, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for device in DEVICES:
+    for device in MODELS:
         short = device.split("_")[-1]
         lines = [
             (f"l = {length:g} um", falling_part(lookup.curve(device, "tt_27c", length, VDS, VSB)))

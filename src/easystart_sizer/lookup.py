@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kits
+from .render import MODELS
 from .tables import ARRAY_FINGERS, QUANTITIES, TableError, table_path
 
 BOLTZMANN = 1.380649e-23
@@ -79,12 +80,25 @@ def bracket(axis, value, what, table):
     return index, float(np.clip(weight, 0.0, 1.0))
 
 
-def mix(first, second, weight, logarithmic):
+def nodes(axis, value, what, table, quadratic):
+    """Grid nodes and weights for a value: linear, or quadratic through three nodes."""
+    index, weight = bracket(axis, value, what, table)
     if weight == 0.0:
-        return first
-    if logarithmic:
-        return np.exp((1 - weight) * np.log(np.maximum(first, TINY)) + weight * np.log(np.maximum(second, TINY)))
-    return (1 - weight) * first + weight * second
+        return [(index, 1.0)]
+    if weight == 1.0:
+        return [(index + 1, 1.0)]
+    if not quadratic or len(axis) < 3:
+        return [(index, 1 - weight), (index + 1, weight)]
+    first = index if index + 2 < len(axis) else len(axis) - 3
+    chosen = range(first, first + 3)
+    result = []
+    for node in chosen:
+        factor = 1.0
+        for other in chosen:
+            if other != node:
+                factor *= (value - axis[other]) / (axis[node] - axis[other])
+        result.append((node, float(factor)))
+    return result
 
 
 def combine(weighted):
@@ -100,6 +114,17 @@ def combine(weighted):
     return result
 
 
+def peak_index(gm_id):
+    """Where gm/ID stops rising as vgs falls from the top of the grid.
+
+    Below that, leakage and gate current set the current, and gm there is noise.
+    """
+    start = len(gm_id) - 1
+    while start > 0 and gm_id[start - 1] > gm_id[start]:
+        start -= 1
+    return start
+
+
 def finger_capacitance(lone, array, fingers):
     """Capacitance a finger of a device of that many fingers, from a lone finger and a wide device.
 
@@ -109,6 +134,18 @@ def finger_capacitance(lone, array, fingers):
     return lone - end + end / fingers
 
 
+def drain_capacitance(values, fingers):
+    """cdd a finger, with the drain junction apart.
+
+    An even count of fingers shares every drain between two fingers, as in the wide device,
+    while an odd count leaves one unshared drain at an end.
+    """
+    rest = finger_capacitance(values["cdd"] - values["cjd"], values["cdd_array"] - values["cjd_array"], fingers)
+    if fingers % 2 == 0:
+        return rest + values["cjd_array"]
+    return rest + finger_capacitance(values["cjd"], values["cjd_array"], fingers)
+
+
 def figures(values, meta, fingers=1):
     """Ratios of one finger from its stored quantities."""
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
@@ -116,8 +153,9 @@ def figures(values, meta, fingers=1):
     id_ = values["id"]
     gm = values["gm"]
     result = dict(values)
-    for name in ("cgg", "cgs", "cgd", "cdd"):
+    for name in ("cgg", "cgs", "cgd"):
         result[name] = finger_capacitance(values[name], values[f"{name}_array"], fingers)
+    result["cdd"] = drain_capacitance(values, fingers)
     result["gm_id"] = gm / id_
     result["id_w"] = id_ / (meta["finger_um"] * 1e-6)
     result["ft"] = gm / (2 * math.pi * result["cgg"])
@@ -145,8 +183,8 @@ class Lookup:
         return f"{match['process']}_{match['temp']}" if match else corner
 
     def table(self, device, corner):
-        if device not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            raise TableError(f"no tables for device {device} (sg13_lv_nmos and sg13_lv_pmos only)")
+        if device not in MODELS:
+            raise TableError(f"no tables for device {device} ({' and '.join(MODELS)} only)")
         corner = self.corner_name(corner)
         key = (device, corner)
         if key not in self.tables:
@@ -163,39 +201,18 @@ class Lookup:
 
     def node_curve(self, table, length_index, vsb_index, vds):
         """Stored quantities over the vgs grid at one vsb node, interpolated in vds."""
-        index, weight = bracket(table.vds, vds, "vds", table)
-        return {
-            name: mix(array[length_index, vsb_index, index], array[length_index, vsb_index, index + 1], weight,
-                      name in LOGARITHMIC)
-            for name, array in table.data.items()
-        }
-
-    def vsb_nodes(self, table, vsb):
-        """Grid nodes and weights for vsb: quadratic through three nodes, since vth bends with vsb."""
-        index, weight = bracket(table.vsb, vsb, "vsb", table)
-        if weight == 0.0:
-            return [(index, 1.0)]
-        if weight == 1.0:
-            return [(index + 1, 1.0)]
-        if len(table.vsb) < 3:
-            return [(index, 1 - weight), (index + 1, weight)]
-        first = min(max(index - 1, 0), len(table.vsb) - 3) if index + 2 >= len(table.vsb) else index
-        nodes = range(first, first + 3)
-        result = []
-        for node in nodes:
-            others = [other for other in nodes if other != node]
-            factor = 1.0
-            for other in others:
-                factor *= (vsb - table.vsb[other]) / (table.vsb[node] - table.vsb[other])
-            result.append((node, float(factor)))
-        return result
+        weighted = [
+            ({name: array[length_index, vsb_index, index] for name, array in table.data.items()}, weight)
+            for index, weight in nodes(table.vds, vds, "vds", table, True)
+        ]
+        return combine(weighted)
 
     def node_curves(self, device, corner, length_um, vds, vsb):
         """The table and its curves at the vsb nodes that a query needs, with their weights."""
         table = self.table(device, corner)
         length_index = self.length_index(table, length_um)
-        nodes = self.vsb_nodes(table, vsb)
-        return table, [(index, weight, self.node_curve(table, length_index, index, vds)) for index, weight in nodes]
+        chosen = nodes(table.vsb, vsb, "vsb", table, True)
+        return table, [(index, weight, self.node_curve(table, length_index, index, vds)) for index, weight in chosen]
 
     def curve(self, device, corner, length_um, vds, vsb, fingers=1):
         """Every figure over the vgs grid at one length, vds and vsb."""
@@ -206,11 +223,9 @@ class Lookup:
 
     @staticmethod
     def stored_at(table, curve, vgs):
-        index, weight = bracket(table.vgs, vgs, "vgs", table)
-        values = {
-            name: float(mix(curve[name][index], curve[name][index + 1], weight, name in LOGARITHMIC))
-            for name in QUANTITIES
-        }
+        chosen = nodes(table.vgs, vgs, "vgs", table, False)
+        weighted = [({name: curve[name][index] for name in QUANTITIES}, weight) for index, weight in chosen]
+        values = {name: float(value) for name, value in combine(weighted).items()}
         values["vgs"] = float(vgs)
         return values
 
@@ -223,26 +238,33 @@ class Lookup:
     def at_vgs(self, device, corner, length_um, vds, vsb, vgs, fingers=1):
         """Figures of one finger at a gate-source voltage."""
         table, curves = self.node_curves(device, corner, length_um, vds, vsb)
+        bracket(table.vgs, vgs, "vgs", table)
+        for index, _, curve in curves:
+            peak = table.vgs[self.branch(table, curve)[0]]
+            if vgs < peak:
+                raise TableError(
+                    f"{table.path}: vgs {vgs:g} is below the {peak:g} V where gm/ID peaks in {table.name} at"
+                    f" l {length_um:g} um, vds {vds:g} V, vsb {table.vsb[index]:g} V, where leakage sets the current"
+                )
         points = [(self.stored_at(table, curve, vgs), weight) for _, weight, curve in curves]
         return self.result(points, table, fingers)
 
     @staticmethod
-    def branch(curve):
-        """The falling part of gm/ID against vgs, from its peak up."""
+    def branch(table, curve):
+        """gm/ID against vgs and where its falling part, up to the top of the grid, starts."""
         gm_id = curve["gm"] / curve["id"]
-        start = int(np.argmax(gm_id))
-        stop = start + 1
-        while stop < len(gm_id) and gm_id[stop] < gm_id[stop - 1]:
-            stop += 1
-        return start, stop, gm_id
+        start = peak_index(gm_id)
+        if start > len(gm_id) - 2:
+            raise TableError(f"{table.path}: gm/ID of {table.name} does not fall with vgs at this bias")
+        return start, gm_id
 
     def gm_id_range(self, device, corner, length_um, vds, vsb):
         """Least and greatest gm/ID that the tables can answer at this bias."""
-        _, curves = self.node_curves(device, corner, length_um, vds, vsb)
+        table, curves = self.node_curves(device, corner, length_um, vds, vsb)
         lows, highs = [], []
         for _, _, curve in curves:
-            start, stop, gm_id = self.branch(curve)
-            lows.append(gm_id[stop - 1])
+            start, gm_id = self.branch(table, curve)
+            lows.append(gm_id[-1])
             highs.append(gm_id[start])
         return float(max(lows)), float(min(highs))
 
@@ -251,14 +273,14 @@ class Lookup:
         table, curves = self.node_curves(device, corner, length_um, vds, vsb)
         points = []
         for index, weight, curve in curves:
-            start, stop, ratio = self.branch(curve)
-            low, high = ratio[stop - 1], ratio[start]
+            start, ratio = self.branch(table, curve)
+            low, high = ratio[-1], ratio[start]
             if not low <= gm_id <= high:
                 raise TableError(
                     f"{table.path}: gm/ID {gm_id:g} is outside the {low:.3g} to {high:.3g} that {table.name}"
                     f" reaches at l {length_um:g} um, vds {vds:g} V, vsb {table.vsb[index]:g} V"
                 )
-            falling = ratio[start:stop]
+            falling = ratio[start:]
             step = int(np.clip(np.searchsorted(-falling, -gm_id, side="left") - 1, 0, len(falling) - 2))
             first, second = falling[step], falling[step + 1]
             share = math.log(first / gm_id) / math.log(first / second)

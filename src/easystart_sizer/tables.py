@@ -12,11 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kits
+from .render import environment
 
 GRID_FILE = Path(__file__).parent / "tables.toml"
 TEMPLATE = "tables/sweep.sp.j2"
 
-# stored quantities of one finger, magnitudes for either device
+# stored quantities of one finger, magnitudes for either device but gm, which keeps its sign
 QUANTITIES = {
     "id": "A",
     "gm": "S",
@@ -26,6 +27,7 @@ QUANTITIES = {
     "cgs": "F",
     "cgd": "F",
     "cdd": "F",
+    "cjd": "F",
     "vth": "V",
     "vdsat": "V",
     "sth": "A^2/Hz",
@@ -34,6 +36,7 @@ QUANTITIES = {
     "cgs_array": "F",
     "cgd_array": "F",
     "cdd_array": "F",
+    "cjd_array": "F",
 }
 SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss", "sid", "sfl")
 CAPACITANCES = ("cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd")
@@ -132,8 +135,6 @@ def table_path(folder, device, corner):
 
 
 def deck_text(grid, deck, library):
-    from .render import environment
-
     section, temp = grid.corners[deck.corner]
     sign = -1 if deck.device.endswith("pmos") else 1
     return environment().get_template(TEMPLATE).render(
@@ -165,6 +166,7 @@ def capacitances(values, scale=1.0):
         "cgs": (values["cgs"] + values["cgsol"]) / scale,
         "cgd": (values["cgd"] + values["cgdol"]) / scale,
         "cdd": (values["cdd"] + values["cgdol"] + values["cjd"]) / scale,
+        "cjd": values["cjd"] / scale,
     }
 
 
@@ -188,6 +190,8 @@ def read_deck(raw_path, grid, deck):
         for key, wave in group.items():
             if wave.size != shape[0] * shape[1]:
                 raise TableError(f"deck {deck.name}: {key} has {wave.size} points, the grid {shape[0] * shape[1]}")
+            if not np.all(np.isfinite(wave)):
+                raise TableError(f"deck {deck.name}: {key} holds values that are not finite")
             group[key] = wave.reshape(shape)
     if not np.allclose(sign * values["g"], grid.vgs[None, :], atol=1e-6) or not np.allclose(
         sign * values["d"], grid.vds[:, None], atol=1e-6
@@ -195,7 +199,8 @@ def read_deck(raw_path, grid, deck):
         raise TableError(f"deck {deck.name}: swept voltages in {raw_path} differ from the grid")
     result = {
         "id": np.abs(values["ids"]),
-        "gm": np.abs(values["gm"]),
+        # gm keeps its sign, since gate leakage turns it negative deep below threshold
+        "gm": values["gm"],
         "gds": np.abs(values["gds"]),
         "gmb": np.abs(values["gmb"]),
         "vth": np.abs(values["vth"]),
