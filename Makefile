@@ -5,13 +5,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN := design/ota1.toml
-CELLS := ota1_core
+CELLS := ota1_core bias_gen ota1
 ROOT := $(CURDIR)
 
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all views gen docs tables charts layout signoff test unit study clean
+.PHONY: all views gen docs tables charts layout signoff test unit study study-fingers study-bias clean
 
 all: views layout signoff
 
@@ -40,11 +40,16 @@ docs:
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl mk/gds.tcl
+# the top cell sources its subcells' scripts, after their own builds and checks
+build/gds/ota1.gds: build/gds/ota1_core.gds build/gds/bias_gen.gds
+
+build/gds/%.gds: layout/%.tcl mk/gds.tcl mk/extblock.py
+	@rm -rf build/mag/$*
 	@mkdir -p build/gds build/mag/$*
 	@rm -f $@
 	$(call timed,layout $*,cd build/mag/$* && CELL=$* ROOT=$(ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/mk/gds.tcl > ../$*.log 2>&1 && grep "magic drc" ../$*.log)
 	@test -s $@ || { echo "layout $*: Magic wrote no GDS, see build/mag/$*.log"; exit 1; }
+	$(call timed,extblock $*,klayout -b -r mk/extblock.py -rd gds=$@ || { rm -f $@; exit 1; })
 
 signoff: gen layout
 	$(call timed,signoff,signoff run signoff/ota1.toml)
@@ -55,19 +60,40 @@ unit:
 test: tables unit docs signoff
 
 # single-finger operating points behind the first sizes, at the three corners
-MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+MOS_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+RES_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib
+CAP_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib
 CORNERS := tt:1.2:27 ss:1.08:125 ff:1.32:-40
+# bias generator over temperature and resistor corner: process, resistors, supply, temperature
+BIAS_CASES := tt:typ:1.2:27 tt:typ:1.2:-40 tt:typ:1.2:125 ss:wcs:1.08:125 ff:bcs:1.32:-40 \
+    ss:bcs:1.08:125 ff:bcs:1.08:125 ss:wcs:1.08:-40 ff:wcs:1.08:-40
 
-study:
+study: study-fingers study-bias
+
+study-fingers:
 	@mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
 	for corner in $(CORNERS); do \
 	    set -- $$(echo $$corner | tr : ' '); \
 	    { head -n 1 study/finger_op.sp; \
-	      echo ".lib $(MODELS) mos_$$1"; echo ".temp $$3"; echo ".param vdd = $$2"; \
+	      echo ".lib $(MOS_MODELS) mos_$$1"; echo ".temp $$3"; echo ".param vdd = $$2"; \
 	      tail -n +2 study/finger_op.sp; } > build/study/finger_op_$$1.sp; \
 	    (cd build/study && ngspice -b finger_op_$$1.sp > finger_op_$$1.log 2>&1) || exit 1; \
 	    echo "== $$1 $$2 V $$3 C"; grep " = " build/study/finger_op_$$1.log | grep -v "^\." ; \
+	done
+
+study-bias:
+	@mkdir -p build/study/bias
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/bias/
+	for case in $(BIAS_CASES); do \
+	    set -- $$(echo $$case | tr : ' '); \
+	    name=bias_op_$$1_$$2_$$3_$$4; \
+	    { head -n 1 study/bias_op.sp; \
+	      echo ".lib $(MOS_MODELS) mos_$$1"; echo ".lib $(RES_MODELS) res_$$2"; echo ".lib $(CAP_MODELS) cap_$$2"; \
+	      echo ".temp $$4"; echo ".param vdd = $$3"; \
+	      tail -n +2 study/bias_op.sp; } > build/study/bias/$$name.sp; \
+	    (cd build/study/bias && ngspice -b $$name.sp > $$name.log 2>&1) || exit 1; \
+	    echo "== $$1 MOS, $$2 resistors, $$3 V, $$4 C"; grep " = " build/study/bias/$$name.log | grep -v "^\." ; \
 	done
 
 clean:

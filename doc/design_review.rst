@@ -19,25 +19,33 @@ covers a fault is not built yet, the table names that part.
      - high
      - A wake figure taken against the same run's final value reads a reference
        stuck at zero current as settled, so ``startup_removed`` cannot fail.
-     - The ``wake`` bench will hold a reference run kicked into the live state,
-       and stuck means below 10% of it.
-     - Not built yet: the ``wake`` bench and the ``startup_removed`` fault entry
-       come with the bias generator. Listed in ``signoff/pending``.
+     - The ``wake`` bench holds a reference run kicked into the live state by a
+       2 µA pull on ``pbias`` for 100 ns, and stuck means below 10% of it.
+     - ``signoff sim signoff/ota1.toml wake --schematic --samples 0`` on a copy
+       with ``tests/faults/startup_removed.patch`` applied: 4, 2 and 4 stuck
+       cycles at the three corners (design notes of ota1). The fault entries
+       ``startup_removed`` and ``startup_removed_wake`` in every ``signoff
+       run``. ``tests/test_wake.py`` reads a recorded run that never starts
+       (``tests/cases/wake_stuck``) and finds every cycle stuck.
    * - DR2
      - high
      - Starting the wake bench with every bias node at 0 V turns the PMOS
        mirrors on, so the reference starts without its start-up device.
-     - The cycled run will start from the zero-current state by ``.ic`` on the
-       labelled lines and plates, and the design file will state each plate's rail.
-     - Not built yet: ``bias_gen`` and the ``wake`` bench. Listed.
+     - The cycled run starts from the zero-current state by ``.ic`` on the
+       labelled lines, which carry the storage capacitors' top plates. The
+       design file states each bottom plate's rail.
+     - The same fault run, at all three corners, on the schematic and in the
+       sign-off run's fault entries on the extracted netlist.
    * - DR3
      - high
      - Separate bias and OTA currents cannot be measured on the extracted top
        cell, and a voided run is no catch.
-     - Wake figures will use only the ``vdd`` current, the outputs and bias lines
-       labelled in the top cell. ``ota1_core`` already takes its bias lines as
-       ports.
-     - Not built yet: the top cell ``ota1``. Listed.
+     - Wake figures use only the ``vdd`` current, the outputs and the bias lines
+       ``nbias``, ``pbias``, ``pcas``, ``nref`` and ``nstart``, labelled in the
+       top cell ``ota1``.
+     - The fault entries of ``signoff run`` simulate ``wake`` on the extracted
+       netlist with the patch and end with figures (``t_wake_us`` of 2.5 µs,
+       2 to 4 stuck cycles) and no voided run, as do the clean runs.
    * - DR4
      - high
      - Plain NMOS cascodes reach only 54.6 dB and 25.7 MHz at ss_1v08_125c.
@@ -55,20 +63,23 @@ covers a fault is not built yet, the table names that part.
      - A switched-capacitor CMFB and storage capacitors leave the 2 µs wake
        row without a budget.
      - Continuous-time CMFB (a differential-difference pair). Storage
-       capacitors are sized with the bias generator.
+       capacitors of 0.075 to 0.15 pF, under 0.5 pF a µA of their branch
+       (design notes of the bias generator).
      - ``core_power``: the core's common mode settles to 1% in 203 to 277 ns
-       from a discharged state on the schematic. A hand estimate gives 198 ns
-       at tt against 231 ns simulated, and shows that the ``pbias`` line's
-       recovery from the header's kick sets the time, not the CMFB (design
-       notes of ota1). The ``wake`` rows come with the top cell.
+       from a discharged state on the schematic, with a hand estimate of 198 ns
+       at tt against 231 ns (design notes of ota1). The ``wake`` and
+       ``wake_mismatch`` rows in every ``signoff run``: 0.62 to 1.07 µs at the
+       corners and 0.81 to 0.89 µs over 20 samples on the extracted top cell.
    * - DR6
      - high
      - The benches' CPU time had no budget.
      - Each stage of ``make test`` prints its elapsed time, and the design notes
        keep the CPU seconds per simulated µs.
      - ``.ci/run`` prints every stage's time. ``core_power`` on the
-       RC-extracted netlist: about 5.5 CPU seconds per µs, against 2.4 with
-       capacitance alone (design notes of ota1).
+       RC-extracted netlist: about 5.5 CPU seconds per µs at 1 ns steps,
+       against 2.4 with capacitance alone. ``wake`` on the extracted top cell
+       with steps of up to 20 ns: 0.96 CPU seconds per µs (design notes of
+       ota1).
    * - DR7
      - medium
      - With a switched-capacitor CMFB, ``.op`` puts the outputs near ``vdd`` and
@@ -87,8 +98,13 @@ covers a fault is not built yet, the table names that part.
      - medium
      - A self-biased reference with poly resistors rises 1.42 times at hot
        best-case passives, a crossing that the locked corners never pair.
-     - A bias current designed flat over temperature, checked at the crossings.
-     - Not built yet: ``bias_gen`` and the crossing study. Listed.
+     - A threshold-referenced bias current, flat over temperature (the sense
+       device near its zero-temperature-coefficient point across rppd).
+     - ``make study-bias``: at tt the reference moves by +3% and -4% between
+       -40 and 125 °C, and the whole block draws 45.3 µA at its worst, ss with
+       best-case resistors at 1.08 V and 125 °C (design notes of the bias
+       generator). The ``integrator`` and ``ac`` benches at the crossings come
+       with those benches and the crossing study, listed.
    * - DR10
      - medium
      - A PMOS pair at ``vdd/2`` has 15 mV of tail headroom at ss, -40 °C and
@@ -150,21 +166,26 @@ shortest simulation that shows a case was run where its part exists.
        The reference can then restart at a few nA, above the start-up trip
        point, and take more than 2 µs, while the bench tests only full and empty
        plates.
-     - Not built yet. The ``wake`` bench must preset the labelled plates to
-       several partial charges, one just on the live side of the trip point.
-       Project row ``wake_partial``, listed.
+     - Met. The ``wake`` bench presets the labelled lines and plates to five
+       partial charges (0.5 to 0.9 of the way to live), which bracket the
+       start-up device's trip point near 0.65 at tt. Project row
+       ``wake_partial``: 0.52 to 0.94 µs on the extracted top cell.
    * - 2
      - The wake figure checks only total current and common mode, so a cascode
        line still charging can pass.
-     - Not built yet. ``t_wake_us`` must also wait for every labelled bias line
-       to stay within the voltage that equals 1% of its branch current. Carried
-       in the pending reason of ``wake``.
+     - Met. ``t_wake_us`` also waits for every labelled line to stay within
+       ``wake_band`` times n·kT/q, the error that moves a weak-inversion
+       device's current by 1% (``tests/test_wake.py`` holds a case where a
+       late line sets the time).
    * - 3
      - The supply ramp comes after live cycles, so charge left on the plates
        starts the reference, and a dead first power-up can pass.
-     - Not built yet. A separate ramp run from empty capacitors with ``en``
-       following ``vdd``, fast and slow. Start-up must not need an ``en`` edge.
-       Project row ``startup_ramp``, listed.
+     - Met. The ``ramp`` bench powers up from empty capacitors with ``en``
+       following ``vdd``, in 10 ns and in 100 µs. Project row ``startup_ramp``:
+       not stuck at any corner. With the start-up device removed
+       (``signoff sim signoff/ota1.toml ramp --schematic`` on a patched copy)
+       the 10 ns ramp stays stuck at all three corners, and at ff_1v32_m40c
+       the 100 µs ramp too.
    * - 4
      - Two integration steps of one sign leave the outputs 0.2 V from ``vcm`` a
        side, where the CMFB pair and the cascodes run out of range.
@@ -174,7 +195,7 @@ shortest simulation that shows a case was run where its part exists.
    * - 5
      - Open-loop ``ac`` and ``wake`` benches saturate under offset, so the
        mismatch rows measure a saturated stage.
-     - The core benches already hold the outputs with a DC servo. The top
-       cell's ``ac`` and ``wake`` benches must find each sample's offset with a
-       servo and apply it as a fixed source. Carried in the pending reasons of
-       the mismatch rows.
+     - The core benches hold the outputs with a DC servo. The ``wake`` and
+       ``ramp`` benches find each sample's offset with a servo in a first
+       operating point and apply it as a fixed source. The ``ac`` bench comes
+       with its issue, carried in the pending reasons of its mismatch rows.

@@ -5,7 +5,9 @@ ota1 drives the first integrator of a second-order incremental modulator. It is
 powered down between conversions, so its core must reach its operating point
 quickly when ``en`` rises and draw almost nothing while ``en`` is low. This note
 covers the core cell, ``ota1_core``, from its first sizes to its extracted
-sign-off. The bias generator and the top cell come later.
+sign-off, and the top cell ``ota1``, which joins the core with its bias
+generator ``bias_gen`` (design notes of the bias generator) and is woken from
+power-down on every conversion.
 
 Core
 ----
@@ -350,10 +352,10 @@ current into a common-mode error of 1/G. The common mode is within 1%
 The estimate takes one figure from the same run, the size of the kick, and
 depends on it only through the logarithm.
 
-The bias generator must therefore hold its PMOS lines steady when ``vddi`` is
-switched, either with storage capacitance large against these 496 fF or with
-its PMOS diodes behind the same switched rail. This is carried into the bias
-generator issue, together with the header drop below.
+The bias generator therefore has to bring ``pbias`` back quickly after the
+header switches. In ``bias_gen`` the line is held by the reference's own PMOS
+diode with only 75 fF of storage, and the wake bench below shows the whole
+block settled to 1% in under 1.1 µs.
 
 Saturation margins at ss, 1.08 V and -40 °C (DR10)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -424,9 +426,9 @@ the bench's one-finger diode.
 The NMOS mirrors agree within 2%. The PMOS mirrors read low because their
 sources sit on ``vddi`` while the bench's diode sits on ``vdd``. ``core_op``
 prints the header's drop, 9.0 mV at 32 µA, and at a gm/ID of 16.5 that takes
-about 14% off the current. In the top cell the bias generator's PMOS diodes must sit behind the
-same switched rail, or the header must be widened. This is carried into the
-bias generator issue.
+about 14% off the current. The bias generator keeps this balance, because its
+own header drops 4.6 mV at tt, so the core's PMOS sources run close to the
+currents with which the core was signed off.
 
 Supply current with the core disabled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -516,6 +518,178 @@ With capacitance alone it had taken 2.4 CPU seconds per µs, so the resistors
 more than double the cost of a transient. Its common mode settles to 1% in
 324 ns there, against 231 ns on the schematic. The extracted ``pbias`` net
 carries 69 fF of wiring, which lengthens the recovery described above.
+
+Top cell
+--------
+
+``ota1`` holds ``bias_gen`` and ``ota1_core`` side by side, the generator on
+the left. The nets that they share (``vdd``, ``vss``, ``en``, ``nbias``,
+``pbias``, ``pcas``) leave each cell on its Metal3 tracks and cross on Metal5.
+The bias lines and the reference's two inner lines (``nref``, ``nstart``) are
+nets of the top cell and are labelled there, so the benches can probe and
+initialise them on the extracted netlist and under a layout fault. ``vcmi``
+connects to nothing inside the block. It is a pin on a Metal3 stub for the
+integrator's switches, and LVS accepts it. ``layout/ota1.tcl`` draws the two
+subcells again from their own scripts and places them, and ``make layout``
+writes ``build/gds/ota1.gds``. The cell is 18,820 µm².
+
+.. list-table:: Ports of ``ota1``
+   :header-rows: 1
+
+   * - port
+     - type
+     - description
+   * - ``vdd``
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+   * - ``vss``
+     - ground
+     - the one substrate ground
+   * - ``en``
+     - input
+     - high while a conversion runs, low powers the block down
+   * - ``inp``, ``inn``
+     - input
+     - OTA inputs, the integrator summing nodes, at ``vcmi``
+   * - ``outp``, ``outn``
+     - output
+     - OTA outputs
+   * - ``vcm``
+     - input
+     - output common-mode reference, ``vdd/2``
+   * - ``vcmi``
+     - input
+     - input common-mode reference, about 0.3 V, passed through
+
+``signoff run signoff/ota1.toml`` (the run of 2026-12-22 described below)
+passed ``drc``, ``lvs`` and ``pex`` on all three cells. With RC extraction the
+extracted wiring is 296 fF in ``bias_gen``, 547 fF in ``ota1_core`` and 862 fF
+in ``ota1``.
+
+Wake-up
+~~~~~~~
+
+The ``wake`` bench holds two runs in one deck. The reference run starts with
+``en`` high, and a current source in the bench pulls 2 µA out of ``pbias`` for
+100 ns to kick the reference live whether or not it has a start-up device. Its
+supply current, output common mode and bias lines, averaged over the last
+0.2 µs of 4 µs, are the expected values. The cycled run starts from the true
+zero-current state, set by ``.ic`` on the labelled lines (``pbias`` and
+``pcas`` at ``vdd``, ``nbias``, ``nref`` and ``nstart`` at ``vss``). The
+storage capacitors' top plates are on these lines and their bottom plates on
+the rails, so this empties them too. ``en`` is high for 2.5 µs, low for
+0.2 µs, high for 2.5 µs, low for 20 µs and high for 2.5 µs. Then ``vdd`` drops
+to 0 for 1 µs and ramps back in 1 µs with ``en`` following it, and a last
+2.5 µs on time follows. Five more runs start with ``en`` high and the lines
+preset part of the way from their zero-current values to their live ones
+(fractions 0.5 to 0.9), for the project row ``wake_partial`` (second review,
+case 1). At tt the live lines sit at ``pbias`` 0.78 V and ``nstart`` 0.73 V, so
+with a threshold of about 0.45 V the start-up device turns off near a fraction
+of 0.65 (a hand estimate), and the set brackets that trip point.
+
+The inputs sit at ``vcmi`` plus the sample's offset, found in a first
+operating point by a DC servo and then held fixed (second review, case 5).
+The differential output has no restoring force in open loop, so after a
+power-down it would stay wherever the discharge left it, and under mismatch
+that moved the common mode by up to 59 mV in a first version of the bench on
+the schematic.
+A differential feedback of 0.1 in the bench holds it near zero and leaves the
+common-mode loop alone.
+
+``python3 -m easystart_sizer.wake`` reads the recorded runs. An on time
+starts at the first sample with ``en`` and ``vdd`` both within 0.1% of the
+supply (at most 10 ns after the start of an ``en`` edge, or the end of the
+ramp). ``t_wake_us`` is the longest time from that start until the supply
+current and output common mode stay within ``wake_band`` (1%) of the reference
+run and every labelled line stays within ``wake_band`` times n·kT/q (n of 1.3),
+the line error that moves a weak-inversion device's current by 1% (second
+review, case 2). That is 0.34 mV at 27 °C. A cycle whose current at the end of
+its on time, averaged over 0.2 µs, is below 10% of the reference is stuck. A
+cycle still out of band at the end of its on time reads as the whole on time,
+which is longer than the 2 µs limit, and the script refuses on times shorter
+than 2.1 µs.
+
+.. list-table:: ``wake`` on the extracted ``ota1`` (``signoff run``)
+   :header-rows: 1
+
+   * - corner
+     - ``t_wake_us``
+     - worst cycle
+     - ``stuck_cycles``
+     - ``t_wake_partial_us``
+     - reference current (µA)
+     - reference common mode (V)
+   * - tt_1v20_27c
+     - 0.838
+     - first, from zero current
+     - 0
+     - 0.695
+     - 36.08
+     - 0.632
+   * - ss_1v08_125c
+     - 1.072
+     - first
+     - 0
+     - 0.935
+     - 33.33
+     - 0.580
+   * - ff_1v32_m40c
+     - 0.615
+     - first
+     - 0
+     - 0.518
+     - 38.73
+     - 0.689
+
+Under mismatch (20 samples at tt) ``t_wake_us`` lies between 0.811 and
+0.886 µs and no cycle is stuck. The wake from the zero-current state is the
+slowest cycle at every corner. On the schematic the same bench gave 0.651,
+0.752 and 0.462 µs (``signoff sim signoff/ota1.toml wake --schematic``), so
+extraction adds about 30%.
+
+As a second reading of the same waveform, the bench also finds the first
+cycle's wake time inside ngspice. It forms each error in units of its band,
+takes their largest and measures its last fall through 1 (``t_wake_first_s``).
+At tt on the extracted netlist that gives 0.8330 µs against 0.8376 µs from the
+script. The script is longer by up to one time step, because it counts from
+the first sample back in band rather than the interpolated crossing.
+
+Power-up, power-down and the start-up fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``ramp`` bench powers the block up from empty capacitors (``uic``, every
+node at 0 V) with ``en`` following ``vdd``, once in 10 ns and once in 100 µs,
+and prints ``stuck`` = 1 if the current 3 µs after either ramp is below 10% of
+a kicked reference run (second review, case 3). The current reached the
+reference at every corner, so the project row ``startup_ramp`` is met.
+
+The ``off`` bench starts live, lowers ``en`` at 1 µs and averages the supply
+current from 38 to 40 µs. On the extracted block it reads 0.41 nA at tt,
+against 10 nA.
+
+``tests/faults/startup_removed.patch`` deletes ``mnstart`` from
+``netlist/bias_gen.spice`` and ``layout/bias_gen.tcl``. Applied to a copy, the
+schematic wake bench (``signoff sim signoff/ota1.toml wake --schematic
+--samples 0``) reported 4 stuck cycles at tt, 2 at ss_1v08_125c and 4 at
+ff_1v32_m40c, with ``t_wake_us`` at the full 2.5 µs on time and no voided run.
+At ss_1v08_125c the first two cycles stay stuck, and leakage at 125 °C lets the
+reference restart by itself within the 20 µs off time, so the last two cycles
+wake in 1.7 and 1.6 µs (extracted fault run). The two ``[[fault]]`` entries (``spec:startup`` and
+``spec:wake``, each rebuilt with ``make layout``) were caught in the sign-off
+run with the same counts on the extracted netlist. The five partial runs still
+wake without the start-up device, because a line preset halfway or more
+already carries enough current for the loop to regenerate.
+
+Simulation budget (DR6)
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake bench simulates 48.7 µs in all (4 µs of reference, 32.2 µs cycled and
+five partial runs of 2.5 µs) with steps of at most 20 ns. On the extracted
+netlist at tt ngspice took 46.7 CPU seconds, about 0.96 CPU seconds per
+simulated µs. The sign-off run runs it at three corners, 20 mismatch samples
+and twice three corners for the fault entries. In the run of 2026-12-22 on two
+cores (``taskset -c 0,1 make signoff``) the whole ``signoff run`` took 829 s:
+the spec rows 669 s and the fault entries 160 s.
 
 Open items
 ----------

@@ -7,10 +7,18 @@ from pathlib import Path
 import jinja2
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTORS = ("rppd",)
+CAPACITORS = ("cap_cmim",)
 FINGER_UM = 2.0
 DEVICE_KEYS = {"model", "w", "l", "nf", "group", "role"}
-ROLES = ("active", "switch", "cap")
+RESISTOR_KEYS = {"model", "w", "l", "segments"}
+CAPACITOR_KEYS = {"model", "w", "l", "plate"}
+ROLES = ("active", "switch", "cap", "reference")
 RANGES = {"w": (0.15, 10.0), "l": (0.13, 10.0)}
+RESISTOR_RANGES = {"w": (0.5, 10.0), "l": (0.5, 100.0)}
+# the kit's Magic generator draws cap_cmim sides of 2 to 30 um
+CAPACITOR_RANGES = {"w": (2.0, 30.0), "l": (2.0, 30.0)}
+RAILS = ("vdd", "vss")
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -31,10 +39,53 @@ def load_design(path):
         raise DesignError(f"{path}: {error}") from None
 
 
+def check_number(where, field, value, limits):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}.{field}: not a number: {value!r}")
+    low, high = limits
+    if not low <= value <= high:
+        raise DesignError(f"{where}.{field}: {value} um is outside {low} to {high} um")
+    return float(value)
+
+
+def check_passive(where, entry, keys, ranges):
+    unknown = sorted(set(entry) - keys)
+    if unknown:
+        raise DesignError(f"{where}: unknown key {unknown[0]}")
+    missing = sorted(keys - set(entry))
+    if missing:
+        raise DesignError(f"{where}: missing field {missing[0]}")
+    device = {"model": entry["model"], "role": entry["model"]}
+    for field, limits in ranges.items():
+        device[field] = check_number(where, field, entry[field], limits)
+    return device
+
+
+def check_resistor(where, entry):
+    device = check_passive(where, entry, RESISTOR_KEYS, RESISTOR_RANGES)
+    segments = entry["segments"]
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+        raise DesignError(f"{where}.segments: not a positive whole number: {segments!r}")
+    device["segments"] = segments
+    return device
+
+
+def check_capacitor(where, entry):
+    device = check_passive(where, entry, CAPACITOR_KEYS, CAPACITOR_RANGES)
+    if entry["plate"] not in RAILS:
+        raise DesignError(f"{where}.plate: {entry['plate']!r} is no rail, expected one of {', '.join(RAILS)}")
+    device["plate"] = entry["plate"]
+    return device
+
+
 def check_device(cell, name, entry):
     where = f"{cell}.{name}"
     if not isinstance(entry, dict):
         raise DesignError(f"{where}: expected a table of device fields")
+    if entry.get("model") in RESISTORS:
+        return check_resistor(where, entry)
+    if entry.get("model") in CAPACITORS:
+        return check_capacitor(where, entry)
     unknown = sorted(set(entry) - DEVICE_KEYS)
     if unknown:
         raise DesignError(f"{where}: unknown key {unknown[0]}")
@@ -49,13 +100,7 @@ def check_device(cell, name, entry):
         raise DesignError(f"{where}.role: unknown role {role!r}")
     device = {"model": entry["model"], "group": entry.get("group", name), "role": role}
     for field in ("w", "l"):
-        value = entry.get(field, FINGER_UM)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise DesignError(f"{where}.{field}: not a number: {value!r}")
-        low, high = RANGES[field]
-        if not low <= value <= high:
-            raise DesignError(f"{where}.{field}: {value} um is outside {low} to {high} um")
-        device[field] = float(value)
+        device[field] = check_number(where, field, entry.get(field, FINGER_UM), RANGES[field])
     nf = entry["nf"]
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
         raise DesignError(f"{where}.nf: not a positive whole number: {nf!r}")
@@ -99,6 +144,12 @@ def cell_devices(design, cell):
     return {name: check_device(cell, name, entry) for name, entry in design[cell].items()}
 
 
+def render_top(cell, source="design file"):
+    """A cell made of other cells alone, with no devices of its own."""
+    template = environment().get_template(f"{cell}.spice.j2")
+    return template.render(header=header(source))
+
+
 def render_cell(design, cell, source="design file"):
     entries = cell_devices(design, cell)
     devices = Devices(cell, entries)
@@ -133,6 +184,33 @@ def netlist_devices(text):
     return devices
 
 
+def netlist_passives(text):
+    """Resistor segments and capacitors with their nets, read back from a rendered netlist."""
+    shapes = {
+        "rppd": (("a", "b", "body"), "x<name> <a> <b> <body> rppd w=<w>u l=<l>u"),
+        "cap_cmim": (("top", "bottom"), "x<name> <top> <bottom> cap_cmim w=<w>u l=<l>u"),
+    }
+    passives = []
+    for line in text.splitlines():
+        words = line.split()
+        models = [word for word in words if word in shapes]
+        if not words or not words[0].startswith("x") or not models:
+            continue
+        model = models[0]
+        terminals, form = shapes[model]
+        sizes = dict(word.split("=", 1) for word in words[len(terminals) + 2:] if "=" in word)
+        try:
+            if words[len(terminals) + 1] != model or len(words) != len(terminals) + 4:
+                raise ValueError
+            w, l = (float(sizes[key].removesuffix("u")) for key in ("w", "l"))
+        except (IndexError, KeyError, ValueError):
+            raise DesignError(f"{words[0]}: cannot read the {model} line, expected {form}: {line.strip()}") from None
+        entry = {"name": words[0][1:], "model": model, "w": w, "l": l}
+        entry.update(zip(terminals, words[1:]))
+        passives.append(entry)
+    return passives
+
+
 def subckt_ports(text, cell):
     for line in text.splitlines():
         words = line.split()
@@ -152,3 +230,19 @@ def render_bench(name, design, cell, source="design file"):
     ]
     template = environment().get_template(f"benches/{name}.sp.j2")
     return template.render(header=header(source), active=active, mirrors=mirrors)
+
+
+# CI form of the wake schedule (us): on time, short and long off times, supply ramp, reference run
+WAKE = {
+    "on": 2.5, "short": 0.2, "long": 20.0, "ramp": 1.0, "reference": 4.0,
+    "lines": ("nbias", "pbias", "pcas", "nref", "nstart"), "fractions": (0.5, 0.6, 0.7, 0.8, 0.9),
+}
+
+
+# supply ramps of the ramp bench from empty capacitors (us)
+RAMPS = (0.01, 100.0)
+
+
+def render_top_bench(name, source="design file"):
+    template = environment().get_template(f"benches/{name}.sp.j2")
+    return template.render(header=header(source), ramps=RAMPS, **WAKE)

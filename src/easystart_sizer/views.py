@@ -4,8 +4,12 @@ from pathlib import Path
 
 from . import layout, render
 
-CELLS = {"ota1": ["ota1_core"]}
-BENCHES = {"ota1_core": ["core_ac", "core_op", "core_power", "core_off", "core_swing", "core_fold"]}
+CELLS = {"ota1": ["ota1_core", "bias_gen"]}
+TOPS = {"ota1": "ota1"}
+BENCHES = {
+    "ota1_core": ["core_ac", "core_op", "core_power", "core_off", "core_swing", "core_fold"],
+    "ota1": ["wake", "off", "ramp"],
+}
 
 
 class OutputError(OSError):
@@ -20,17 +24,26 @@ def write_views(design_path, root="."):
     if block not in CELLS:
         raise render.DesignError(f"{design_path}: no block named {block}")
     written = []
+    plans = {}
     for cell in CELLS[block]:
         text = render.render_cell(design, cell, source)
         written.append(write(root, Path("netlist") / f"{cell}.spice", text))
-        tcl = layout.emit_cell(
-            cell, render.netlist_devices(text), render.subckt_ports(text, cell), render.header(source),
-            design.get("layout", {}).get(cell),
+        plans[cell] = layout.plan_cell(
+            cell, render.netlist_devices(text), render.subckt_ports(text, cell),
+            design.get("layout", {}).get(cell), render.netlist_passives(text),
         )
-        written.append(write(root, Path("layout") / f"{cell}.tcl", tcl))
+        written.append(write(root, Path("layout") / f"{cell}.tcl", layout.cell_tcl(plans[cell], render.header(source))))
         for bench in BENCHES.get(cell, []):
             deck = render.render_bench(bench, design, cell, source)
             written.append(write(root, Path("benches") / f"{bench}.sp", deck))
+
+    top = TOPS[block]
+    netlist = render.render_top(top, source)
+    written.append(write(root, Path("netlist") / f"{top}.spice", netlist))
+    tcl = layout.emit_top(top, netlist, plans, render.header(source))
+    written.append(write(root, Path("layout") / f"{top}.tcl", tcl))
+    for bench in BENCHES.get(top, []):
+        written.append(write(root, Path("benches") / f"{bench}.sp", render.render_top_bench(bench, source)))
     return written
 
 

@@ -1,0 +1,209 @@
+"""Wake time and stuck cycles of the wake bench, read from its two recorded runs."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("i_vdd", "out_cm", "en", "vdd", "nbias", "pbias", "pcas", "nref", "nstart")
+LINES = ("nbias", "pbias", "pcas", "nref", "nstart")
+REFERENCE = "wake_reference.txt"
+CYCLED = "wake_cycled.txt"
+PARTIAL = "wake_partial_{}.txt"
+
+# averages over the last 0.2 us of a run or an on time, because i(vdd) ripples from step to step
+FINAL_SPAN = 0.2e-6
+STUCK_FRACTION = 0.1
+SUPPLY_SETTLED = 0.999
+# An on time must outlast the 2 us wake limit, or an unsettled cycle would read as a pass.
+SHORTEST_ON = 2.1e-6
+# a line error of wake_band * n * kT/q moves a weak-inversion device's current by wake_band
+SLOPE_FACTOR = 1.3
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+
+
+class WakeError(ValueError):
+    pass
+
+
+def read_run(path):
+    """Columns of a wrdata file (time and value pairs) by name. Lines starting with # are notes."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise WakeError(f"{path}: no such recorded run") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise WakeError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
+        if len(values) != 2 * len(COLUMNS):
+            raise WakeError(f"{path}:{number}: {len(values)} values, expected {2 * len(COLUMNS)}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise WakeError(f"{path}: {len(rows)} rows, too few for a run")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WakeError(f"{path}: holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise WakeError(f"{path}: time does not rise from row to row")
+    run = {"time": time}
+    for index, name in enumerate(COLUMNS):
+        run[name] = data[:, 2 * index + 1]
+    return run
+
+
+def average(run, name, start, end):
+    """Time average of a column from start to end, interpolated linearly between samples."""
+    time = run["time"]
+    if not time[0] <= start < end <= time[-1]:
+        raise WakeError(f"{name}: no data from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    inside = time[(time > start) & (time < end)]
+    grid = np.concatenate(([start], inside, [end]))
+    values = np.interp(grid, time, run[name])
+    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))
+    return float(area / (end - start))
+
+
+def final_values(run):
+    end = run["time"][-1]
+    return {name: average(run, name, end - FINAL_SPAN, end) for name in ("i_vdd", "out_cm", "vdd") + LINES}
+
+
+def on_windows(run, supply):
+    """(start, end) of each span with en and vdd both settled at the supply's final value."""
+    on = (run["en"] >= SUPPLY_SETTLED * supply) & (run["vdd"] >= SUPPLY_SETTLED * supply)
+    time = run["time"]
+    windows = []
+    start = None
+    for index, state in enumerate(on):
+        if state and start is None:
+            start = time[index]
+        if not state and start is not None:
+            windows.append((start, time[index - 1]))
+            start = None
+    if start is not None:
+        windows.append((start, time[-1]))
+    return windows
+
+
+def line_band(wake_band, temperature):
+    return wake_band * SLOPE_FACTOR * BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+
+
+def settle_time(run, window, reference, band, line_tolerance):
+    """Time from the window's start until every figure stays in band, and whether it got there."""
+    start, end = window
+    time = run["time"]
+    inside = (time >= start) & (time <= end)
+    times = time[inside]
+    bad = np.abs(run["i_vdd"][inside] - reference["i_vdd"]) > band * abs(reference["i_vdd"])
+    bad |= np.abs(run["out_cm"][inside] - reference["out_cm"]) > band * abs(reference["out_cm"])
+    for line in LINES:
+        bad |= np.abs(run[line][inside] - reference[line]) > line_tolerance
+    if not bad.any():
+        return 0.0, True
+    last = int(np.nonzero(bad)[0][-1])
+    if last == len(times) - 1:
+        return end - start, False
+    return times[last + 1] - start, True
+
+
+def cycles_of(run, reference, wake_band, tolerance, name):
+    windows = on_windows(run, reference["vdd"])
+    if not windows:
+        raise WakeError(f"{name}: no span with en high and vdd settled")
+    cycles = []
+    for window in windows:
+        if window[1] - window[0] < SHORTEST_ON:
+            raise WakeError(
+                f"{name}: on time from {window[0] * 1e6:.3f} us lasts {(window[1] - window[0]) * 1e6:.3f} us, "
+                f"under {SHORTEST_ON * 1e6:.1f} us"
+            )
+        wake, settled = settle_time(run, window, reference, wake_band, tolerance)
+        end_current = average(run, "i_vdd", max(window[0], window[1] - FINAL_SPAN), window[1])
+        cycles.append({
+            "start": window[0], "wake": wake, "settled": settled,
+            "stuck": end_current < STUCK_FRACTION * reference["i_vdd"],
+        })
+    return cycles
+
+
+def figures(reference_run, cycled_run, partial_runs, wake_band, temperature):
+    reference = final_values(reference_run)
+    if reference["i_vdd"] <= 0:
+        raise WakeError(f"reference run ends with a vdd current of {reference['i_vdd']:.3g} A")
+    if not partial_runs:
+        raise WakeError("no partial runs")
+    tolerance = line_band(wake_band, temperature)
+    cycles = cycles_of(cycled_run, reference, wake_band, tolerance, "cycled run")
+    partials = [
+        cycles_of(run, reference, wake_band, tolerance, f"partial run {index}")[0]
+        for index, run in enumerate(partial_runs, start=1)
+    ]
+    worst = max(cycles, key=lambda cycle: cycle["wake"])
+    worst_partial = max(partials, key=lambda cycle: cycle["wake"])
+    return {
+        "t_wake_us": worst["wake"] * 1e6,
+        "worst_cycle": cycles.index(worst) + 1,
+        "stuck_cycles": sum(cycle["stuck"] for cycle in cycles),
+        "unsettled_cycles": sum(not cycle["settled"] for cycle in cycles),
+        "cycles": len(cycles),
+        "t_wake_first_us": cycles[0]["wake"] * 1e6,
+        "t_wake_partial_us": worst_partial["wake"] * 1e6,
+        "worst_partial": partials.index(worst_partial) + 1,
+        "stuck_partials": sum(cycle["stuck"] for cycle in partials),
+        "i_reference_ua": reference["i_vdd"] * 1e6,
+        "out_cm_reference_v": reference["out_cm"],
+        "line_band_mv": tolerance * 1e3,
+    }
+
+
+def partial_files(folder):
+    paths = []
+    while (folder / PARTIAL.format(len(paths) + 1)).exists():
+        paths.append(folder / PARTIAL.format(len(paths) + 1))
+    return paths
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise WakeError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise WakeError(f"{name}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise WakeError(f"{name}: not a number: {text!r}")
+    return value
+
+
+def main():
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        results = figures(
+            read_run(folder / REFERENCE), read_run(folder / CYCLED),
+            [read_run(path) for path in partial_files(folder)],
+            environment_number("SIGNOFF_WAKE_BAND"), environment_number("SIGNOFF_TEMP"),
+        )
+    except WakeError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        return 1
+    for name in ("t_wake_us", "stuck_cycles", "worst_cycle", "unsettled_cycles", "cycles", "t_wake_first_us",
+                 "t_wake_partial_us", "worst_partial", "stuck_partials",
+                 "i_reference_ua", "out_cm_reference_v", "line_band_mv"):
+        value = results[name]
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
