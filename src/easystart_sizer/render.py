@@ -6,6 +6,8 @@ from pathlib import Path
 
 import jinja2
 
+from . import wake
+
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd",)
 CAPACITORS = ("cap_cmim",)
@@ -244,5 +246,9 @@ RAMPS = (0.01, 100.0)
 
 
 def render_top_bench(name, source="design file"):
+    # the bench's own reading of the wake time uses the same line band as the post script
     template = environment().get_template(f"benches/{name}.sp.j2")
-    return template.render(header=header(source), ramps=RAMPS, **WAKE)
+    return template.render(
+        header=header(source), ramps=RAMPS, slope_factor=wake.SLOPE_FACTOR,
+        boltzmann_over_charge=wake.BOLTZMANN_OVER_CHARGE, **WAKE,
+    )

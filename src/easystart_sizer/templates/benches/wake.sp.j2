@@ -18,9 +18,9 @@
 * partial runs: each line preset a fraction of the way from its zero-current value to its live one
 .param fraction = 0
 * bands as sources, so that the control section can read them; a line error of
-* wake_band * n * kT/q (n of 1.3) moves a weak-inversion device's current by wake_band
+* wake_band * n * kT/q (n of {{ slope_factor }}) moves a weak-inversion device's current by wake_band
 vband band 0 {wake_band}
-bline_band line_band 0 v = {wake_band} * 1.3 * 8.617333e-5 * (temper + 273.15)
+bline_band line_band 0 v = {wake_band} * {{ slope_factor }} * {{ boltzmann_over_charge }} * (temper + 273.15)
 .param live_nbias = 0 live_pbias = 0 live_pcas = 0 live_nref = 0 live_nstart = 0
 
 * supply and enable, held high in the reference run
