@@ -5,30 +5,40 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN := design/ota1.toml
+SIZES := sizes/ota1.toml
 CELLS := ota1_core bias_gen ota1
 ROOT := $(CURDIR)
 
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all views gen docs tables charts layout signoff test unit study study-fingers study-bias clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias clean
 
 all: views layout signoff
 
-views:
-	easystart-sizer views $(DESIGN)
+sizes:
+	easystart-sizer size $(DESIGN)
 
-# fresh views for the [[rebuilt]] comparison with the committed ones
+views: sizes
+	easystart-sizer views $(SIZES)
+
+# fresh sizes and views for the [[rebuilt]] comparison with the committed ones
 gen:
 	@rm -rf build/gen
-	$(call timed,views,easystart-sizer views $(DESIGN) --out build/gen > /dev/null)
+	$(call timed,size,easystart-sizer size $(DESIGN) --out build/gen)
+	$(call timed,views,easystart-sizer views build/gen/$(SIZES) --out build/gen > /dev/null)
 
-# gm/ID tables: CI builds the set that the sizer reads, the charts need the default set
-TABLE_CORNERS ?= ci
+# the sizer's predictions against the schematic benches of the views just built
+compare: gen
+	$(call timed,compare,easystart-sizer compare build/gen/$(SIZES) --views build/gen --jobs $(JOBS))
+
+# gm/ID tables: by default the corners that sizing the design reads, the charts need TABLE_CORNERS=default
+TABLE_CORNERS ?=
 JOBS ?= $(shell nproc)
+TABLE_SET = $(if $(TABLE_CORNERS),--corners $(TABLE_CORNERS),--design $(DESIGN))
 
 tables:
-	$(call timed,tables,easystart-sizer tables --corners $(TABLE_CORNERS) --jobs $(JOBS))
+	$(call timed,tables,easystart-sizer tables $(TABLE_SET) --jobs $(JOBS))
 
 charts:
 	easystart-sizer charts --tables build/tables --out doc/gmid
@@ -57,7 +67,7 @@ signoff: gen layout
 unit:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q)
 
-test: tables unit docs signoff
+test: tables unit docs compare signoff
 
 # single-finger operating points behind the first sizes, at the three corners
 MOS_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib

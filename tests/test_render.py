@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 @pytest.fixture
 def design():
-    return render.load_design(ROOT / "design" / "ota1.toml")
+    return render.load_design(ROOT / "sizes" / "ota1.toml")
 
 
 def test_netlist_names_its_generator(design):

@@ -11,15 +11,15 @@ from .kit import KitError
 from .tables import TableError
 
 
-def progress_bar(label, stream=sys.stderr):
-    """Decks done and left, redrawn in place on a terminal and every tenth otherwise."""
+def progress_bar(label, stream=sys.stderr, unit="decks"):
+    """Steps done and left, redrawn in place on a terminal and every tenth otherwise."""
     interactive = stream.isatty()
     shown = {"tenth": -1}
 
     def show(done, total):
         if interactive:
             filled = 30 * done // max(total, 1)
-            stream.write(f"\r{label} [{'#' * filled}{'.' * (30 - filled)}] {done}/{total} decks, {total - done} left")
+            stream.write(f"\r{label} [{'#' * filled}{'.' * (30 - filled)}] {done}/{total} {unit}, {total - done} left")
             if done == total:
                 stream.write("\n")
             stream.flush()
@@ -27,7 +27,7 @@ def progress_bar(label, stream=sys.stderr):
         tenth = 10 * done // max(total, 1)
         if tenth != shown["tenth"]:
             shown["tenth"] = tenth
-            print(f"{label}: {done}/{total} decks, {total - done} left", file=stream, flush=True)
+            print(f"{label}: {done}/{total} {unit}, {total - done} left", file=stream, flush=True)
 
     return show
 
@@ -36,7 +36,10 @@ def run_tables(arguments):
     from . import tables
 
     grid = tables.load_grid(arguments.grid) if arguments.grid else tables.load_grid()
-    corners = tables.select_corners(grid, arguments.corners)
+    names = list(arguments.corners or ([] if arguments.design else ["default"]))
+    if arguments.design:
+        names += design_corners(arguments.design, arguments.limits)
+    corners = tables.select_corners(grid, names)
     start = time.monotonic()
     written = tables.build(grid, corners, arguments.out, jobs=arguments.jobs, progress=progress_bar("tables"))
     seconds = time.monotonic() - start
@@ -51,6 +54,48 @@ def run_tables(arguments):
     )
 
 
+def design_corners(design_path, limits):
+    from . import sizing
+    from .spec import SpecError, load_spec
+
+    block = Path(design_path).stem
+    try:
+        spec = load_spec(limits or Path("signoff") / f"{block}.limits.toml")
+    except SpecError as error:
+        raise sizing.SizingError(str(error)) from None
+    return sizing.table_corners(render.load_design(design_path), spec)
+
+
+def run_size(arguments):
+    from . import sizing
+
+    start = time.monotonic()
+    document, header, results = sizing.size_design(
+        arguments.design, arguments.tables, arguments.limits, progress=progress_bar("sizing", unit="operating points")
+    )
+    path = sizing.write_sizes(Path(arguments.out) / "sizes" / f"{Path(arguments.design).stem}.toml", document, header)
+    for cell, result in results.items():
+        print(sizing.report(cell, document, result))
+    print(f"wrote {path}")
+    print(f"size: {time.monotonic() - start:.0f} s")
+
+
+def run_compare(arguments):
+    from . import compare
+
+    rows = compare.run(
+        arguments.sizes, arguments.views, arguments.limits, arguments.folder, arguments.jobs,
+        progress=progress_bar("compare", unit="runs"),
+    )
+    print(compare.table(rows))
+    missed = [row for row in rows if not row[-1]]
+    if missed:
+        print(f"compare: {len(missed)} of {len(rows)} figures outside their tolerance", file=sys.stderr)
+        return 1
+    print(f"compare: all {len(rows)} figures within their tolerance")
+    return 0
+
+
 def run_charts(arguments):
     from . import charts
 
@@ -61,17 +106,36 @@ def run_charts(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="easystart-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    views_command = commands.add_parser("views", help="write netlists, layout scripts and benches from a design file")
-    views_command.add_argument("design", nargs="?", default="design/ota1.toml")
+    size_command = commands.add_parser("size", help="size the table-sized cells of a design file from the gm/ID tables")
+    size_command.add_argument("design", nargs="?", default="design/ota1.toml")
+    size_command.add_argument("--tables", default="build/tables", type=Path)
+    size_command.add_argument("--limits", help="locked limits file (default: signoff/BLOCK.limits.toml)")
+    size_command.add_argument(
+        "--out", default=".", help="folder that receives sizes/BLOCK.toml (default: the project's root)"
+    )
+
+    views_command = commands.add_parser("views", help="write netlists, layout scripts and benches from a sizes file")
+    views_command.add_argument("sizes", nargs="?", help="sizes file (default: OUT/sizes/ota1.toml)")
     views_command.add_argument(
         "--out", default=".", help="folder that receives netlist/, layout/ and benches/ (default: the project's root)"
     )
 
+    compare_command = commands.add_parser(
+        "compare", help="simulate the schematic benches and hold the sizer's predictions against them"
+    )
+    compare_command.add_argument("sizes", nargs="?", default="sizes/ota1.toml")
+    compare_command.add_argument("--views", default=".", help="folder with the netlist/ and benches/ to simulate")
+    compare_command.add_argument("--limits", help="locked limits file (default: signoff/BLOCK.limits.toml)")
+    compare_command.add_argument("--folder", default="build/compare", type=Path, help="run folders")
+    compare_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+
     tables_command = commands.add_parser("tables", help="sweep one finger of each device and store the gm/ID tables")
     tables_command.add_argument(
-        "--corners", nargs="+", default=["default"], help="corner names or sets of the grid file (default: default)"
+        "--corners", nargs="+", help="corner names or sets of the grid file (default: default, unless --design is given)"
     )
     tables_command.add_argument("--grid", help="grid file (default: the one in the package)")
+    tables_command.add_argument("--design", help="also the corners that sizing this design file reads")
+    tables_command.add_argument("--limits", help="locked limits file of that design (default: signoff/BLOCK.limits.toml)")
     tables_command.add_argument("--out", default="build/tables", type=Path)
     tables_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
 
@@ -80,15 +144,25 @@ def main(argv=None):
     charts_command.add_argument("--out", default="doc/gmid", type=Path)
     arguments = parser.parse_args(argv)
 
+    from .compare import CompareError
+    from .sizing import SizingError
+
     try:
         if arguments.command == "tables":
             run_tables(arguments)
         elif arguments.command == "charts":
             run_charts(arguments)
+        elif arguments.command == "size":
+            run_size(arguments)
+        elif arguments.command == "compare":
+            return run_compare(arguments)
         else:
-            for path in views.write_views(arguments.design, arguments.out):
+            sizes = arguments.sizes or Path(arguments.out) / "sizes" / "ota1.toml"
+            for path in views.write_views(sizes, arguments.out):
                 print(f"wrote {path}")
-    except (render.DesignError, layout.LayoutError, views.OutputError, TableError, KitError) as error:
+    except (
+        render.DesignError, layout.LayoutError, views.OutputError, TableError, KitError, SizingError, CompareError,
+    ) as error:
         print(f"easystart-sizer: {error}", file=sys.stderr)
         return 2
     return 0

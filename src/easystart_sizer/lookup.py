@@ -18,6 +18,9 @@ BOLTZMANN = 1.380649e-23
 # interpolated on a log scale, since they follow the exponential in weak inversion
 LOGARITHMIC = ("id", "gm", "gds", "gmb", "sth", "sfl")
 TINY = 1e-30
+INDEX = {name: row for row, name in enumerate(QUANTITIES)}
+LOG_ROWS = [INDEX[name] for name in LOGARITHMIC]
+LINEAR_ROWS = [INDEX[name] for name in QUANTITIES if name not in LOGARITHMIC]
 SPEC_CORNER = re.compile(r"^(?P<process>[a-z]+)_\d+v\d+_(?P<temp>m?\d+c)$")
 
 
@@ -30,6 +33,8 @@ class Table:
     vds: np.ndarray
     vgs: np.ndarray
     data: dict
+    # every quantity in QUANTITIES order, for one weighted sum over all of them
+    stack: np.ndarray
 
     @property
     def name(self):
@@ -67,7 +72,9 @@ def load_table(path, device, corner, version):
             raise TableError(f"{path}: {name} has shape {array.shape}, the grid {shape}")
         if not np.all(np.isfinite(array)):
             raise TableError(f"{path}: {name} holds values that are not finite")
-    return Table(path, meta, *axes, data)
+    stack = np.stack([data[name] for name in QUANTITIES])
+    data = {name: stack[INDEX[name]] for name in QUANTITIES}
+    return Table(path, meta, *axes, data, stack)
 
 
 def bracket(axis, value, what, table):
@@ -102,16 +109,19 @@ def nodes(axis, value, what, table, quadratic):
 
 
 def combine(weighted):
-    """Weighted sum of stored quantities, on a log scale where they are exponential."""
+    """Weighted sum of stacked quantities, on a log scale where they are exponential."""
     if len(weighted) == 1:
-        return dict(weighted[0][0])
-    result = {}
-    for name in QUANTITIES:
-        if name in LOGARITHMIC:
-            result[name] = np.exp(sum(weight * np.log(np.maximum(values[name], TINY)) for values, weight in weighted))
-        else:
-            result[name] = sum(weight * values[name] for values, weight in weighted)
+        return np.array(weighted[0][0])
+    result = np.empty_like(weighted[0][0])
+    result[LINEAR_ROWS] = sum(weight * values[LINEAR_ROWS] for values, weight in weighted)
+    result[LOG_ROWS] = np.exp(
+        sum(weight * np.log(np.maximum(values[LOG_ROWS], TINY)) for values, weight in weighted)
+    )
     return result
+
+
+def named(values):
+    return {name: values[row] for name, row in INDEX.items()}
 
 
 def peak_index(gm_id):
@@ -134,16 +144,21 @@ def finger_capacitance(lone, array, fingers):
     return lone - end + end / fingers
 
 
-def drain_capacitance(values, fingers):
-    """cdd a finger, with the drain junction apart.
+def drain_junction(values, fingers):
+    """cjd a finger.
 
     An even count of fingers shares every drain between two fingers, as in the wide device,
     while an odd count leaves one unshared drain at an end.
     """
-    rest = finger_capacitance(values["cdd"] - values["cjd"], values["cdd_array"] - values["cjd_array"], fingers)
     if fingers % 2 == 0:
-        return rest + values["cjd_array"]
-    return rest + finger_capacitance(values["cjd"], values["cjd_array"], fingers)
+        return values["cjd_array"]
+    return finger_capacitance(values["cjd"], values["cjd_array"], fingers)
+
+
+def drain_capacitance(values, fingers):
+    """cdd a finger, with the drain junction apart."""
+    rest = finger_capacitance(values["cdd"] - values["cjd"], values["cdd_array"] - values["cjd_array"], fingers)
+    return rest + drain_junction(values, fingers)
 
 
 def figures(values, meta, fingers=1):
@@ -153,15 +168,46 @@ def figures(values, meta, fingers=1):
     id_ = values["id"]
     gm = values["gm"]
     result = dict(values)
-    for name in ("cgg", "cgs", "cgd"):
+    for name in ("cgg", "cgd", "cgs", "cdg", "cds", "csg", "csd", "css", "cjs"):
         result[name] = finger_capacitance(values[name], values[f"{name}_array"], fingers)
     result["cdd"] = drain_capacitance(values, fingers)
+    result["cjd"] = drain_junction(values, fingers)
     result["gm_id"] = gm / id_
     result["id_w"] = id_ / (meta["finger_um"] * 1e-6)
     result["ft"] = gm / (2 * math.pi * result["cgg"])
     result["gm_gds"] = gm / values["gds"]
     result["gamma"] = values["sth"] / (4 * BOLTZMANN * (meta["temp"] + 273.15) * gm)
     return result
+
+
+class NodeCurve:
+    """Stacked quantities over vgs at one vsb node, interpolated in vds only where a query reads them.
+
+    A query reads gm and id over the whole vgs grid and every quantity at a node or two, so it indexes
+    curve[row] or curve[:, column].
+    """
+
+    def __init__(self, weighted):
+        self.weighted = weighted
+        self.rows = {}
+
+    def __getitem__(self, key):
+        if isinstance(key, tuple):
+            rows, column = key
+            return combine([(values[rows, column], weight) for values, weight in self.weighted])
+        if key not in self.rows:
+            log = key in LOG_ROWS
+            parts = [(values[key], weight) for values, weight in self.weighted]
+            if len(parts) == 1:
+                self.rows[key] = np.array(parts[0][0])
+            elif log:
+                self.rows[key] = np.exp(sum(weight * np.log(np.maximum(row, TINY)) for row, weight in parts))
+            else:
+                self.rows[key] = sum(weight * row for row, weight in parts)
+        return self.rows[key]
+
+    def whole(self):
+        return combine(self.weighted)
 
 
 class Lookup:
@@ -200,12 +246,12 @@ class Lookup:
         return int(matches[0])
 
     def node_curve(self, table, length_index, vsb_index, vds):
-        """Stored quantities over the vgs grid at one vsb node, interpolated in vds."""
+        """Stored quantities over the vgs grid at one vsb node, interpolated in vds when asked for."""
         weighted = [
-            ({name: array[length_index, vsb_index, index] for name, array in table.data.items()}, weight)
+            (table.stack[:, length_index, vsb_index, index], weight)
             for index, weight in nodes(table.vds, vds, "vds", table, True)
         ]
-        return combine(weighted)
+        return NodeCurve(weighted)
 
     def node_curves(self, device, corner, length_um, vds, vsb):
         """The table and its curves at the vsb nodes that a query needs, with their weights."""
@@ -217,22 +263,21 @@ class Lookup:
     def curve(self, device, corner, length_um, vds, vsb, fingers=1):
         """Every figure over the vgs grid at one length, vds and vsb."""
         table, curves = self.node_curves(device, corner, length_um, vds, vsb)
-        result = figures(combine([(curve, weight) for _, weight, curve in curves]), table.meta, fingers)
+        result = figures(named(combine([(curve.whole(), weight) for _, weight, curve in curves])), table.meta, fingers)
         result["vgs"] = table.vgs.copy()
         return result
 
     @staticmethod
     def stored_at(table, curve, vgs):
+        """Stacked quantities at a gate voltage, with that voltage."""
         chosen = nodes(table.vgs, vgs, "vgs", table, False)
-        weighted = [({name: curve[name][index] for name in QUANTITIES}, weight) for index, weight in chosen]
-        values = {name: float(value) for name, value in combine(weighted).items()}
-        values["vgs"] = float(vgs)
-        return values
+        return combine([(curve[:, index], weight) for index, weight in chosen]), float(vgs)
 
     @staticmethod
     def result(points, table, fingers):
-        result = figures(combine(points), table.meta, fingers)
-        result["vgs"] = float(sum(weight * point["vgs"] for point, weight in points))
+        values = combine([(stacked, weight) for (stacked, _), weight in points])
+        result = figures(named(values), table.meta, fingers)
+        result["vgs"] = float(sum(weight * vgs for (_, vgs), weight in points))
         return {name: float(value) for name, value in result.items()}
 
     def at_vgs(self, device, corner, length_um, vds, vsb, vgs, fingers=1):
@@ -252,7 +297,7 @@ class Lookup:
     @staticmethod
     def branch(table, curve):
         """gm/ID against vgs and where its falling part, up to the top of the grid, starts."""
-        gm_id = curve["gm"] / curve["id"]
+        gm_id = curve[INDEX["gm"]] / curve[INDEX["id"]]
         start = peak_index(gm_id)
         if start > len(gm_id) - 2:
             raise TableError(f"{table.path}: gm/ID of {table.name} does not fall with vgs at this bias")
@@ -284,6 +329,28 @@ class Lookup:
             step = int(np.clip(np.searchsorted(-falling, -gm_id, side="left") - 1, 0, len(falling) - 2))
             first, second = falling[step], falling[step + 1]
             share = math.log(first / gm_id) / math.log(first / second)
+            vgs = table.vgs[start + step] + share * (table.vgs[start + step + 1] - table.vgs[start + step])
+            points.append((self.stored_at(table, curve, vgs), weight))
+        return self.result(points, table, fingers)
+
+    def at_id_w(self, device, corner, length_um, vds, vsb, id_w, fingers=1):
+        """Figures of one finger at a wanted current density (A/m), on the side above the gm/ID peak."""
+        table, curves = self.node_curves(device, corner, length_um, vds, vsb)
+        width = table.meta["finger_um"] * 1e-6
+        points = []
+        for index, weight, curve in curves:
+            start, _ = self.branch(table, curve)
+            density = curve[INDEX["id"]][start:] / width
+            low, high = density[0], density[-1]
+            if not low <= id_w <= high:
+                raise TableError(
+                    f"{table.path}: current density {id_w:.4g} A/m is outside the {low:.3g} to {high:.3g} that"
+                    f" {table.name} reaches above its gm/ID peak at l {length_um:g} um, vds {vds:g} V,"
+                    f" vsb {table.vsb[index]:g} V"
+                )
+            step = int(np.clip(np.searchsorted(density, id_w, side="right") - 1, 0, len(density) - 2))
+            first, second = density[step], density[step + 1]
+            share = math.log(id_w / first) / math.log(second / first)
             vgs = table.vgs[start + step] + share * (table.vgs[start + step + 1] - table.vgs[start + step])
             points.append((self.stored_at(table, curve, vgs), weight))
         return self.result(points, table, fingers)

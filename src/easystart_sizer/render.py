@@ -29,12 +29,12 @@ class DesignError(ValueError):
     pass
 
 
-def load_design(path):
+def load_design(path, kind="design file"):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
+        raise DesignError(f"{path}: no such {kind}") from None
     except OSError as error:
         raise DesignError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
@@ -231,7 +231,10 @@ def render_bench(name, design, cell, source="design file"):
         if device["g"] in ("nbias", "pbias") and device["l"] == 1.0 and device["w"] == FINGER_UM
     ]
     template = environment().get_template(f"benches/{name}.sp.j2")
-    return template.render(header=header(source), active=active, mirrors=mirrors)
+    bias = design.get("bias", {}).get(cell)
+    if bias is None:
+        raise DesignError(f"{cell}: no bias lines for its benches in {source}")
+    return template.render(header=header(source), active=active, mirrors=mirrors, bias=bias)
 
 
 # CI form of the wake schedule (us): on time, short and long off times, supply ramp, reference run

@@ -23,23 +23,18 @@ QUANTITIES = {
     "gm": "S",
     "gds": "S",
     "gmb": "S",
-    "cgg": "F",
-    "cgs": "F",
-    "cgd": "F",
-    "cdd": "F",
-    "cjd": "F",
     "vth": "V",
     "vdsat": "V",
     "sth": "A^2/Hz",
     "sfl": "A^2/Hz at 1 Hz",
-    "cgg_array": "F",
-    "cgs_array": "F",
-    "cgd_array": "F",
-    "cdd_array": "F",
-    "cjd_array": "F",
 }
-SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss", "sid", "sfl")
-CAPACITANCES = ("cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd")
+# gate, drain and source rows of the capacitance matrix with the bulk as reference, cij = -dQi/dVj off
+# the diagonal, overlaps and junctions included
+MATRIX = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css", "cjd", "cjs")
+QUANTITIES.update({name: "F" for name in MATRIX})
+QUANTITIES.update({f"{name}_array": "F" for name in MATRIX})
+CAPACITANCES = MATRIX + ("cgsol", "cgdol")
+SAVED = ("ids", "gm", "gds", "gmb", "vth", "vdss", "sid", "sfl") + CAPACITANCES
 
 # The model puts part of the overlap and junction capacitance at a device's ends, so each deck
 # also sweeps a device of ARRAY_FINGERS fingers, whose capacitance a finger is that of a finger
@@ -160,13 +155,20 @@ def trace(raw, names, key, deck, instance="xm"):
 
 
 def capacitances(values, scale=1.0):
-    """Gate and drain capacitance with the model's overlap and junction terms added."""
+    """The capacitance matrix with the model's overlap and junction terms added."""
+    overlap_source, overlap_drain = values["cgsol"], values["cgdol"]
     return {
-        "cgg": (values["cgg"] + values["cgsol"] + values["cgdol"]) / scale,
-        "cgs": (values["cgs"] + values["cgsol"]) / scale,
-        "cgd": (values["cgd"] + values["cgdol"]) / scale,
-        "cdd": (values["cdd"] + values["cgdol"] + values["cjd"]) / scale,
+        "cgg": (values["cgg"] + overlap_source + overlap_drain) / scale,
+        "cgd": (values["cgd"] + overlap_drain) / scale,
+        "cgs": (values["cgs"] + overlap_source) / scale,
+        "cdg": (values["cdg"] + overlap_drain) / scale,
+        "cdd": (values["cdd"] + overlap_drain + values["cjd"]) / scale,
+        "cds": values["cds"] / scale,
+        "csg": (values["csg"] + overlap_source) / scale,
+        "csd": values["csd"] / scale,
+        "css": (values["css"] + overlap_source + values["cjs"]) / scale,
         "cjd": values["cjd"] / scale,
+        "cjs": values["cjs"] / scale,
     }
 
 
@@ -263,13 +265,68 @@ def write_table(path, meta, arrays):
     os.replace(part, path)
 
 
-def build(grid, corners, out, jobs=2, progress=None):
-    """Sweep every deck of the chosen corners and write one table a device and corner."""
+def run_decks(decks, jobs, finish, failure, progress=None):
+    """Run (folder, name, text) decks through spicelib's SimRunner, each in its own folder.
+
+    finish(index, task) reads a finished run and raises failure when it cannot. After the first failure no
+    new run starts; the started ones end, and the earliest failure in deck order is raised.
+    """
     from spicelib import SimRunner
 
     if jobs < 1:
-        raise TableError(f"jobs must be at least 1, not {jobs}")
+        raise failure(f"jobs must be at least 1, not {jobs}")
     logging.getLogger("spicelib").setLevel(logging.CRITICAL)
+    try:
+        simulator = ngspice_class()
+    except TableError as error:
+        raise failure(str(error)) from None
+    runner = SimRunner(simulator=simulator, parallel_sims=jobs, output_folder=None, verbose=False)
+    submitted = {}
+    failures = []
+    done = 0
+
+    def collect():
+        nonlocal done
+        runner.update_completed()
+        for task in list(runner.completed_tasks):
+            runner.completed_tasks.remove(task)
+            index = submitted.pop(task)
+            try:
+                if not failures:
+                    finish(index, task)
+            except failure as error:
+                failures.append((index, error))
+            done += 1
+            if progress:
+                progress(done, len(decks))
+
+    if progress:
+        progress(0, len(decks))
+    for index, (folder, name, text) in enumerate(decks):
+        while runner.active_threads() >= jobs:
+            time.sleep(0.02)
+            collect()
+        collect()
+        if failures:
+            break
+        folder.mkdir(parents=True, exist_ok=True)
+        source = folder / f"{name}.cir"
+        source.write_text(text)
+        # SimRunner hands its cwd to each new task, so files that a deck writes itself stay in its own folder
+        runner.cwd = folder
+        task = runner.run(source, wait_resource=False, switches=["--no-spiceinit"], run_filename=f"{name}.sp", exe_log=True)
+        submitted[task] = index
+    while submitted:
+        time.sleep(0.02)
+        collect()
+    if failures:
+        raise min(failures, key=lambda item: item[0])[1]
+
+
+def build(grid, corners, out, jobs=2, progress=None):
+    """Sweep every deck of the chosen corners and write one table a device and corner."""
+    if jobs < 1:
+        raise TableError(f"jobs must be at least 1, not {jobs}")
     out = Path(out)
     runs = out / "runs"
     version = kits.kit_version(grid.kit)
@@ -290,65 +347,26 @@ def build(grid, corners, out, jobs=2, progress=None):
     arrays = {}
     left = {target: len(grid.lengths_um) * len(grid.vsb) for target in targets}
     written = []
-    runner = SimRunner(simulator=ngspice_class(), parallel_sims=jobs, output_folder=None, verbose=False)
-    submitted = {}
-    failures = []
-    done = 0
 
-    def collect():
-        nonlocal done
-        runner.update_completed()
-        for task in list(runner.completed_tasks):
-            runner.completed_tasks.remove(task)
-            deck = submitted.pop(task)
-            raw_path = task.netlist_file.with_suffix(".raw")
-            if task.retcode != 0 or not raw_path.exists():
-                message = f"deck {deck.name} failed (ngspice exit {task.retcode}), see {task.netlist_file.parent}"
-                failures.append((decks.index(deck), TableError(message)))
-                continue
-            if failures:
-                continue
-            try:
-                values = read_deck(raw_path, grid, deck)
-            except TableError as error:
-                failures.append((decks.index(deck), error))
-                continue
-            raw_path.unlink()
-            target = (deck.device, deck.corner)
-            index = (grid.lengths_um.index(deck.length_um), grid.vsb.index(deck.vsb))
-            if target not in arrays:
-                arrays[target] = {name: np.zeros(shape, dtype=np.float32) for name in QUANTITIES}
-            for name, value in values.items():
-                arrays[target][name][index] = value
-            left[target] -= 1
-            if left[target] == 0:
-                path = table_path(out, *target)
-                write_table(path, metadata(grid, *target, version), arrays.pop(target))
-                written.append(path)
-            done += 1
-            if progress:
-                progress(done, len(decks))
+    def finish(index, task):
+        deck = decks[index]
+        raw_path = task.netlist_file.with_suffix(".raw")
+        if task.retcode != 0 or not raw_path.exists():
+            raise TableError(f"deck {deck.name} failed (ngspice exit {task.retcode}), see {task.netlist_file.parent}")
+        values = read_deck(raw_path, grid, deck)
+        raw_path.unlink()
+        target = (deck.device, deck.corner)
+        place = (grid.lengths_um.index(deck.length_um), grid.vsb.index(deck.vsb))
+        if target not in arrays:
+            arrays[target] = {name: np.zeros(shape, dtype=np.float32) for name in QUANTITIES}
+        for name, value in values.items():
+            arrays[target][name][place] = value
+        left[target] -= 1
+        if left[target] == 0:
+            path = table_path(out, *target)
+            write_table(path, metadata(grid, *target, version), arrays.pop(target))
+            written.append(path)
 
-    if progress:
-        progress(0, len(decks))
-    for deck in decks:
-        while runner.active_threads() >= jobs:
-            time.sleep(0.02)
-            collect()
-        collect()
-        if failures:
-            break
-        folder = runs / deck.name
-        folder.mkdir()
-        source = folder / f"{deck.name}.cir"
-        source.write_text(deck_text(grid, deck, library))
-        task = runner.run(
-            source, wait_resource=False, switches=["--no-spiceinit"], run_filename=f"{deck.name}.sp", exe_log=True
-        )
-        submitted[task] = deck
-    while submitted:
-        time.sleep(0.02)
-        collect()
-    if failures:
-        raise min(failures, key=lambda item: item[0])[1]
+    texts = [(runs / deck.name, deck.name, deck_text(grid, deck, library)) for deck in decks]
+    run_decks(texts, jobs, finish, TableError, progress)
     return written

@@ -1,4 +1,4 @@
-"""Committed views: netlists, layout scripts and benches of each cell, written from the design file."""
+"""Committed views: netlists, layout scripts and benches of each cell, written from the sizes file."""
 
 from pathlib import Path
 
@@ -16,13 +16,14 @@ class OutputError(OSError):
     pass
 
 
-def write_views(design_path, root="."):
+def write_views(sizes_path, root="."):
+    """Views of a block from the sizes file that easystart-sizer size wrote."""
     root = Path(root)
-    design = render.load_design(design_path)
-    source = f"design/{Path(design_path).name}"
-    block = Path(design_path).stem
+    design = render.load_design(sizes_path, "sizes file")
+    source = f"sizes/{Path(sizes_path).name}"
+    block = Path(sizes_path).stem
     if block not in CELLS:
-        raise render.DesignError(f"{design_path}: no block named {block}")
+        raise render.DesignError(f"{sizes_path}: no block named {block}")
     written = []
     plans = {}
     for cell in CELLS[block]:

@@ -1,7 +1,7 @@
-.param vcmi = 0.3
-.param ibn = 1.75u
-.param ibp = 0.75u
-.param ibc = 0.75u
+.param vcmi = {{ '%g' % bias.vcmi }}
+.param ibn = {{ '%g' % bias.nbias.current_ua }}u
+.param ibp = {{ '%g' % bias.pbias.current_ua }}u
+.param ibc = {{ '%g' % bias.pcas.current_ua }}u
 
 vsup vdd 0 {vdd}
 vsupb vddb 0 {vdd}
@@ -11,8 +11,8 @@ vref_cmi cmi 0 {vcmi}
 
 * bias lines from kit diodes fed by ideal currents, on their own supply so that i(vsup) is the core alone
 inb vddb nbias {ibn}
-xdn nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xdn nbias nbias vss vss {{ bias.nbias.model }} w={{ '%g' % bias.nbias.w }}u l={{ '%g' % bias.nbias.l }}u ng=1
 ipb pbias vss {ibp}
-xdp pbias pbias vddb vddb sg13_lv_pmos w=2u l=1u ng=1
+xdp pbias pbias vddb vddb {{ bias.pbias.model }} w={{ '%g' % bias.pbias.w }}u l={{ '%g' % bias.pbias.l }}u ng=1
 ipc pcas vss {ibc}
-xdc pcas pcas vddb vddb sg13_lv_pmos w=1u l=10u ng=1
+xdc pcas pcas vddb vddb {{ bias.pcas.model }} w={{ '%g' % bias.pcas.w }}u l={{ '%g' % bias.pcas.l }}u ng=1

@@ -1,0 +1,136 @@
+"""The sizer's predicted figures against the schematic benches at the same corners."""
+
+import math
+from pathlib import Path
+
+from . import render, simulate
+from .spec import SpecError, load_spec
+
+# bench that prints each compared figure; the schematic is the cell's netlist alone
+BENCHES = {
+    "core_ac": ("gain_db", "ft_mhz", "pm_deg", "pm_light_deg", "out_cm_v"),
+    "core_fold": ("f_node_n_mhz", "f_path_n_mhz"),
+    "core_op": ("i_vdd_ua", "header_drop_mv", "fold_v"),
+}
+# how far a prediction may lie from the simulation: an absolute difference or a fraction of the simulated value
+TOLERANCES = {
+    "gain_db": ("difference", 3.0),
+    "ft_mhz": ("fraction", 0.20),
+    "f_node_n_mhz": ("fraction", 0.20),
+    "f_path_n_mhz": ("fraction", 0.20),
+    "pm_deg": ("difference", 5.0),
+    "pm_light_deg": ("difference", 5.0),
+    "i_vdd_ua": ("fraction", 0.05),
+    "header_drop_mv": ("fraction", 0.15),
+    "out_cm_v": ("difference", 0.015),
+    "fold_v": ("difference", 0.015),
+}
+MARGIN_TOLERANCE_MV = 20.0
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+def number(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CompareError(f"{where}: not a number: {value!r}")
+    return float(value)
+
+
+def compare(corner, predicted, simulated, tolerances):
+    """Rows of (corner, figure, predicted, simulated, error, limit, unit, met) for every figure of tolerances."""
+    rows = []
+    for figure, (kind, limit) in tolerances.items():
+        if figure not in predicted:
+            raise CompareError(f"{corner}: the sizer predicted no {figure}")
+        if figure not in simulated:
+            raise CompareError(f"{corner}: the bench printed no {figure}")
+        guess = number(f"{corner}: predicted {figure}", predicted[figure])
+        value = number(f"{corner}: simulated {figure}", simulated[figure])
+        if kind == "difference":
+            error, unit = guess - value, ""
+        elif kind == "fraction":
+            if value == 0:
+                raise CompareError(f"{corner}: simulated {figure} is 0, so no fraction can be taken")
+            error, unit = guess / value - 1, "%"
+        else:
+            raise CompareError(f"{figure}: unknown tolerance kind {kind}")
+        rows.append((corner, figure, guess, value, error, limit, unit, abs(error) <= limit))
+    return rows
+
+
+def margin_rows(corner, predicted, simulated):
+    """Rows for each device's vds - vdsat in mV, the sizer's against core_op's."""
+    tolerances = {name: ("difference", MARGIN_TOLERANCE_MV) for name in predicted}
+    printed = {}
+    for name in predicted:
+        key = f"margin_{name}_mv"
+        if key not in simulated:
+            raise CompareError(f"{corner}: core_op printed no {key}")
+        printed[name] = simulated[key]
+    return [
+        (corner, f"margin {figure} (mV)", *rest)
+        for _, figure, *rest in compare(corner, predicted, printed, tolerances)
+    ]
+
+
+def jobs(cell, views, corners, headroom):
+    netlist = Path(views) / "netlist" / f"{cell}.spice"
+    planned = []
+    for corner in corners:
+        for bench in BENCHES:
+            planned.append(simulate.Job(f"{bench}_{corner.name}", Path(views) / "benches" / f"{bench}.sp", (netlist,), corner))
+    for corner in headroom:
+        if corner.name not in {planned_corner.name for planned_corner in corners}:
+            planned.append(simulate.Job(f"core_op_{corner.name}", Path(views) / "benches" / "core_op.sp", (netlist,), corner))
+    return planned
+
+
+def run(sizes_path, views=".", limits=None, folder="build/compare", parallel=2, progress=None, cell="ota1_core"):
+    """Simulate the benches and return every comparison row."""
+    sizes = render.load_design(sizes_path, "sizes file")
+    block = Path(sizes_path).stem
+    limits = Path(limits) if limits else Path("signoff") / f"{block}.limits.toml"
+    try:
+        spec = load_spec(limits)
+        predicted = sizes["predicted"][cell]
+        margins = sizes["headroom_mv"][cell]
+    except (SpecError, KeyError) as error:
+        raise CompareError(f"{sizes_path}: {error}") from None
+    try:
+        corners = [spec.corner(name) for name in predicted]
+        headroom = [spec.corner(corner) for corner, cases in margins.items() if isinstance(cases, dict) and "vcm" in cases]
+    except SpecError as error:
+        raise CompareError(str(error)) from None
+    if not corners or not headroom:
+        raise CompareError(f"{sizes_path}: no predicted corner or no headroom case at vcm for {cell}")
+
+    planned = jobs(cell, views, corners, headroom)
+    try:
+        results = simulate.run_benches(planned, folder, parallel=parallel, progress=progress)
+    except simulate.SimulationError as error:
+        raise CompareError(str(error)) from None
+    printed = {job.name: figures for job, figures in zip(planned, results)}
+
+    rows = []
+    for corner in corners:
+        simulated = {}
+        for bench in BENCHES:
+            simulated.update(printed[f"{bench}_{corner.name}"])
+        tolerances = {figure: TOLERANCES[figure] for figures in BENCHES.values() for figure in figures}
+        rows += compare(corner.name, predicted[corner.name], simulated, tolerances)
+    for corner in headroom:
+        rows += margin_rows(corner.name, margins[corner.name]["vcm"], printed[f"core_op_{corner.name}"])
+    return rows
+
+
+def table(rows):
+    lines = [f"{'corner':14s} {'figure':28s} {'sizer':>10s} {'schematic':>10s} {'error':>9s} {'limit':>7s}"]
+    for corner, figure, guess, value, error, limit, unit, met in rows:
+        scale = 100 if unit == "%" else 1
+        lines.append(
+            f"{corner:14s} {figure:28s} {guess:10.4g} {value:10.4g} {error * scale:+8.2f}{unit or ' '}"
+            f" {limit * scale:6.3g}{unit or ' '}{'' if met else '  MISS'}"
+        )
+    return "\n".join(lines)

@@ -1,0 +1,637 @@
+"""Device sizes of a cell from the designer's choices and the gm/ID tables, with predicted figures."""
+
+import ast
+import math
+import operator
+from pathlib import Path
+
+from . import folded, render
+from . import kit as kits
+from .lookup import Lookup
+from .spec import SpecError, load_spec
+from .tables import TableError
+
+FINGER_UM = render.FINGER_UM
+# exactly one of these keys says how a group is sized
+KINDS = {
+    "line": "mirror of a bias line",
+    "mirror": "mirror of a diode group",
+    "gm_id": "gm/ID at the sizing corner",
+    "density_ua_um": "current density at the sizing corner",
+    "drop_mv": "switch sized for its drop",
+    "cap_ff": "MOS capacitor",
+}
+GROUP_KEYS = {"devices", "model", "l", "current_ua"} | set(KINDS)
+CELL_KEYS = {
+    "topology", "sizing_corner", "predict", "headroom", "margin_mv", "swing_v", "vcmi", "lines", "groups", "fixed",
+}
+LINE_KEYS = {"model", "w", "l", "current_ua"}
+TOPOLOGIES = {"folded_cascode": folded}
+# the figures whose least value must fall at the sizing corner
+SIZED_FIGURES = ("gain_db", "ft_mhz")
+PASSES = 8
+
+
+class SizingError(ValueError):
+    pass
+
+
+def require(where, entry, field):
+    if field not in entry:
+        raise SizingError(f"{where}: missing field {field}")
+    return entry[field]
+
+
+def positive(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{where}: not a positive number: {value!r}")
+    return float(value)
+
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def branch_currents(cell, groups):
+    """Current of one device of each group in A, where current_ua is a number or a sum over other groups."""
+    currents = {}
+
+    def evaluate(name, chain):
+        if name in currents:
+            return currents[name]
+        if name in chain:
+            raise SizingError(f"{cell}.groups.{name}.current_ua: refers back to itself through {' -> '.join(chain)}")
+        where = f"{cell}.groups.{name}.current_ua"
+        value = require(f"{cell}.groups.{name}", groups[name], "current_ua")
+        if isinstance(value, str):
+            try:
+                tree = ast.parse(value, mode="eval").body
+            except SyntaxError:
+                raise SizingError(f"{where}: cannot read {value!r}") from None
+            value = node_value(tree, where, chain + [name])
+        currents[name] = positive(where, value) * 1e-6
+        return currents[name]
+
+    def node_value(node, where, chain):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in groups:
+                raise SizingError(f"{where}: no group named {node.id}")
+            return evaluate(node.id, chain) * 1e6
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](node_value(node.left, where, chain), node_value(node.right, where, chain))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -node_value(node.operand, where, chain)
+        raise SizingError(f"{where}: only numbers, group names, + - * / and brackets are allowed")
+
+    for name, group in groups.items():
+        if "current_ua" in group:
+            evaluate(name, [])
+    return currents
+
+
+def check_group(cell, name, group, lines):
+    where = f"{cell}.groups.{name}"
+    if not isinstance(group, dict):
+        raise SizingError(f"{where}: expected a table of choices")
+    unknown = sorted(set(group) - GROUP_KEYS)
+    if unknown:
+        raise SizingError(f"{where}: unknown key {unknown[0]}")
+    kinds = [key for key in KINDS if key in group]
+    if len(kinds) != 1:
+        raise SizingError(f"{where}: needs exactly one of {', '.join(KINDS)}, not {len(kinds)}")
+    devices = require(where, group, "devices")
+    if not isinstance(devices, list) or not devices or not all(isinstance(item, str) for item in devices):
+        raise SizingError(f"{where}.devices: expected a list of device names")
+    kind = kinds[0]
+    if kind == "line":
+        if group["line"] not in lines:
+            raise SizingError(f"{where}.line: no bias line named {group['line']!r}")
+        line = lines[group["line"]]
+        for field in ("model", "l"):
+            if field in group and group[field] != line[field]:
+                raise SizingError(f"{where}.{field}: a mirror has its line's {field}, {line[field]}")
+        model, length = line["model"], line["l"]
+    elif kind == "mirror":
+        model, length = group.get("model"), group.get("l")
+    else:
+        model, length = require(where, group, "model"), positive(f"{where}.l", require(where, group, "l"))
+    if kind != "cap_ff":
+        require(where, group, "current_ua")
+    if model is not None and model not in render.MODELS:
+        raise SizingError(f"{where}.model: no tables for device {model} ({' and '.join(render.MODELS)} only)")
+    return {"kind": kind, "devices": list(devices), "model": model, "l": length, "value": group[kind]}
+
+
+def check_line(cell, name, line):
+    where = f"{cell}.lines.{name}"
+    if not isinstance(line, dict):
+        raise SizingError(f"{where}: expected a table")
+    unknown = sorted(set(line) - LINE_KEYS)
+    if unknown:
+        raise SizingError(f"{where}: unknown key {unknown[0]}")
+    for field in sorted(LINE_KEYS):
+        require(where, line, field)
+    if line["model"] not in render.MODELS:
+        raise SizingError(f"{where}.model: no tables for device {line['model']} ({' and '.join(render.MODELS)} only)")
+    return {
+        "model": line["model"], "w": positive(f"{where}.w", line["w"]), "l": positive(f"{where}.l", line["l"]),
+        "current": positive(f"{where}.current_ua", line["current_ua"]) * 1e-6,
+    }
+
+
+class CellChoices:
+    """The designer's choices for one table-sized cell."""
+
+    def __init__(self, cell, entry):
+        self.cell = cell
+        if not isinstance(entry, dict):
+            raise SizingError(f"{cell}: expected a table of choices")
+        unknown = sorted(set(entry) - CELL_KEYS)
+        if unknown:
+            raise SizingError(f"{cell}: unknown key {unknown[0]}")
+        topology = require(cell, entry, "topology")
+        if topology not in TOPOLOGIES:
+            raise SizingError(f"{cell}.topology: unknown topology {topology!r} ({', '.join(TOPOLOGIES)})")
+        self.topology = TOPOLOGIES[topology]
+        self.sizing_corner = require(cell, entry, "sizing_corner")
+        self.predict = list(require(cell, entry, "predict"))
+        self.headroom = list(require(cell, entry, "headroom"))
+        self.margin = positive(f"{cell}.margin_mv", require(cell, entry, "margin_mv")) * 1e-3
+        swing = require(cell, entry, "swing_v")
+        if isinstance(swing, bool) or not isinstance(swing, (int, float)) or swing < 0:
+            raise SizingError(f"{cell}.swing_v: not a number of at least 0: {swing!r}")
+        self.swing = float(swing)
+        self.vcmi = positive(f"{cell}.vcmi", require(cell, entry, "vcmi"))
+        self.lines = {name: check_line(cell, name, line) for name, line in require(cell, entry, "lines").items()}
+        groups = require(cell, entry, "groups")
+        self.groups = {name: check_group(cell, name, group, self.lines) for name, group in groups.items()}
+        self.currents = branch_currents(cell, groups)
+        # a fixed device is one drawn finger unless it says otherwise
+        self.raw_fixed = {name: dict({"nf": 1}, **device) for name, device in entry.get("fixed", {}).items()}
+        try:
+            self.fixed = {
+                name: render.check_device(f"{cell}.fixed", name, device) for name, device in self.raw_fixed.items()
+            }
+        except render.DesignError as error:
+            raise SizingError(str(error)) from None
+
+        owners = {}
+        for name, group in self.groups.items():
+            for device in group["devices"]:
+                if device in owners or device in self.fixed:
+                    raise SizingError(f"{cell}.groups.{name}.devices: {device} is sized twice")
+                owners[device] = name
+        for name, group in self.groups.items():
+            if group["kind"] == "mirror":
+                target = group["value"]
+                if target not in self.groups or self.groups[target]["kind"] in ("mirror", "drop_mv", "cap_ff"):
+                    raise SizingError(f"{cell}.groups.{name}.mirror: no diode group named {target!r}")
+                group["model"], group["l"] = self.groups[target]["model"], self.groups[target]["l"]
+        self.owners = owners
+
+    def corners(self):
+        return [self.sizing_corner] + self.predict + self.headroom
+
+
+def table_corners(design, spec):
+    """Table corners that sizing the design reads."""
+    corners = []
+    for cell, entry in design.items():
+        if isinstance(entry, dict) and "topology" in entry:
+            choices = CellChoices(cell, entry)
+            for name in choices.corners():
+                table = spec.corner(name).table
+                if table not in corners:
+                    corners.append(table)
+    return corners
+
+
+class Sizer:
+    def __init__(self, lookup, spec, choices):
+        self.lookup = lookup
+        self.spec = spec
+        self.choices = choices
+        self.corner = self.named_corner(choices.sizing_corner, f"{choices.cell}.sizing_corner")
+
+    def named_corner(self, name, where):
+        try:
+            return self.spec.corner(name)
+        except SpecError as error:
+            raise SizingError(f"{where}: {error}") from None
+
+    def check_tables(self):
+        """Every group's model and length must have a table at every corner that sizing reads."""
+        choices = self.choices
+        names = [(choices.sizing_corner, "sizing_corner")] + [(name, "predict") for name in choices.predict]
+        names += [(name, "headroom") for name in choices.headroom]
+        for name, field in names:
+            corner = self.named_corner(name, f"{choices.cell}.{field}")
+            for group_name, group in choices.groups.items():
+                where = f"{choices.cell}.groups.{group_name}"
+                try:
+                    table = self.lookup.table(group["model"], corner.table)
+                    self.lookup.length_index(table, group["l"])
+                except TableError as error:
+                    field_name = "l" if "no length" in str(error) else "model"
+                    raise SizingError(f"{where}.{field_name}: {error}") from None
+
+    def finger_current(self, group_name, group, point):
+        """Current of one finger of a group's device at the sizing corner."""
+        choices = self.choices
+        corner = self.corner
+        where = f"{choices.cell}.groups.{group_name}"
+        kind = group["kind"]
+        device = group["devices"][0]
+        try:
+            if kind == "line":
+                line = choices.lines[group["value"]]
+                diode = line["current"] / (line["w"] / FINGER_UM)
+                if group["model"] == folded.PMOS and point is not None:
+                    # a PMOS mirror sits behind the header, so it sees its line's gate voltage less the drop
+                    return self.behind_header(group["value"], point) * diode
+                return diode
+            if kind == "mirror":
+                target = choices.groups[group["value"]]
+                return self.choices.currents[group["value"]] / self.fingers[target["devices"][0]]
+            if kind == "density_ua_um":
+                return positive(f"{where}.density_ua_um", group["value"]) * 1e-6 * FINGER_UM
+            if kind == "gm_id":
+                vds, vsb = self.bias(device, point)
+                return self.lookup.id_w_for(
+                    group["model"], corner.table, group["l"], vds, vsb, positive(f"{where}.gm_id", group["value"])
+                ) * FINGER_UM * 1e-6
+        except TableError as error:
+            raise SizingError(f"{where}.{kind}: {error}") from None
+        raise SizingError(f"{where}: {kind} has no finger current")
+
+    def behind_header(self, line_name, point):
+        """Current of a finger behind the header over that of its line's diode, at the sizing corner."""
+        line = self.choices.lines[line_name]
+        drop = point.nodes["drop"]
+        gate = point.lines[line_name]
+        diode = self.lookup.at_vgs(line["model"], self.corner.table, line["l"], gate, 0.0, gate)
+        shifted = self.lookup.at_vgs(line["model"], self.corner.table, line["l"], gate, drop, gate - drop)
+        return shifted["id"] / diode["id"]
+
+    def bias(self, device, point):
+        if point is None:
+            return self.corner.vdd / 4, 0.0
+        operating = point.devices[device]
+        return max(operating.vds, folded.LEAST_VDS), max(operating.vsb, 0.0)
+
+    def header_fingers(self, group_name, group, point):
+        where = f"{self.choices.cell}.groups.{group_name}"
+        drop = positive(f"{where}.drop_mv", group["value"]) * 1e-3
+        if drop < folded.LEAST_VDS:
+            raise SizingError(f"{where}.drop_mv: {drop * 1e3:g} mV is below the table's least vds of 10 mV")
+        current = self.choices.currents[group_name]
+        try:
+            finger = self.lookup.at_vgs(group["model"], self.corner.table, group["l"], drop, 0.0, self.corner.vdd)
+        except TableError as error:
+            raise SizingError(f"{where}: {error}") from None
+        return math.ceil(current / finger["id"])
+
+    def cap_fingers(self, group_name, group, point):
+        where = f"{self.choices.cell}.groups.{group_name}"
+        wanted = positive(f"{where}.cap_ff", group["value"]) * 1e-15
+        gate = point.nodes["ncg"] if point is not None else self.corner.vdd / 2
+        fingers = 1
+        try:
+            while True:
+                finger = self.lookup.at_vgs(
+                    group["model"], self.corner.table, group["l"], folded.LEAST_VDS, 0.0, gate, fingers=fingers
+                )
+                if finger["cgg"] * fingers >= wanted or fingers > 200:
+                    return fingers
+                fingers += 1
+        except TableError as error:
+            raise SizingError(f"{where}: {error}") from None
+
+    def size_groups(self, point):
+        fingers = {}
+        self.fingers = fingers
+        order = sorted(self.choices.groups.items(), key=lambda item: item[1]["kind"] == "mirror")
+        for name, group in order:
+            if group["kind"] == "drop_mv":
+                count = self.header_fingers(name, group, point)
+            elif group["kind"] == "cap_ff":
+                count = self.cap_fingers(name, group, point)
+            else:
+                current = self.choices.currents[name]
+                count = math.ceil(current / self.finger_current(name, group, point) - 1e-9)
+            for device in group["devices"]:
+                fingers[device] = count
+        return fingers
+
+    def model(self, fingers):
+        sizes = {
+            device: (self.choices.groups[group]["model"], self.choices.groups[group]["l"], fingers[device])
+            for device, group in self.choices.owners.items()
+        }
+        lines = {name: (line["model"], line["w"], line["l"], line["current"]) for name, line in self.choices.lines.items()}
+        try:
+            return self.choices.topology.FoldedCascode(self.lookup, sizes, lines, self.choices.vcmi)
+        except folded.SolveError as error:
+            raise SizingError(str(error)) from None
+
+    def solve(self, circuit, corner, swing=0.0):
+        try:
+            return circuit.operating_point(corner, swing)
+        except folded.SolveError as error:
+            raise SizingError(str(error)) from None
+
+    def size(self, step=None):
+        """Fingers of every group, repeated until the operating point that they give no longer changes them."""
+        self.check_tables()
+        fingers = self.size_groups(None)
+        for _ in range(PASSES):
+            circuit = self.model(fingers)
+            point = self.solve(circuit, self.corner)
+            if step:
+                step()
+            again = self.size_groups(point)
+            if again == fingers:
+                return fingers, circuit, point
+            fingers = again
+        raise SizingError(f"{self.choices.cell}: the fingers do not settle after {PASSES} passes")
+
+
+def check_headroom(cases, margin):
+    """The least vds - vdsat over every case must reach margin; cases maps a case name to device margins."""
+    worst = None
+    for case, margins in cases.items():
+        if isinstance(margins, Exception):
+            raise SizingError(f"headroom at {case}: {margins}")
+        if not margins:
+            raise SizingError(f"headroom at {case}: no device margins")
+        for device, value in margins.items():
+            if worst is None or value < worst[2]:
+                worst = (case, device, value)
+    if worst is None:
+        raise SizingError("headroom: no cases")
+    case, device, value = worst
+    if value < margin:
+        raise SizingError(
+            f"headroom: {device} at {case} has vds - vdsat of {value * 1e3:.1f} mV, under the {margin * 1e3:g} mV margin"
+        )
+    return worst
+
+
+def check_sizing_corner(predictions, sizing_corner, figures=SIZED_FIGURES):
+    """Each sized figure must be least at the sizing corner among the predicted corners."""
+    if sizing_corner not in predictions:
+        raise SizingError(f"sizing corner {sizing_corner} is not among the predicted corners")
+    for figure in figures:
+        values = {}
+        for corner, figures_at in predictions.items():
+            if figure not in figures_at:
+                raise SizingError(f"prediction at {corner} has no {figure}")
+            values[corner] = figures_at[figure]
+        least = min(values, key=values.get)
+        if values[least] < values[sizing_corner]:
+            raise SizingError(
+                f"{figure} is least at {least} ({values[least]:.4g}), not at the sizing corner {sizing_corner}"
+                f" ({values[sizing_corner]:.4g})"
+            )
+
+
+# headroom cases: outputs at vcm, and outp at the top or the bottom of the range with outn opposite
+SWINGS = {"vcm": 0.0, "outp_high": 1.0, "outp_low": -1.0}
+
+
+def headroom_cases(sizer, circuit, step=None):
+    """Device margins by case name, corner/case; a case whose operating point fails holds the error."""
+    cases = {}
+    choices = sizer.choices
+    for name in choices.headroom:
+        corner = sizer.named_corner(name, f"{choices.cell}.headroom")
+        for case, sign in SWINGS.items():
+            if sign and not choices.swing:
+                continue
+            try:
+                point = circuit.operating_point(corner, sign * choices.swing)
+                cases[f"{name}/{case}"] = circuit.margins(point)
+            except folded.SolveError as error:
+                cases[f"{name}/{case}"] = error
+            if step:
+                step()
+    return cases
+
+
+def size_cell(lookup, spec, choices, progress=None):
+    """Fingers, predictions and headroom of one cell; any miss of the headroom check is an error."""
+    # operating points to solve: two sizing passes as a rule, then predictions and headroom cases
+    cases_count = len(choices.headroom) * (3 if choices.swing else 1)
+    count = {"done": 0, "total": 2 + len(choices.predict) + cases_count}
+
+    def step():
+        count["done"] += 1
+        count["total"] = max(count["total"], count["done"])
+        if progress:
+            progress(count["done"], count["total"])
+
+    if progress:
+        progress(0, count["total"])
+    sizer = Sizer(lookup, spec, choices)
+    fingers, circuit, point = sizer.size(step)
+    count["total"] = count["done"] + len(choices.predict) + cases_count
+    predictions = {}
+    for name in choices.predict:
+        corner = sizer.named_corner(name, f"{choices.cell}.predict")
+        operating = point if name == choices.sizing_corner else sizer.solve(circuit, corner)
+        try:
+            predictions[name] = folded.predict(operating)
+        except folded.SolveError as error:
+            raise SizingError(str(error)) from None
+        step()
+    check_sizing_corner(predictions, choices.sizing_corner)
+    cases = headroom_cases(sizer, circuit, step)
+    check_headroom(cases, choices.margin)
+    return {
+        "fingers": fingers, "point": point, "predictions": predictions, "headroom": cases, "sizer": sizer,
+    }
+
+
+def devices_of(choices, fingers):
+    """The cell's device table for the netlist: sized groups and fixed devices."""
+    devices = {}
+    for device, group_name in choices.owners.items():
+        group = choices.groups[group_name]
+        role = {"drop_mv": "switch", "cap_ff": "cap"}.get(group["kind"], "active")
+        devices[device] = {
+            "model": group["model"], "role": role, "group": group_name, "w": FINGER_UM, "l": group["l"],
+            "nf": fingers[device],
+        }
+    for device, entry in choices.raw_fixed.items():
+        devices[device] = dict(entry)
+    return devices
+
+
+def significant(value, digits=4):
+    if value == 0 or not math.isfinite(value):
+        return value
+    return round(value, digits - 1 - int(math.floor(math.log10(abs(value)))))
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return repr(significant(value))
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise SizingError(f"cannot write {value!r} to the sizes file")
+
+
+def toml_key(key):
+    return key if key.replace("_", "").replace("-", "").isalnum() and key.isascii() else toml_value(key)
+
+
+def toml_tables(data, prefix=()):
+    """Nested dicts as TOML tables, scalars of a table ahead of its subtables."""
+    lines = []
+    scalars = {key: value for key, value in data.items() if not isinstance(value, dict)}
+    tables = {key: value for key, value in data.items() if isinstance(value, dict)}
+    if scalars:
+        if prefix:
+            lines.append(f"[{'.'.join(toml_key(part) for part in prefix)}]")
+        lines += [f"{toml_key(key)} = {toml_value(value)}" for key, value in scalars.items()]
+        lines.append("")
+    for key, value in tables.items():
+        lines += toml_tables(value, prefix + (key,))
+    return lines
+
+
+def sizes_header(source, version):
+    return (
+        f"# generated by easystart-sizer size from {source} and the gm/ID tables of kit version {version};"
+        " edit the design file, not this file"
+    )
+
+
+def sizes_document(design, source, results, version):
+    """Every cell's devices for the views, with the sizer's report."""
+    document = {"kit": kits.KIT, "kit_version": version}
+    lines, report, predicted, headroom = {}, {}, {}, {}
+    for cell, entry in design.items():
+        if cell in ("kit", "layout"):
+            continue
+        if cell in results:
+            result = results[cell]
+            choices = result["choices"]
+            document[cell] = devices_of(choices, result["fingers"])
+            lines[cell] = {"vcmi": choices.vcmi}
+            lines[cell].update({
+                name: {"model": line["model"], "w": line["w"], "l": line["l"], "current_ua": line["current"] * 1e6}
+                for name, line in choices.lines.items()
+            })
+            report[cell] = group_report(result)
+            predicted[cell] = {corner: dict(figures) for corner, figures in result["predictions"].items()}
+            headroom[cell] = {"swing_v": choices.swing}
+            for case, margins in result["headroom"].items():
+                corner, name = case.split("/")
+                ordered = sorted(margins.items(), key=lambda item: item[1])
+                headroom[cell].setdefault(corner, {})[name] = {device: margin * 1e3 for device, margin in ordered}
+        else:
+            document[cell] = entry
+    document["bias"] = lines
+    document["groups"] = report
+    document["predicted"] = predicted
+    document["headroom_mv"] = headroom
+    document["layout"] = design.get("layout", {})
+    return document
+
+
+def group_report(result):
+    """Each group's current, fingers and operating point at the sizing corner."""
+    choices = result["choices"]
+    point = result["point"]
+    report = {}
+    for name, group in choices.groups.items():
+        device = point.devices[group["devices"][0]]
+        entry = {"devices": group["devices"], "fingers": result["fingers"][group["devices"][0]]}
+        if name in choices.currents:
+            entry["designed_ua"] = choices.currents[name] * 1e6
+        if group["kind"] == "cap_ff":
+            entry["cap_ff"] = device.total("cgg") * 1e15
+        elif group["kind"] == "drop_mv":
+            entry["drop_mv"] = point.nodes["drop"] * 1e3
+        else:
+            entry["current_ua"] = device.current * 1e6
+            entry["gm_id"] = device.values["gm_id"]
+            entry["gm_gds"] = device.values["gm_gds"]
+            entry["vds_v"] = device.vds
+        report[name] = entry
+    return report
+
+
+def write_sizes(path, document, header):
+    text = header + "\n\n" + "\n".join(toml_tables(document)).rstrip() + "\n"
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def size_design(design_path, tables="build/tables", limits=None, progress=None):
+    """Every table-sized cell of a design file; returns the sizes document and its header line."""
+    design = render.load_design(design_path)
+    block = Path(design_path).stem
+    limits = Path(limits) if limits else Path("signoff") / f"{block}.limits.toml"
+    try:
+        spec = load_spec(limits)
+    except SpecError as error:
+        raise SizingError(str(error)) from None
+    kit = design.get("kit", kits.KIT)
+    try:
+        lookup = Lookup(tables, kit=kit)
+    except TableError as error:
+        raise SizingError(f"{design_path}: kit: {error}") from None
+    results = {}
+    for cell, entry in design.items():
+        if isinstance(entry, dict) and "topology" in entry:
+            choices = CellChoices(cell, entry)
+            result = size_cell(lookup, spec, choices, progress)
+            result["choices"] = choices
+            results[cell] = result
+    if not results:
+        raise SizingError(f"{design_path}: no cell with a topology to size")
+    source = f"design/{Path(design_path).name}"
+    return sizes_document(design, source, results, lookup.version), sizes_header(source, lookup.version), results
+
+
+def report(cell, document, result):
+    """The sizer's printout of one cell: groups, predicted figures and the tightest headroom of each case."""
+    lines = [f"{cell} at {result['choices'].sizing_corner}"]
+    lines.append(
+        f"  {'group':13s} {'fingers':>7s} {'designed':>9s} {'actual':>8s} {'gm/ID':>6s} {'gm/gds':>7s} {'vds':>6s}"
+    )
+    for name, entry in document["groups"][cell].items():
+        designed = f"{entry['designed_ua']:7.3g}uA" if "designed_ua" in entry else ""
+        if "current_ua" in entry:
+            lines.append(
+                f"  {name:13s} {entry['fingers']:7d} {designed:>9s} {entry['current_ua']:6.3g}uA {entry['gm_id']:6.1f}"
+                f" {entry['gm_gds']:7.1f} {entry['vds_v']:6.3f}"
+            )
+        elif "drop_mv" in entry:
+            lines.append(f"  {name:13s} {entry['fingers']:7d} {designed:>9s}  drop {entry['drop_mv']:.1f} mV")
+        else:
+            lines.append(f"  {name:13s} {entry['fingers']:7d} {'':>9s}  {entry['cap_ff']:.0f} fF")
+    for corner, figures in document["predicted"][cell].items():
+        shown = ", ".join(
+            f"{name} {figures[name]:.4g}"
+            for name in ("gain_db", "ft_mhz", "pm_deg", "pm_light_deg", "f_node_n_mhz", "i_vdd_ua", "out_cm_v")
+        )
+        lines.append(f"  predicted at {corner}: {shown}")
+    for corner, cases in document["headroom_mv"][cell].items():
+        if not isinstance(cases, dict):
+            continue
+        for case, margins in cases.items():
+            device, margin = next(iter(margins.items()))
+            lines.append(f"  headroom at {corner}, {case}: least {margin:.0f} mV ({device})")
+    return "\n".join(lines)

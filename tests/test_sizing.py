@@ -1,0 +1,214 @@
+import copy
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from easystart_sizer import folded, render, sizing, tables
+from easystart_sizer.lookup import Lookup
+from easystart_sizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "ota1.toml"
+LIMITS = ROOT / "signoff" / "ota1.limits.toml"
+TABLES = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="module")
+def design_tables():
+    """The table set that make tables builds for the design file, ahead of the unit tests."""
+    spec = load_spec(LIMITS)
+    needed = sizing.table_corners(render.load_design(DESIGN), spec)
+    missing = [
+        str(tables.table_path(TABLES, device, corner))
+        for device in render.MODELS for corner in needed
+        if not tables.table_path(TABLES, device, corner).is_file()
+    ]
+    if missing:
+        pytest.fail(f"no gm/ID tables {', '.join(missing)}: run make tables first")
+    return TABLES
+
+
+@pytest.fixture
+def design():
+    return render.load_design(DESIGN)
+
+
+def size(design, tables_folder, tmp_path):
+    path = tmp_path / "ota1.toml"
+    path.write_text(toml_text(design))
+    return sizing.size_design(path, tables_folder, LIMITS)
+
+
+def toml_text(design):
+    return "\n".join(sizing.toml_tables(design)) + "\n"
+
+
+# headroom check
+def test_device_just_past_the_margin_fails():
+    with pytest.raises(sizing.SizingError, match=r"mpcasp at ss_1v08_125c/outp_high has vds - vdsat of 14\.9 mV"):
+        sizing.check_headroom({"ss_1v08_125c/outp_high": {"mpcasp": 0.0149, "mptail": 0.2}}, 0.015)
+
+
+def test_device_just_inside_the_margin_passes():
+    assert sizing.check_headroom({"ss_1v08_125c/vcm": {"mpcasp": 0.0151, "mptail": 0.2}}, 0.015)[1] == "mpcasp"
+
+
+@pytest.mark.parametrize("first, second", [(0.005, -0.020), (-0.020, 0.005)])
+def test_worse_of_two_misses_is_named_in_either_order(first, second):
+    cases = {"ss_1v08_m40c/vcm": {"mncasn": first}, "ss_1v08_125c/vcm": {"mpcasn": second}}
+    worse = "mncasn" if first < second else "mpcasn"
+    with pytest.raises(sizing.SizingError, match=rf"headroom: {worse} at"):
+        sizing.check_headroom(cases, 0.015)
+
+
+def test_case_whose_operating_point_failed_fails():
+    error = folded.SolveError("ota1_core.mncmob at ss_1v08_m40c: vgs below the gm/ID peak")
+    with pytest.raises(sizing.SizingError, match=r"headroom at ss_1v08_m40c/outp_high: ota1_core\.mncmob"):
+        sizing.check_headroom({"ss_1v08_m40c/vcm": {"mncmob": 0.3}, "ss_1v08_m40c/outp_high": error}, 0.015)
+
+
+@pytest.mark.parametrize("cases", [{}, {"ss_1v08_125c/vcm": {}}])
+def test_headroom_without_margins_fails(cases):
+    with pytest.raises(sizing.SizingError):
+        sizing.check_headroom(cases, 0.015)
+
+
+# sizing corner
+@pytest.mark.parametrize("tt, ss, fails", [(50.0, 40.0, False), (38.0, 40.0, True)])
+def test_sizing_corner_must_give_the_least_figure(tt, ss, fails):
+    predictions = {
+        "tt_1v20_27c": {"gain_db": 73.0, "ft_mhz": tt},
+        "ss_1v08_125c": {"gain_db": 68.0, "ft_mhz": ss},
+    }
+    if fails:
+        with pytest.raises(sizing.SizingError, match=r"ft_mhz is least at tt_1v20_27c"):
+            sizing.check_sizing_corner(predictions, "ss_1v08_125c")
+    else:
+        sizing.check_sizing_corner(predictions, "ss_1v08_125c")
+
+
+def test_prediction_without_a_figure_fails():
+    predictions = {"tt_1v20_27c": {"gain_db": 73.0}, "ss_1v08_125c": {"gain_db": 68.0, "ft_mhz": 40.0}}
+    with pytest.raises(sizing.SizingError, match=r"tt_1v20_27c has no ft_mhz"):
+        sizing.check_sizing_corner(predictions, "ss_1v08_125c")
+
+
+# branch currents
+def test_currents_follow_other_groups():
+    groups = {"tail": {"current_ua": 15}, "pair": {"current_ua": "tail / 2"}, "sink": {"current_ua": 14},
+              "cascode": {"current_ua": "sink - pair"}}
+    currents = sizing.branch_currents("ota1_core", groups)
+    assert currents["pair"] == pytest.approx(7.5e-6)
+    assert currents["cascode"] == pytest.approx(6.5e-6)
+
+
+@pytest.mark.parametrize("groups, message", [
+    ({"pair": {"current_ua": "tail / 2"}}, r"pair\.current_ua: no group named tail"),
+    ({"a": {"current_ua": "b"}, "b": {"current_ua": "a"}}, r"a\.current_ua: refers back to itself"),
+    ({"pair": {"current_ua": "2 **"}}, r"pair\.current_ua: cannot read"),
+    ({"pair": {"current_ua": "abs(-3)"}}, r"pair\.current_ua: only numbers"),
+    ({"tail": {"current_ua": 5}, "pair": {"current_ua": "tail - 6"}}, r"pair\.current_ua: not a positive number"),
+    ({"pair": {"current_ua": True}}, r"pair\.current_ua: not a positive number"),
+])
+def test_garbled_current_names_the_field(groups, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.branch_currents("ota1_core", groups)
+
+
+# the design file's fields
+def test_missing_branch_current_names_the_field(design, design_tables, tmp_path):
+    del design["ota1_core"]["groups"]["sink"]["current_ua"]
+    with pytest.raises(sizing.SizingError, match=r"ota1_core\.groups\.sink: missing field current_ua"):
+        size(design, design_tables, tmp_path)
+
+
+def test_device_without_tables_names_the_field(design, design_tables, tmp_path):
+    design["ota1_core"]["groups"]["pair"]["model"] = "sg13_hv_pmos"
+    with pytest.raises(sizing.SizingError, match=r"ota1_core\.groups\.pair\.model: no tables for device sg13_hv_pmos"):
+        size(design, design_tables, tmp_path)
+
+
+def test_length_without_tables_names_the_field(design, design_tables, tmp_path):
+    design["ota1_core"]["groups"]["pair"]["l"] = 0.3
+    with pytest.raises(sizing.SizingError, match=r"ota1_core\.groups\.pair\.l: .*no length 0\.3 um"):
+        size(design, design_tables, tmp_path)
+
+
+@pytest.mark.parametrize("gm_id", [0.5, 40.0])
+def test_gm_id_outside_the_table_names_the_field(design, design_tables, tmp_path, gm_id):
+    design["ota1_core"]["groups"]["pair"]["gm_id"] = gm_id
+    with pytest.raises(sizing.SizingError, match=rf"ota1_core\.groups\.pair\.gm_id: .*gm/ID {gm_id:g} is outside"):
+        size(design, design_tables, tmp_path)
+
+
+def test_unknown_kit_names_the_field(design, design_tables, tmp_path):
+    design["kit"] = "nokit"
+    with pytest.raises(sizing.SizingError, match=r"kit: kit nokit: the tool has device models"):
+        size(design, design_tables, tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda groups: groups["pair"].update(line="pbias"), r"pair: needs exactly one of"),
+    (lambda groups: groups["pair"].update(width=2), r"pair: unknown key width"),
+    (lambda groups: groups["tail"].update(line="vbias"), r"tail\.line: no bias line named 'vbias'"),
+    (lambda groups: groups["tail"].update(l=0.5), r"tail\.l: a mirror has its line's l"),
+    (lambda groups: groups["steered"].update(mirror="pair2"), r"steered\.mirror: no diode group named 'pair2'"),
+    (lambda groups: groups["sink"]["devices"].append("mptail"), r"devices: mptail is sized twice"),
+])
+def test_garbled_group_names_the_field(design, change, message):
+    change(design["ota1_core"]["groups"])
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.CellChoices("ota1_core", design["ota1_core"])
+
+
+def test_drop_below_the_table_names_the_field(design, design_tables, tmp_path):
+    design["ota1_core"]["groups"]["header"]["drop_mv"] = 9
+    with pytest.raises(sizing.SizingError, match=r"header\.drop_mv: 9 mV is below the table's least vds"):
+        size(design, design_tables, tmp_path)
+
+
+def test_design_that_misses_its_headroom_names_the_device(design, design_tables, tmp_path):
+    design["ota1_core"]["margin_mv"] = 30
+    with pytest.raises(sizing.SizingError, match=r"headroom: mpcas[np] at ss_1v08_125c/outp_(high|low) has"):
+        size(design, design_tables, tmp_path)
+
+
+# fingers
+def test_gm_id_group_rounds_its_fingers_up(design, design_tables):
+    spec = load_spec(LIMITS)
+    choices = sizing.CellChoices("ota1_core", design["ota1_core"])
+    sizer = sizing.Sizer(Lookup(design_tables), spec, choices)
+    fingers, _, point = sizer.size()
+    pair = choices.groups["pair"]
+    finger = sizer.finger_current("pair", pair, point)
+    assert fingers["mpinp"] == math.ceil(choices.currents["pair"] / finger)
+    assert fingers["mpinp"] - 1 < choices.currents["pair"] / finger <= fingers["mpinp"]
+
+    # one finger's current more than the sizes hold takes one finger more
+    choices.currents["pair"] = fingers["mpinp"] * finger * 1.001
+    assert sizer.size_groups(point)["mpinp"] == fingers["mpinp"] + 1
+
+
+def test_table_corners_are_the_grids_ci_set(design):
+    grid = tables.load_grid()
+    assert set(sizing.table_corners(design, load_spec(LIMITS))) == set(grid.sets["ci"])
+
+
+def test_sizes_file_reads_back(tmp_path):
+    document = {"kit": "ihp-sg13g2", "ota1_core": {"mptail": {"model": "sg13_lv_pmos", "l": 1.0, "nf": 24}},
+                "headroom_mv": {"ota1_core": {"ss_1v08_m40c": {"vcm": {"mptail": 198.61234}}}},
+                "odd keys": {"with space": [1, 2.5, "x"]}}
+    path = sizing.write_sizes(tmp_path / "sizes" / "ota1.toml", document, "# generated for a test")
+    read = tomllib.loads(path.read_text())
+    assert read["ota1_core"] == document["ota1_core"]
+    assert read["headroom_mv"]["ota1_core"]["ss_1v08_m40c"]["vcm"]["mptail"] == 198.6
+    assert read["odd keys"]["with space"] == [1, 2.5, "x"]
+    assert path.read_text().startswith("# generated for a test\n")
+
+
+def test_committed_design_holds_no_fingers(design):
+    core = copy.deepcopy(design["ota1_core"])
+    assert all("nf" not in group for group in core["groups"].values())
+    assert all("nf" not in device for device in core["fixed"].values())
