@@ -80,7 +80,7 @@ hot crossing (ff, 1.08 V, 125 °C).
 
 The header ``mphdr`` (two fingers of 2 µm, L 0.3 µm, gated by the inverted
 ``en``) cuts the generator from ``vdd``. Its drop of 4.6 mV at tt
-(``make study-bias`` prints it) is half the core header's 9 mV, so the core's
+(``make study-bias`` prints it) is about half the core header's 7.5 mV, so the core's
 PMOS mirrors run slightly under their diode's current, as they did against the
 bench diodes. No line is
 clamped while ``en`` is low. The lines and their storage capacitors float, so a
@@ -169,7 +169,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.736
      - 1.764
      - 4.11
-     - 36.8
+     - 36.9
      - 0.004
    * - tt
      - typ
@@ -178,7 +178,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.759
      - 1.818
      - 4.20
-     - 37.5
+     - 37.6
      - 0.000
    * - tt
      - typ
@@ -187,7 +187,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.708
      - 1.703
      - 4.01
-     - 36.1
+     - 36.2
      - 8.8
    * - ss
      - wcs
@@ -196,7 +196,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.683
      - 1.626
      - 3.76
-     - 33.8
+     - 33.9
      - 0.039
    * - ff
      - bcs
@@ -205,7 +205,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.777
      - 1.890
      - 4.44
-     - 39.7
+     - 39.8
      - 1.5
    * - ss
      - bcs
@@ -214,7 +214,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.920
      - 2.185
      - 5.01
-     - 45.3
+     - 45.5
      - 0.051
    * - ff
      - bcs
@@ -223,7 +223,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.742
      - 1.789
      - 4.22
-     - 38.1
+     - 38.2
      - 22.7
    * - ss
      - wcs
@@ -232,7 +232,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.745
      - 1.756
      - 3.97
-     - 35.5
+     - 35.6
      - 0.000
    * - ff
      - wcs
@@ -241,7 +241,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.594
      - 1.427
      - 3.32
-     - 29.7
+     - 29.8
      - 0.000
 
 At tt the reference current moves by +3% and -4% between -40 and 125 °C. The
@@ -264,16 +264,17 @@ the total less the generator's.
      - tt, 1.2 V, 27 °C (µA)
      - ss, bcs, 1.08 V, 125 °C (µA)
    * - ``ota1_core``
-     - 32.7
-     - 40.3
+     - 32.8
+     - 40.5
    * - ``bias_gen``
      - 4.1
      - 5.0
    * - total, against 60 µA
-     - 36.8
-     - 45.3
+     - 36.9
+     - 45.5
 
 The typical total stays under the plan's 40 µA, and the worst crossing leaves
-14.7 µA of the 60 µA row. These are operating points on the schematic. The
+14.5 µA of the 60 µA row. The figures are those of ``make study-bias`` at the
+sizer's sizes. The first sizes drew 0.1 to 0.2 µA less. These are operating points on the schematic. The
 sign-off figure of the ``i_active`` row comes from the integrator bench on the
 extracted top cell, with the clocked load.

@@ -52,12 +52,13 @@ covers a fault is not built yet, the table names that part.
      - Gain-boosted NMOS cascodes, with a MOS capacitor on each booster output
        against its peaking at the fast corner. ``core_ac`` prints
        ``pm_light_deg``, and ``core_op`` prints the folding-node pole.
-     - ``signoff sim signoff/ota1.toml core_ac --schematic``: 68.6 dB and
-       38.3 MHz at ss_1v08_125c. ``core_fold --schematic``: signal-path pole
-       174 MHz there, 4.5 times ``ft``. Extracted (RC): the ``core_gain`` and
+     - ``signoff sim signoff/ota1.toml core_ac --schematic``: 67.8 dB and
+       39.4 MHz at ss_1v08_125c. ``core_fold --schematic``: signal-path pole
+       168 MHz there, 4.3 times ``ft``. Extracted (RC): the ``core_gain`` and
        ``core_ft`` stretch rows in every ``signoff run``, and ``core_fold`` at
-       106 MHz for ``foldn``, 3.0 times ``ft``, at the bound. The locked
-       ``gain`` and ``ft`` rows come with the top cell.
+       103 MHz for ``foldn``, 2.84 times ``ft``, under the bound, listed in the
+       design notes of ota1 (``foldn`` carries twice ``foldp``'s wiring). The
+       locked ``gain`` and ``ft`` rows come with the top cell.
    * - DR5
      - high
      - A switched-capacitor CMFB and storage capacitors leave the 2 µs wake
@@ -65,21 +66,20 @@ covers a fault is not built yet, the table names that part.
      - Continuous-time CMFB (a differential-difference pair). Storage
        capacitors of 0.075 to 0.15 pF, under 0.5 pF a µA of their branch
        (design notes of the bias generator).
-     - ``core_power``: the core's common mode settles to 1% in 203 to 277 ns
-       from a discharged state on the schematic, with a hand estimate of 198 ns
-       at tt against 231 ns (design notes of ota1). The ``wake`` and
-       ``wake_mismatch`` rows in every ``signoff run``: 0.62 to 1.07 µs at the
-       corners and 0.81 to 0.89 µs over 20 samples on the extracted top cell.
+     - ``core_power``: the core's common mode settles to 1% in 206 to 279 ns
+       from a discharged state on the schematic, with a hand estimate of 200 ns
+       at tt against 233 ns (design notes of ota1). The ``wake`` and
+       ``wake_mismatch`` rows in every ``signoff run``: 0.62 to 1.05 µs at the
+       corners and 0.83 to 0.88 µs over 20 samples on the extracted top cell.
    * - DR6
      - high
      - The benches' CPU time had no budget.
      - Each stage of ``make test`` prints its elapsed time, and the design notes
        keep the CPU seconds per simulated µs.
      - ``.ci/run`` prints every stage's time. ``core_power`` on the
-       RC-extracted netlist: about 5.5 CPU seconds per µs at 1 ns steps,
-       against 2.4 with capacitance alone. ``wake`` on the extracted top cell
-       with steps of up to 20 ns: 0.96 CPU seconds per µs (design notes of
-       ota1).
+       RC-extracted netlist: about 3.4 CPU seconds per µs at 1 ns steps.
+       ``wake`` on the extracted top cell with steps of up to 20 ns: 0.96 CPU
+       seconds per µs at the first sizes (design notes of ota1).
    * - DR7
      - medium
      - With a switched-capacitor CMFB, ``.op`` puts the outputs near ``vdd`` and
@@ -101,7 +101,7 @@ covers a fault is not built yet, the table names that part.
      - A threshold-referenced bias current, flat over temperature (the sense
        device near its zero-temperature-coefficient point across rppd).
      - ``make study-bias``: at tt the reference moves by +3% and -4% between
-       -40 and 125 °C, and the whole block draws 45.3 µA at its worst, ss with
+       -40 and 125 °C, and the whole block draws 45.5 µA at its worst, ss with
        best-case resistors at 1.08 V and 125 °C (design notes of the bias
        generator). The ``integrator`` and ``ac`` benches at the crossings come
        with those benches and the crossing study, listed.
@@ -110,12 +110,17 @@ covers a fault is not built yet, the table names that part.
      - A PMOS pair at ``vdd/2`` has 15 mV of tail headroom at ss, -40 °C and
        1.08 V.
      - Inputs at ``vcmi`` of 0.3 V. The default table set holds ss at -40 °C
-       and the other crossing corners, and so does the ci set that CI builds
-       for the sizer. The headroom check comes with the sizer.
+       and the other crossing corners, and so does the set that CI builds for
+       the sizer. ``easystart-sizer size`` checks ``vds - vdsat`` of every
+       active device at ss, 1.08 V, -40 °C and 125 °C, with the outputs at
+       ``vcm`` and 25 mV to either side, and fails with the device's name.
      - ``signoff sim signoff/ota1.toml core_op --schematic --corner ss_1v08_125c
-       --at temp=-40``: every margin positive, tail 199 mV, smallest 61 mV.
-       Grid part: ``tests/test_tables.py::test_default_set_holds_every_corner_and_crossing``.
-       The unit test of the headroom check comes with the sizer.
+       --at temp=-40``: every margin positive, tail 199 mV, smallest 65 mV.
+       ``make compare`` holds the sizer's margins against that operating point
+       within 20 mV (11 mV at most). ``tests/test_sizing.py``: a device just
+       past the margin, two misses in both orders, a case whose operating point
+       fails. Grid part:
+       ``tests/test_tables.py::test_default_set_holds_every_corner_and_crossing``.
    * - DR11
      - medium
      - A 50 mV ``vds`` grid misses ``gm/gds`` by up to 22% where the 1.08 V
@@ -132,21 +137,21 @@ covers a fault is not built yet, the table names that part.
      - Every table-sized device is drawn in 2 µm fingers, and only switches
        and the start-up device are narrower.
      - ``tests/test_render.py`` checks the finger width of every active device.
-       ``core_op`` at tt: NMOS mirrors 0.98 to 1.00. PMOS mirrors 0.81 to 0.85,
-       because the header drops 9 mV in front of them and not in front of the
-       bench's diode. ``tests/test_lookup.py::test_device_of_2um_fingers``
+       ``core_op`` at tt: NMOS mirrors 0.98 to 1.00. PMOS mirrors 0.83 to 0.87,
+       because the header drops 7.5 mV in front of them and not in front of the
+       bench's diode. The sizer counts that drop when it sizes a PMOS mirror. ``tests/test_lookup.py::test_device_of_2um_fingers``
        compares devices of 3, 8 and 24 fingers of 2 µm with the tables,
        within 2%.
 
 Views rebuilt from the design file
 ----------------------------------
 
-The netlists, Magic scripts and benches are generated and committed. Every
-``signoff run signoff/ota1.toml`` in ``make test`` (and so in ``.ci/run``)
-compares them with a fresh copy that ``make gen`` writes from
-``design/ota1.toml`` into ``build/gen/``, through the three ``[[rebuilt]]``
-entries of ``signoff/ota1.toml``. A device changed in the design file without
-``make views`` fails that check.
+The sizes, netlists, Magic scripts and benches are generated and committed.
+Every ``signoff run signoff/ota1.toml`` in ``make test`` (and so in
+``.ci/run``) compares them with a fresh copy that ``make gen`` writes from
+``design/ota1.toml`` and the gm/ID tables into ``build/gen/``, through the four
+``[[rebuilt]]`` entries of ``signoff/ota1.toml``. A choice changed in the design
+file without ``make views`` fails that check.
 
 Second review
 -------------
@@ -189,9 +194,10 @@ shortest simulation that shows a case was run where its part exists.
    * - 4
      - Two integration steps of one sign leave the outputs 0.2 V from ``vcm`` a
        side, where the CMFB pair and the cascodes run out of range.
-     - Held. ``core_swing`` shows 52.8 dB at ss_1v08_125c with the outputs 0.4 V
-       apart, and the common mode moves by up to 125 mV. Project rows
-       ``core_gain_swing_high`` and ``core_gain_swing_low``, still open.
+     - Held. ``core_swing`` shows 47.8 dB at ss_1v08_125c with the outputs 0.4 V
+       apart on the extracted core, and the common mode moves by up to 132 mV.
+       Project rows ``core_gain_swing_high`` and ``core_gain_swing_low``, still
+       open.
    * - 5
      - Open-loop ``ac`` and ``wake`` benches saturate under offset, so the
        mismatch rows measure a saturated stage.

@@ -29,15 +29,20 @@ the model's sign, because gate current turns it negative far below threshold.
    * - ``gm``, ``gds``, ``gmb``
      - S
      - small-signal conductances
-   * - ``cgg``, ``cgs``, ``cgd``
+   * - ``cgg``, ``cgd``, ``cgs``
      - F
-     - gate capacitances, with the model's gate overlap terms (``cgsol``,
-       ``cgdol``) added, because the PSP model reports them apart
-   * - ``cdd``, ``cjd``
+     - gate row of the capacitance matrix, with the model's gate overlap terms
+       (``cgsol``, ``cgdol``) added, because the PSP model reports them apart
+   * - ``cdg``, ``cdd``, ``cds``
      - F
-     - drain capacitance (intrinsic plus overlap plus drain junction), and the
-       drain junction alone
-   * - ``cgg_array`` and the other four
+     - drain row, ``cdd`` with overlap and drain junction
+   * - ``csg``, ``csd``, ``css``
+     - F
+     - source row, ``css`` with overlap and source junction
+   * - ``cjd``, ``cjs``
+     - F
+     - the drain and source junctions alone
+   * - ``cgg_array`` and the other ten
      - F
      - the same capacitances a finger of a ten-finger device
    * - ``vth``, ``vdsat``
@@ -46,6 +51,15 @@ the model's sign, because gate current turns it negative far below threshold.
    * - ``sth``, ``sfl``
      - A²/Hz
      - drain thermal noise density, and flicker noise density at 1 Hz
+
+The matrix follows the model's convention: an entry off the diagonal is minus
+the change of one terminal's charge with another terminal's voltage, and the
+bulk is the reference. It is not symmetric. For a 2 µm NMOS finger of L 0.5 µm at
+tt, ``vgs`` 0.5 V and ``vds`` 0.6 V the model gives an intrinsic ``cdg`` of
+2.29 fF against an intrinsic ``cgd`` of 0.03 fF. That difference is the
+input pair's feedforward from gate to drain, and the sizer's phase margin with
+``cl`` alone read 12° high until the tables carried ``cdg`` (design notes of
+ota1).
 
 Each file also carries its metadata: the kit, a kit version, the model library
 and section, the temperature, the finger width and the whole grid. The kit
@@ -130,9 +144,11 @@ study can pass its own grid file with ``--grid``.
 Building
 --------
 
-``make tables`` builds the ci set, the one that CI needs, and
-``make tables TABLE_CORNERS=default`` builds everything. Underneath,
-``easystart-sizer tables --corners NAME...`` takes corner names and set names.
+``make tables`` builds the corners that sizing ``design/ota1.toml`` reads
+(``easystart-sizer tables --design design/ota1.toml``), which are the ci set,
+and ``make tables TABLE_CORNERS=default`` builds everything. A unit test holds
+the design's corners equal to the ci set. ``easystart-sizer tables --corners
+NAME...`` takes corner names and set names.
 It writes one ngspice deck for each device, corner, length and ``vsb``, runs the
 decks through spicelib's ``SimRunner`` with one ngspice thread each
 (``--jobs`` at a time, by default one a core), and reads each raw file with
@@ -161,9 +177,9 @@ Queries
    point["id_w"], point["ft"], point["gm_gds"], point["vgs"]
    tables.worst("ft", "sg13_lv_nmos", ["tt_27c", "ss_125c", "ff_m40c"], 1.0, 0.25, 0.0, 15)
 
-``at_vgs`` answers at a gate voltage, ``at_gm_id`` at a wanted ``gm/ID`` on the
-strong-inversion side of the ``gm/ID`` peak, and ``vgs_for`` and ``id_w_for``
-are the inverse. ``curve`` gives every figure over the ``vgs`` grid.
+``at_vgs`` answers at a gate voltage, ``at_gm_id`` at a wanted ``gm/ID`` and
+``at_id_w`` at a wanted current density, both on the strong-inversion side of
+the ``gm/ID`` peak, and ``vgs_for`` and ``id_w_for`` are the inverse. ``curve`` gives every figure over the ``vgs`` grid.
 ``gm_id_range`` tells which ``gm/ID`` values a bias can reach. Every answer
 holds the stored quantities and ``gm_id``, ``id_w`` (A/m, which is µA/µm),
 ``ft = gm/(2*pi*cgg)``, ``gm_gds`` and the noise factor ``gamma``.
@@ -264,9 +280,13 @@ which is why the NMOS cascodes of ``ota1_core`` are gain-boosted.
 Benchmark
 ---------
 
-Both sets were timed on this machine on 2026-12-22, held to two cores as in CI,
-with ``time taskset -c 0,1 easystart-sizer tables --corners SET --jobs 2``. The
-last line of each run gives the figures.
+Both sets were first timed on this machine on 2026-12-22, held to two cores as
+in CI, with ``time taskset -c 0,1 easystart-sizer tables --corners SET --jobs 2``.
+The last line of each run gives the figures. Since then the tables hold the
+whole capacitance matrix, which adds eleven arrays a table. The ci set was
+timed again in ``.ci/run`` pinned to two cores (``taskset -c 0,1``), whose
+tables stage took 91 s, and it takes 215 MB. The default set was not rebuilt on
+two cores since.
 
 .. list-table:: Table build on two cores
    :header-rows: 1
@@ -276,21 +296,24 @@ last line of each run gives the figures.
      - decks
      - points
      - wall time
-     - points/s
      - size on disk
-   * - ci
+   * - ci, full matrix (``.ci/run``)
+     - 6
+     - 312
+     - 2,448,264
+     - 91 s
+     - 215 MB
+   * - ci, first format
      - 6
      - 312
      - 2,448,264
      - 101 s
-     - 24,233
      - 131 MB
-   * - default
+   * - default, first format
      - 22
      - 1144
      - 8,976,968
      - 436 s
-     - 20,584
      - 479 MB
 
 The ci set fits the 6-minute table stage of the CI budget with room to spare.

@@ -4,7 +4,7 @@ ota1: first-integrator OTA
 ota1 drives the first integrator of a second-order incremental modulator. It is
 powered down between conversions, so its core must reach its operating point
 quickly when ``en`` rises and draw almost nothing while ``en`` is low. This note
-covers the core cell, ``ota1_core``, from its first sizes to its extracted
+covers the core cell, ``ota1_core``, from its sizing on the gm/ID tables to its extracted
 sign-off, and the top cell ``ota1``, which joins the core with its bias
 generator ``bias_gen`` (design notes of the bias generator) and is woken from
 power-down on every conversion.
@@ -59,72 +59,298 @@ Every PMOS source sits on ``vddi``, which the header ``mphdr`` connects to
      - input
      - bias lines: NMOS sinks, PMOS sources and booster loads, PMOS cascodes
 
-First sizes
------------
+Sizing from the gm/ID tables
+----------------------------
 
-The gm/ID tables come in their own issue, so the first sizes were set from a
-hand calculation and checked against ngspice operating points of single 2 µm
-fingers. ``make study`` runs ``study/finger_op.sp`` at the three corners of the
-specification. Each case is a diode-connected finger fed by the design current
-and mirrored into a second finger held at ``|vds|`` of 0.3 V. fT is ``gm`` over
-2π times the gate capacitance, ``cgg`` plus the overlap capacitance that the
-kit's model reports apart from it (``cgsol``, ``cgdol``). Without the overlaps
-it read 16 to 68% higher.
+The core is sized by ``easystart-sizer size design/ota1.toml``. The design
+file holds the designer's choices for each group of devices, and the sizer
+turns them into whole 2 µm fingers from the gm/ID tables (gm/ID tables notes).
+It writes every device of the block to ``sizes/ota1.toml``, which
+``easystart-sizer views`` reads to write the netlists, layout scripts and
+benches. The sizes file is committed, and every sign-off run compares it with
+one written afresh from the tables (``[[rebuilt]]``), so a design file, a
+table or a sizer that no longer gives the committed fingers fails there.
 
-.. list-table:: One 2 µm finger at its design current (``make study``)
+A group is sized in one of these ways.
+
+.. list-table:: How a group is sized
+   :header-rows: 1
+   :widths: 18 82
+
+   * - key
+     - fingers
+   * - ``line``
+     - A mirror of a bias line. One finger carries the line's current a finger,
+       and a PMOS finger behind the header carries less, because its source
+       sits the header's drop below the line diode's. The sizer takes that
+       drop at the sizing corner from the operating point.
+   * - ``mirror``
+     - A mirror of a diode group of the cell, at that group's current a finger.
+   * - ``gm_id``
+     - ``nf = id / (2 µm * id_w)``, with ``id_w`` at the wanted gm/ID at the
+       sizing corner and at the device's own ``vds`` and ``vsb``.
+   * - ``density_ua_um``
+     - The same at a stated current density.
+   * - ``drop_mv``
+     - A switch that carries ``current_ua`` at ``vgs = vdd`` with at most that
+       drop at the sizing corner.
+   * - ``cap_ff``
+     - A MOS capacitor of at least that gate capacitance at its bias.
+
+Fingers are always rounded up. A branch current is a number in µA or a sum of
+other groups' currents, such as ``"sink - pair"``. Since ``vds`` and ``vsb``
+come from the operating point, which depends on the fingers, the sizer solves
+the operating point, sizes again and stops when the fingers no longer change
+(two passes for ota1_core). Devices narrower than a finger, such as the
+enable inverter, are listed with their drawn size under ``fixed``.
+
+The operating point and the predicted figures come from
+``src/easystart_sizer/folded.py``. It solves the core as the core benches drive
+it: the bias lines from one-finger kit diodes on an unswitched supply, the
+inputs at ``vcmi`` and the outputs held by a servo. Node voltages follow from a
+fixed-point iteration of table lookups, in which the CMFB sets the steered
+sources and the output common mode. The AC figures come from a nodal solve of
+the differential half circuit, with each device's conductances and full
+capacitance matrix from the tables, into the integrator load (``cl`` plus
+``ci`` in series with ``cs``, each a ``cap_cmim`` at the corner's passive
+corner). The folding-node poles are read as ``core_fold`` reads them, with the
+output held.
+
+.. list-table:: Choices for ota1_core (``design/ota1.toml``) and the sizer's fingers
+   :header-rows: 1
+
+   * - group
+     - devices
+     - choice
+     - current a device (µA)
+     - fingers
+   * - header
+     - ``mphdr``
+     - L 0.35 µm, drop 12 mV
+     - 32.7 (the core's supply current)
+     - 11
+   * - tail
+     - ``mptail``
+     - ``pbias`` line
+     - 15
+     - 24
+   * - pair
+     - ``mpinp``, ``mpinn``
+     - L 0.5 µm, gm/ID 16.5
+     - tail / 2
+     - 12
+   * - sink
+     - ``mnsinkn``, ``mnsinkp``
+     - ``nbias`` line
+     - 14
+     - 8
+   * - cascode
+     - ``mncasn``, ``mncasp``
+     - L 0.5 µm, gm/ID 15.5
+     - sink - pair
+     - 3
+   * - booster_load
+     - ``mpboostn``, ``mpboostp``
+     - ``pbias`` line
+     - 0.6
+     - 1
+   * - booster
+     - ``mnboostn``, ``mnboostp``
+     - L 4 µm, gm/ID 12.5
+     - booster_load
+     - 1
+   * - mos_cap
+     - ``mncompn``, ``mncompp``
+     - L 3 µm, 60 fF
+     -
+     - 1
+   * - source
+     - ``mpsrcn``, ``mpsrcp``
+     - ``pbias`` line
+     - 3
+     - 5
+   * - steered
+     - ``mpcmn``, ``mpcmp``
+     - mirror of cmfb_load
+     - cascode - source
+     - 4
+   * - pcascode
+     - ``mpcasn``, ``mpcasp``
+     - L 0.5 µm, gm/ID 9
+     - cascode
+     - 2
+   * - cmfb_tail
+     - ``mncmtaila``, ``mncmtailb``
+     - ``nbias`` line
+     - 1.75
+     - 1
+   * - cmfb_pair
+     - ``mncmoa``, ``mncmra``, ``mncmob``, ``mncmrb``
+     - L 2 µm, gm/ID 13
+     - cmfb_tail / 2
+     - 1
+   * - cmfb_load
+     - ``mpcmdiode``, ``mpcmx``
+     - L 1 µm, gm/ID 12
+     - cmfb_tail
+     - 2
+
+The sizing corner is ss_1v08_125c, where ``ft`` and gain are least, and the
+sizer fails if a predicted corner gives a lower ``ft`` or gain than the sizing
+corner. The lines are those of the bias generator's diodes: ``nbias`` at
+1.75 µA a finger, ``pbias`` at 0.75 µA a finger, and ``pcas`` from a 1 µm by
+10 µm diode at 0.75 µA. The core benches take the same lines from the sizes
+file.
+
+Predictions against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make compare`` (part of ``make test``) runs ``core_ac``, ``core_fold`` and
+``core_op`` on the schematic netlist that the sizer's fingers give, through
+spicelib at tt_1v20_27c and ss_1v08_125c, and ``core_op`` at ss, 1.08 V and
+-40 °C, and fails on any figure outside its tolerance. The table is the output
+of ``make compare`` on 2026-12-22 at the sizes of this note.
+
+.. list-table:: Sizer against schematic (``make compare``)
+   :header-rows: 1
+
+   * - figure
+     - tt sizer
+     - tt schematic
+     - ss sizer
+     - ss schematic
+     - tolerance
+   * - DC gain (dB)
+     - 73.11
+     - 72.95
+     - 67.61
+     - 67.75
+     - 3 dB
+   * - ``ft`` (MHz)
+     - 56.43
+     - 56.49
+     - 39.33
+     - 39.39
+     - 20%
+   * - phase margin (°)
+     - 73.04
+     - 73.03
+     - 75.53
+     - 75.50
+     - 5°
+   * - phase margin, ``cl`` alone (°)
+     - 28.8
+     - 28.8
+     - 35.09
+     - 35.01
+     - 5°
+   * - folding-node pole, node (MHz)
+     - 277.7
+     - 297.6
+     - 228.3
+     - 243.4
+     - 20%
+   * - folding-node pole, signal path (MHz)
+     - 224.6
+     - 208.9
+     - 179.8
+     - 168.3
+     - 20%
+   * - supply current (µA)
+     - 32.32
+     - 32.33
+     - 32.14
+     - 32.15
+     - 5%
+   * - header drop (mV)
+     - 7.53
+     - 7.51
+     - 10.87
+     - 10.74
+     - 15%
+   * - output common mode (V)
+     - 0.619
+     - 0.619
+     - 0.552
+     - 0.552
+     - 15 mV
+
+The node pole reads 6% low and the signal path 7% high at both corners. The
+``vds - vdsat`` of every active device agrees within 11 mV at ss_1v08_125c and
+at ss, -40 °C, against a tolerance of 20 mV. The largest errors are on the PMOS
+sources and cascodes, whose shared node sits on the ``pcas`` line. That line's
+diode is 1 µm wide, and the sizer reads it from the 2 µm finger at the same
+current density.
+
+Two lessons came out of the first comparisons. Without the transcapacitance
+``cdg`` of the input pair, the phase margin with ``cl`` alone read 12° high,
+because the gate-to-drain feedforward of the pair adds a right-half-plane zero
+near 0.8 GHz. The tables now hold the whole capacitance matrix. And the header
+drop must be solved with the operating point, because 10 mV in front of a PMOS
+mirror at a gm/ID of 14 costs 13% of its current.
+
+Headroom check (DR10)
+~~~~~~~~~~~~~~~~~~~~~
+
+The sizer also solves the operating point at ss, 1.08 V, at -40 °C and 125 °C,
+with the outputs at ``vcm`` and with ``outp`` at either end of the output range
+that the design file states (``swing_v``, each output that far from ``vcm``,
+the other opposite). Every active device must keep ``vds - vdsat`` of at least
+``margin_mv``. The sizer fails with the device's name and the case where one
+misses. The design file states a range of 25 mV and a margin of 15 mV.
+
+.. list-table:: Least ``vds - vdsat`` of each case (``easystart-sizer size``)
+   :header-rows: 1
+
+   * - case
+     - ss, -40 °C
+     - ss, 125 °C
+   * - outputs at ``vcm``
+     - 65 mV (``mncmtaila``)
+     - 43 mV (``mpcasn``)
+   * - ``outp`` 25 mV above ``vcm``
+     - 56 mV (``mncasn``)
+     - 18 mV (``mpcasp``)
+   * - ``outp`` 25 mV below ``vcm``
+     - 57 mV (``mncasp``)
+     - 18 mV (``mpcasn``)
+
+This range is what the present core holds, not the integrator's. The second
+review's case 4 asks for 0.2 V a side, and there the PMOS cascodes leave
+saturation at ss_1v08_125c, where the ``pcas`` line leaves them about 0.12 V of
+``vds`` at ``vcm``. The output-range work states the integrator's range and
+sizes the core for it.
+
+What the sizer changed
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first sizes came from a hand calculation and single-finger operating points
+(``make study-fingers``, ``study/finger_op.sp``). The sizer keeps every finger
+count but two.
+
+.. list-table:: First sizes against the sizer's
    :header-rows: 1
 
    * - device
-     - L (µm)
-     - current a finger (µA)
-     - gm/ID tt (1/V)
-     - gm/ID ss 125 °C
-     - gm/gds tt
-     - fT tt (MHz)
-   * - input pair
-     - 0.5
-     - 0.63
-     - 20.9
-     - 16.6
-     - 95
-     - 307
-   * - PMOS sources
-     - 1
-     - 0.75
-     - 16.5
-     - 13.3
-     - 104
-     - 137
-   * - folding sinks
-     - 1
-     - 1.75
-     - 18.6
-     - 13.9
-     - 24
-     - 440
-   * - NMOS cascodes
-     - 0.5
-     - 2.05
-     - 20.8
-     - 15.9
-     - 19
-     - 1115
+     - first sizes
+     - sizer
+     - reason
+   * - ``mphdr``
+     - 8 fingers, L 0.3 µm
+     - 11 fingers, L 0.35 µm
+     - L 0.3 µm is no node of the table grid. 11 fingers keep the drop at or
+       below 12 mV at ss_1v08_125c (10.9 mV).
+   * - ``mpcasn``, ``mpcasp``
+     - 3 fingers
+     - 2 fingers
+     - A gm/ID of 9 raises their gate-source voltage, so they keep 43 mV of
+       margin at ss_1v08_125c instead of 27 mV.
 
-The plan asks for ``ft`` of 36 MHz at ss, 1.08 V and 125 °C into about 0.6 pF,
-that is ``gm = 2*pi*ft*C`` of 136 µS a side (thesis equation 4.7). With a tail of
-24 fingers at 0.75 µA each, each input device carries about 7.6 µA, and at a
-gm/ID of 16.6 that gives 125 µS. The load in the sign-off benches is lighter than
-the plan's 0.6 pF (``cl`` plus ``ci`` in series with ``cs`` is 0.41 pF, plus about
-0.11 pF of the core's own), so 125 µS is enough. As a hand check, 125 µS into
-0.52 pF gives 38 MHz, and the schematic ``core_ac`` bench reads 38.3 MHz at that
-corner.
+The header now drops less, so the PMOS sources carry about 3% more and the
+output common mode sits 10 to 14 mV higher at tt and ss. The extracted
+figures are compared in the sign-off section below.
 
-The NMOS cascodes at L 0.5 µm have a ``gm/gds`` of only 16 at ss, which is why
-they are gain-boosted (design review DR4). The sinks and sources use L 1 µm so
-that their output resistance and matching come first. Every table-sized device
-is a whole number of 2 µm fingers, as DR12 requires.
-
-.. list-table:: Device sizes (``design/ota1.toml``)
+.. list-table:: Device sizes (``sizes/ota1.toml``)
    :header-rows: 1
 
    * - device
@@ -170,7 +396,7 @@ is a whole number of 2 µm fingers, as DR12 requires.
    * - ``mpcasn``, ``mpcasp``
      - PMOS
      - 0.5
-     - 3
+     - 2
    * - ``mncmtaila``, ``mncmtailb``
      - NMOS
      - 1
@@ -185,8 +411,8 @@ is a whole number of 2 µm fingers, as DR12 requires.
      - 2
    * - ``mphdr`` (header)
      - PMOS
-     - 0.3
-     - 8
+     - 0.35
+     - 11
    * - ``mpinv``
      - PMOS
      - 0.13
@@ -195,9 +421,6 @@ is a whole number of 2 µm fingers, as DR12 requires.
      - NMOS
      - 0.5
      - one finger of 0.5 µm each
-
-``easystart-sizer views`` writes ``netlist/ota1_core.spice``,
-``layout/ota1_core.tcl`` and the benches from the design file.
 
 Schematic evidence
 ------------------
@@ -211,7 +434,7 @@ series with ``cs``, all ``cap_cmim`` sized from the locked parameters.
 Open-loop response
 ~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/ota1.toml core_ac --schematic`` gave:
+``signoff sim signoff/ota1.toml core_ac --schematic`` gave, at the sizer's sizes:
 
 .. list-table:: ``core_ac`` on the schematic
    :header-rows: 1
@@ -223,26 +446,26 @@ Open-loop response
      - phase margin, ``cl`` alone (°)
      - output common mode (V)
    * - tt_1v20_27c
-     - 73.7
-     - 55.1
-     - 73.8
-     - 30.5
-     - 0.609
+     - 73.0
+     - 56.5
+     - 73.0
+     - 28.8
+     - 0.619
    * - ss_1v08_125c
-     - 68.6
-     - 38.3
-     - 76.2
-     - 36.8
-     - 0.538
+     - 67.8
+     - 39.4
+     - 75.5
+     - 35.0
+     - 0.552
    * - ff_1v32_m40c
-     - 76.3
-     - 76.0
-     - 70.1
-     - 24.1
-     - 0.679
+     - 75.5
+     - 77.6
+     - 69.4
+     - 22.6
+     - 0.685
 
 The schematic meets 60 dB and 36 MHz at ss_1v08_125c. The phase margin with
-``cl`` alone is low (24 to 37°) because the sampling-phase load is only 40 fF.
+``cl`` alone is low (23 to 35°) because the sampling-phase load is only 40 fF.
 That figure is recorded, not a row, and the settling bench of the top cell will
 show whether it matters in the sampling phase.
 
@@ -275,36 +498,38 @@ output's holding source, falls 3 dB below its value at 1 kHz.
      - ``core_fold`` signal path (MHz)
      - ``ft`` of ``core_ac`` (MHz)
    * - tt_1v20_27c
-     - 290
-     - 304
-     - 215
-     - 55.1
+     - 281
+     - 298
+     - 209
+     - 56.5
    * - ss_1v08_125c
-     - 235
-     - 249
-     - 174
-     - 38.3
-   * - ff_1v32_m40c
-     - 329
-     - 342
+     - 227
      - 243
-     - 76.0
+     - 168
+     - 39.4
+   * - ff_1v32_m40c
+     - 321
+     - 335
+     - 237
+     - 77.6
 
 The estimate lies 4 to 6% below the node pole that the AC run reads, inside
-the 20% that we hold it to. The signal path rolls off earlier, at 0.70 to 0.71
+the 20% that we hold it to. The signal path rolls off earlier, at 0.69 to 0.71
 times the node pole at each corner, so we hold the lower, signal-path figure to
-DR4's three times ``ft``. On the schematic it is 4.5 times ``ft`` at
+DR4's three times ``ft``. On the schematic it is 4.3 times ``ft`` at
 ss_1v08_125c.
 
-The extracted netlist is less comfortable. ``signoff sim signoff/ota1.toml
-core_fold`` (extracted, "rc") reads a signal-path figure of 106 MHz for
-``foldn`` and 129 MHz for ``foldp`` at ss_1v08_125c, 3.0 and 3.6 times the
-extracted ``ft`` of 35.4 MHz. The node poles there are 151 and 190 MHz. The two
-sides differ because ``foldn`` carries 58.5 fF of wiring capacitance in the
-extracted netlist and ``foldp`` 28.4 fF (the sum of the capacitors on each
-net's pieces in ``build/signoff/ota1/netlists/ota1_core.spice``). ``foldn`` sits
-at DR4's bound, so the next layout must shorten its tracks and balance the two
-sides.
+The extracted netlist misses that bound. ``signoff sim signoff/ota1.toml
+core_fold`` (extracted, "rc") reads a signal-path figure of 103 MHz for
+``foldn`` and 125 MHz for ``foldp`` at ss_1v08_125c, 2.84 and 3.4 times the
+extracted ``ft`` of 36.3 MHz. The node poles there are 148 and 186 MHz. With the
+first sizes ``foldn`` read 106 MHz against 35.4 MHz, 3.0 times. The two sides
+differ because ``foldn`` carries 58.5 fF of wiring capacitance in the extracted
+netlist and ``foldp`` 28.5 fF (the sum of the capacitors on each net's pieces in
+``build/signoff/ota1/netlists/ota1_core.spice``). The layout places the ``n``
+side of every differential net on the far tracks of each channel, to keep
+``outp`` and ``outn`` apart, so ``foldn``'s straps cross the whole channel. This
+is listed: the layout must shorten ``foldn``'s tracks and balance the two sides.
 
 The thesis' stage 1 opamp (Sections 4.5 and 5.1.2) is also a PMOS-input folded
 cascode, but its NMOS sources are driven as a second input pair and it adds a
@@ -323,8 +548,8 @@ Common mode after power-up (DR5, DR7)
 
 ``core_power`` starts with every node discharged and raises ``en`` at 1 µs
 (``signoff sim signoff/ota1.toml core_power --schematic``). The output common mode
-settles to 1% in 231 ns at tt, 277 ns at ss_1v08_125c and 203 ns at ff_1v32_m40c,
-and its final value (0.609, 0.538 and 0.679 V) equals the ``.op`` value of
+settles to 1% in 233 ns at tt, 279 ns at ss_1v08_125c and 206 ns at ff_1v32_m40c,
+and its final value (0.619, 0.552 and 0.685 V) equals the ``.op`` value of
 ``core_ac`` to 0.1 mV at each corner.
 
 The CMFB loop does not set this time. Its transconductance per side is::
@@ -334,21 +559,21 @@ The CMFB loop does not set this time. Its transconductance per side is::
 where the first factor is one half of the differential-difference pair
 (``mncmoa`` against ``mncmra``) and the second is the ratio of a steered source
 (``mpcmn``) to the CMFB diode (``mpcmdiode``). With the values that ``core_op``
-prints at tt (17.6, 15.6, 50.2 and 25.9 µS) G is 32.0 µS. Into ``cl`` plus ``ci``
-in series with ``cs``, 407 fF a side, that is a time constant of 12.7 ns, and 1%
-takes 4.6 of them, 58 ns.
+prints at tt (18.6, 14.5, 46.9 and 24.3 µS) G is 31.5 µS. Into ``cl`` plus ``ci``
+in series with ``cs``, 407 fF a side, that is a time constant of 12.9 ns, and 1%
+takes 4.6 of them, 59 ns.
 
 The time is set by the bench's ``pbias`` line. When the header raises
 ``vddi``, the gate capacitance of the PMOS devices on ``pbias`` kicks the line
-up by 152 mV (``core_power`` prints ``pbias_kick_mv``), and the bench's
+up by 153 mV (``core_power`` prints ``pbias_kick_mv``), and the bench's
 one-finger diode pulls it back. ``core_op`` gives the line's capacitance as
-496 fF (gate capacitance with overlaps of the tail, both sources, both booster
+499 fF (gate capacitance with overlaps of the tail, both sources, both booster
 loads and the diode) and the diode's conductance as 12.5 µS, a time constant
-of 39.7 ns. A ``pbias`` error of δv moves each output's current by
-(``gm_src`` + ``gm_tail``/2)·δv, that is 186 µS·δv, and the CMFB turns that
+of 40.0 ns. A ``pbias`` error of δv moves each output's current by
+(``gm_src`` + ``gm_tail``/2)·δv, that is 190 µS·δv, and the CMFB turns that
 current into a common-mode error of 1/G. The common mode is within 1%
-(6.1 mV) once δv is below 6.1 mV · 32.0 / 186 = 1.05 mV, which takes
-39.7 ns · ln(152 / 1.05) = 198 ns. The simulation reads 231 ns, 17% longer.
+(6.2 mV) once δv is below 6.2 mV · 31.5 / 190 = 1.03 mV, which takes
+40.0 ns · ln(153 / 1.03) = 200 ns. The simulation reads 233 ns, 17% longer.
 The estimate takes one figure from the same run, the size of the kick, and
 depends on it only through the logarithm.
 
@@ -361,8 +586,10 @@ Saturation margins at ss, 1.08 V and -40 °C (DR10)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/ota1.toml core_op --schematic --corner ss_1v08_125c --at temp=-40``
-prints ``vds - vdsat`` of every active device. Every margin is positive, and
-the core draws 31.1 µA. Both halves of each pair read the same.
+prints ``vds - vdsat`` of every active device, and ``make compare`` runs the
+same operating point through spicelib and holds the sizer's margins against it
+(table above). Every margin is positive, and the core draws 31.2 µA. Both
+halves of each pair read the same.
 
 .. list-table:: Saturation margins at ss, 1.08 V and -40 °C
    :header-rows: 1
@@ -370,35 +597,35 @@ the core draws 31.1 µA. Both halves of each pair read the same.
    * - device
      - margin (mV)
    * - ``mncmtaila``, ``mncmtailb``
-     - 61
-   * - ``mncasn``, ``mncasp``
-     - 72
+     - 65
    * - ``mpcmn``, ``mpcmp``
-     - 88
+     - 71
    * - ``mpsrcn``, ``mpsrcp``
-     - 98
+     - 79
+   * - ``mncasn``, ``mncasp``
+     - 82
    * - ``mpboostn``, ``mpboostp``
-     - 178
+     - 179
    * - ``mptail``
      - 199
    * - ``mpcasn``, ``mpcasp``
-     - 232
+     - 228
    * - ``mnsinkn``, ``mnsinkp``
-     - 237
+     - 239
    * - ``mncmra``, ``mncmrb``
-     - 296
-   * - ``mpinp``, ``mpinn``
-     - 331
+     - 301
    * - ``mncmoa``, ``mncmob``
-     - 339
+     - 327
+   * - ``mpinp``, ``mpinn``
+     - 330
    * - ``mpcmx``
-     - 374
+     - 379
    * - ``mpcmdiode``
-     - 393
+     - 390
    * - ``mnboostn``, ``mnboostp``
-     - 684
+     - 683
 
-As a check at tt, the sink's margin of 144 mV equals the folding node's 272 mV less
+As a check at tt, the sink's margin of 146 mV equals the folding node's 274 mV less
 the 128 mV ``vdsat`` of a sink finger in ``make study``.
 
 Mirror ratios at tt (DR12)
@@ -407,7 +634,7 @@ Mirror ratios at tt (DR12)
 ``core_op`` divides each mirror's current by its fingers times the current of
 the bench's one-finger diode.
 
-.. list-table:: Mirror ratios at tt (``core_op --schematic --corner tt_1v20_27c``)
+.. list-table:: Mirror ratios at tt (``core_op`` of ``make compare``)
    :header-rows: 1
 
    * - mirror
@@ -417,18 +644,19 @@ the bench's one-finger diode.
    * - ``mncmtaila``, ``mncmtailb``
      - 1.00
    * - ``mptail``
-     - 0.84
+     - 0.87
    * - ``mpboostn``, ``mpboostp``
-     - 0.85
+     - 0.87
    * - ``mpsrcn``, ``mpsrcp``
-     - 0.81
+     - 0.83
 
 The NMOS mirrors agree within 2%. The PMOS mirrors read low because their
 sources sit on ``vddi`` while the bench's diode sits on ``vdd``. ``core_op``
-prints the header's drop, 9.0 mV at 32 µA, and at a gm/ID of 16.5 that takes
-about 14% off the current. The bias generator keeps this balance, because its
-own header drops 4.6 mV at tt, so the core's PMOS sources run close to the
-currents with which the core was signed off.
+prints the header's drop, 7.5 mV at 32 µA, and at a gm/ID of 16.5 that takes
+about 12% off the current. The sizer counts this drop at the sizing corner
+when it sizes a PMOS mirror. The bias generator's own header drops 4.6 mV at
+tt, so in the top cell the core's PMOS sources carry a few per cent more than
+in the core benches.
 
 Supply current with the core disabled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -436,16 +664,16 @@ Supply current with the core disabled
 ``core_off`` lowers ``en`` at 1 µs and averages ``i(vsup)`` from 38 to 40 µs
 (``signoff sim signoff/ota1.toml core_off --schematic``). A plain ``.op`` with
 ``en`` low found a false solution with ``vdd`` sinking about 0.1 µA, so the
-power-down state is reached by a transient. The core draws 0.17 nA at tt,
+power-down state is reached by a transient. The core draws 0.19 nA at tt,
 against the specification's 10 nA for the whole block. It draws 21 nA at
-ss_1v08_125c and 0.10 nA at ff_1v32_m40c, where the specification sets no
+ss_1v08_125c and 0.11 nA at ff_1v32_m40c, where the specification sets no
 limit.
 
-The off devices are the header ``mphdr`` (8 fingers of 2 µm, L 0.3 µm) and the
-inverter's NMOS stack (two fingers of 0.5 µm, L 0.5 µm, in series). As a hand
-check, one header finger with its gate at ``vdd`` and the full supply across it
-leaks 12.4 pA at tt (``make study``), so the header leaks about 0.10 nA. The
-remaining 0.07 nA are the n-well junctions and gate leakage.
+The off devices are the header ``mphdr`` (11 fingers of 2 µm, L 0.35 µm) and
+the inverter's NMOS stack (two fingers of 0.5 µm, L 0.5 µm, in series). As a
+hand check, the tt table gives 5.2 pA a µm at L 0.35 µm with ``vgs`` 0 and
+``vds`` 1.2 V, so the header's 22 µm leak about 0.11 nA. The remaining
+0.08 nA are the n-well junctions and gate leakage.
 
 Layout
 ------
@@ -465,19 +693,20 @@ and ``outn`` tracks added about 37 fF of coupling in the first layout and cut
 ties every NMOS guard ring.
 
 ``make layout`` runs Magic in batch with the kit's magicrc and writes
-``build/gds/ota1_core.gds``. The cell is about 9,800 µm².
+``build/gds/ota1_core.gds``. The cell is 9,855 µm².
 
 Sign-off of the extracted core
 ------------------------------
 
 Every cell is extracted with resistance and capacitance (``parasitics = "rc"``
-in ``signoff/ota1.toml``). ``signoff run signoff/ota1.toml`` on 2026-12-22 with
-that setting passed ``drc``, ``lvs``, ``pex`` and ``rebuilt`` on ``ota1_core``
-and ended SIGNOFF OPEN, every failure being on the pending list. The extracted
-netlist carries 547 fF of wiring capacitance and 1065 resistors. The
-``core_ac`` bench of that run gave:
+in ``signoff/ota1.toml``). ``signoff run signoff/ota1.toml`` on 2026-12-22 at
+the sizer's sizes passed ``drc``, ``lvs``, ``pex`` and ``rebuilt`` on
+``ota1_core`` and ended SIGNOFF OPEN, every failure being on the pending list.
+The extracted netlist carries 548 fF of wiring capacitance. The ``core_ac``
+bench of that run gave the figures below, beside those of the sign-off run of
+the same day at the first sizes.
 
-.. list-table:: ``core_ac`` on the extracted netlist, RC extraction (``signoff run``)
+.. list-table:: ``core_ac`` on the extracted netlist, RC extraction (``signoff run``), first sizes and sizer's sizes
    :header-rows: 1
 
    * - corner
@@ -486,38 +715,57 @@ netlist carries 547 fF of wiring capacitance and 1065 resistors. The
      - phase margin (°)
      - phase margin, ``cl`` alone (°)
      - output common mode (V)
-   * - tt_1v20_27c
+   * - tt_1v20_27c, first
      - 73.5
      - 50.5
      - 69.8
      - 34.8
      - 0.607
-   * - ss_1v08_125c
+   * - tt_1v20_27c, sizer
+     - 72.8
+     - 51.5
+     - 69.0
+     - 34.2
+     - 0.617
+   * - ss_1v08_125c, first
      - 68.5
      - 35.4
      - 72.8
      - 39.8
      - 0.535
-   * - ff_1v32_m40c
+   * - ss_1v08_125c, sizer
+     - 67.7
+     - 36.3
+     - 72.0
+     - 39.0
+     - 0.550
+   * - ff_1v32_m40c, first
      - 76.0
      - 68.6
      - 65.9
      - 30.0
      - 0.677
+   * - ff_1v32_m40c, sizer
+     - 75.2
+     - 69.6
+     - 65.1
+     - 29.6
+     - 0.683
 
 The stretch rows ``core_gain`` (60 dB) and ``core_ft`` (30 MHz) are met at every
-corner. The earlier run with capacitance alone gave 68.6 dB and 35.8 MHz at
-ss_1v08_125c, so the wiring resistance costs about 1% of ``ft``, and extraction
-as a whole about 8% against the schematic.
+corner. Against the schematic, extraction costs about 8% of ``ft`` at
+ss_1v08_125c, and the sizer's smaller header drop gives about 2% more ``ft`` and
+0.8 dB less gain than the first sizes.
 
 For the simulation budget (DR6), ``core_power`` on the RC-extracted netlist at
-tt simulates 6 µs with 1 ns steps. The whole ``signoff sim`` command took 33 s
-of user time, about 5.5 CPU seconds per simulated µs
+tt simulates 6 µs with 1 ns steps. The whole ``signoff sim`` command took 20 s
+of user time, about 3.4 CPU seconds per simulated µs
 (``/usr/bin/time -v signoff sim signoff/ota1.toml core_power --corner tt_1v20_27c``).
-With capacitance alone it had taken 2.4 CPU seconds per µs, so the resistors
-more than double the cost of a transient. Its common mode settles to 1% in
-324 ns there, against 231 ns on the schematic. The extracted ``pbias`` net
-carries 69 fF of wiring, which lengthens the recovery described above.
+Its common mode settles to 1% in 261 ns there, against 233 ns on the
+schematic. The bench holds the differential output with a feedback of 0.1, as
+the wake bench does. Without it the extracted core's offset walked the outputs
+apart by 0.33 V in 30 µs, because the bench's servo does not act within a
+transient, and the common mode followed.
 
 Top cell
 --------
@@ -531,7 +779,7 @@ initialise them on the extracted netlist and under a layout fault. ``vcmi``
 connects to nothing inside the block. It is a pin on a Metal3 stub for the
 integrator's switches, and LVS accepts it. ``layout/ota1.tcl`` draws the two
 subcells again from their own scripts and places them, and ``make layout``
-writes ``build/gds/ota1.gds``. The cell is 18,820 µm².
+writes ``build/gds/ota1.gds``. The cell is 18,876 µm².
 
 .. list-table:: Ports of ``ota1``
    :header-rows: 1
@@ -596,6 +844,14 @@ the schematic.
 A differential feedback of 0.1 in the bench holds it near zero and leaves the
 common-mode loop alone.
 
+The deck raises ngspice's ``gmin`` from 1 pS to 10 pS a junction. At the
+sizer's sizes one extraction of the ``startup_removed`` copy left the preset
+operating point of a partial run at ff_1v32_m40c without a solution, and the
+fault entry reported a crash instead of a catch. The extra 13 pA a junction at
+1.3 V is far below the 10% of the reference current (about 3.6 µA) that counts
+a cycle as stuck, and the same deck with the raised ``gmin`` still counted 4
+stuck cycles there.
+
 ``python3 -m easystart_sizer.wake`` reads the recorded runs. An on time
 starts at the first sample with ``en`` and ``vdd`` both within 0.1% of the
 supply (at most 10 ns after the start of an ``en`` edge, or the end of the
@@ -620,37 +876,39 @@ than 2.1 µs.
      - reference current (µA)
      - reference common mode (V)
    * - tt_1v20_27c
-     - 0.838
+     - 0.837
      - first, from zero current
      - 0
-     - 0.695
-     - 36.08
-     - 0.632
+     - 0.694
+     - 36.18
+     - 0.643
    * - ss_1v08_125c
-     - 1.072
+     - 1.050
      - first
      - 0
-     - 0.935
-     - 33.33
-     - 0.580
+     - 0.955
+     - 33.45
+     - 0.596
    * - ff_1v32_m40c
-     - 0.615
+     - 0.625
      - first
      - 0
-     - 0.518
-     - 38.73
-     - 0.689
+     - 0.520
+     - 38.81
+     - 0.697
 
-Under mismatch (20 samples at tt) ``t_wake_us`` lies between 0.811 and
-0.886 µs and no cycle is stuck. The wake from the zero-current state is the
-slowest cycle at every corner. On the schematic the same bench gave 0.651,
-0.752 and 0.462 µs (``signoff sim signoff/ota1.toml wake --schematic``), so
-extraction adds about 30%.
+Under mismatch (20 samples at tt) ``t_wake_us`` lies between 0.825 and
+0.879 µs and no cycle is stuck. The wake from the zero-current state is the
+slowest cycle at every corner. On the schematic the same bench gave 0.648,
+0.751 and 0.484 µs (``signoff sim signoff/ota1.toml wake --schematic --samples
+0``), so extraction adds about 30%. The figures are those of the sign-off run
+at the sizer's sizes. At the first sizes they were 0.838, 1.072 and 0.615 µs,
+and 0.811 to 0.886 µs under mismatch.
 
 As a second reading of the same waveform, the bench also finds the first
 cycle's wake time inside ngspice. It forms each error in units of its band,
 takes their largest and measures its last fall through 1 (``t_wake_first_s``).
-At tt on the extracted netlist that gives 0.8330 µs against 0.8376 µs from the
+At tt on the extracted netlist that gives 0.8348 µs against 0.8371 µs from the
 script. The script is longer by up to one time step, because it counts from
 the first sample back in band rather than the interpolated crossing.
 
@@ -664,19 +922,20 @@ a kicked reference run (second review, case 3). The current reached the
 reference at every corner, so the project row ``startup_ramp`` is met.
 
 The ``off`` bench starts live, lowers ``en`` at 1 µs and averages the supply
-current from 38 to 40 µs. On the extracted block it reads 0.41 nA at tt,
+current from 38 to 40 µs. On the extracted block it reads 0.42 nA at tt,
 against 10 nA.
 
 ``tests/faults/startup_removed.patch`` deletes ``mnstart`` from
-``netlist/bias_gen.spice`` and ``layout/bias_gen.tcl``. Applied to a copy, the
-schematic wake bench (``signoff sim signoff/ota1.toml wake --schematic
+``netlist/bias_gen.spice`` and ``layout/bias_gen.tcl``. Applied to a copy at
+the first sizes, the schematic wake bench (``signoff sim signoff/ota1.toml wake --schematic
 --samples 0``) reported 4 stuck cycles at tt, 2 at ss_1v08_125c and 4 at
 ff_1v32_m40c, with ``t_wake_us`` at the full 2.5 µs on time and no voided run.
 At ss_1v08_125c the first two cycles stay stuck, and leakage at 125 °C lets the
 reference restart by itself within the 20 µs off time, so the last two cycles
 wake in 1.7 and 1.6 µs (extracted fault run). The two ``[[fault]]`` entries (``spec:startup`` and
 ``spec:wake``, each rebuilt with ``make layout``) were caught in the sign-off
-run with the same counts on the extracted netlist. The five partial runs still
+run with the same counts on the extracted netlist, and again at the sizer's
+sizes (2 to 4 stuck cycles, ``t_wake_us`` of 2.5 µs at all three corners). The five partial runs still
 wake without the start-up device, because a line preset halfway or more
 already carries enough current for the loop to regenerate.
 
@@ -699,7 +958,16 @@ the outputs 0.2 V from ``vcm`` on each side. ``core_swing`` holds the outputs
 0.4 V apart with the servo. In the RC sign-off run the gain falls to 56.4 and
 58.2 dB at tt, 50.9 and 50.0 dB at ss_1v08_125c and 62.1 and 62.3 dB at
 ff_1v32_m40c (``outn`` high, then ``outp`` high), and the output common mode
-moves by up to +52, -38 and +122 mV. The output cascodes leave the saturation region
+moves by up to +52, -38 and +122 mV. At the sizer's sizes the same run reads
+48.9 and 49.4 dB at tt, 47.8 and 48.7 dB at ss_1v08_125c and 59.2 and 59.4 dB
+at ff_1v32_m40c, with the common mode up by 90, 16 and 132 mV. The smaller
+header drop raised the output common mode by 10 to 14 mV. A probe outside the
+repository ran ``core_swing`` on the schematic through ``simulate.run_benches``
+with the first sizes, the sizer's, and the sizer's with three-finger PMOS
+cascodes: 53.7, 48.3 and 47.6 dB at tt, and 52.8, 46.5 and 46.3 dB at
+ss_1v08_125c. So the header's change costs about 6 dB here, and the cascodes'
+finger count less than 1 dB.
+The output cascodes leave the saturation region
 and the CMFB pair is steered beyond its linear range. The project rows
 ``core_gain_swing_high`` and ``core_gain_swing_low`` hold this case and are on
 the pending list until the output stage and the CMFB sensor are redesigned.

@@ -5,9 +5,11 @@ from pathlib import Path
 import pytest
 
 from easystart_sizer import kit as kits
-from easystart_sizer import tables
+from easystart_sizer import render, sizing, tables
+from easystart_sizer.spec import load_spec
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 SECTIONS = {"tt_27c": ("mos_tt", 27), "ss_125c": ("mos_ss", 125), "ss_m40c": ("mos_ss", -40)}
 
 
@@ -18,6 +20,22 @@ def small_tables(tmp_path_factory):
     grid = tables.load_grid(CASES / "grid_small.toml")
     tables.build(grid, tables.select_corners(grid, ["tests"]), out, jobs=2)
     return out
+
+
+@pytest.fixture(scope="session")
+def design_tables():
+    """The table set that make tables builds for the design file, ahead of the unit tests."""
+    folder = ROOT / "build" / "tables"
+    spec = load_spec(ROOT / "signoff" / "ota1.limits.toml")
+    needed = sizing.table_corners(render.load_design(ROOT / "design" / "ota1.toml"), spec)
+    missing = [
+        str(tables.table_path(folder, device, corner))
+        for device in render.MODELS for corner in needed
+        if not tables.table_path(folder, device, corner).is_file()
+    ]
+    if missing:
+        pytest.fail(f"no gm/ID tables {', '.join(missing)}: run make tables first")
+    return folder
 
 
 def run_ngspice(folder, name, body):

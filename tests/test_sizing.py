@@ -12,22 +12,6 @@ from easystart_sizer.spec import load_spec
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "ota1.toml"
 LIMITS = ROOT / "signoff" / "ota1.limits.toml"
-TABLES = ROOT / "build" / "tables"
-
-
-@pytest.fixture(scope="module")
-def design_tables():
-    """The table set that make tables builds for the design file, ahead of the unit tests."""
-    spec = load_spec(LIMITS)
-    needed = sizing.table_corners(render.load_design(DESIGN), spec)
-    missing = [
-        str(tables.table_path(TABLES, device, corner))
-        for device in render.MODELS for corner in needed
-        if not tables.table_path(TABLES, device, corner).is_file()
-    ]
-    if missing:
-        pytest.fail(f"no gm/ID tables {', '.join(missing)}: run make tables first")
-    return TABLES
 
 
 @pytest.fixture

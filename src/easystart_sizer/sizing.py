@@ -228,13 +228,14 @@ class Sizer:
         for name, field in names:
             corner = self.named_corner(name, f"{choices.cell}.{field}")
             for group_name, group in choices.groups.items():
-                where = f"{choices.cell}.groups.{group_name}"
                 try:
                     table = self.lookup.table(group["model"], corner.table)
+                except TableError as error:
+                    raise SizingError(f"{choices.cell}.{field}: {error}") from None
+                try:
                     self.lookup.length_index(table, group["l"])
                 except TableError as error:
-                    field_name = "l" if "no length" in str(error) else "model"
-                    raise SizingError(f"{where}.{field_name}: {error}") from None
+                    raise SizingError(f"{choices.cell}.groups.{group_name}.l: {error}") from None
 
     def finger_current(self, group_name, group, point):
         """Current of one finger of a group's device at the sizing corner."""

@@ -1,9 +1,10 @@
 """Corners and bench parameters of a block's locked specification."""
 
 import re
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+from .render import DesignError, load_design
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "wcs", "bcs")
@@ -67,14 +68,9 @@ class Spec:
 def load_spec(path):
     path = Path(path)
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such limits file") from None
-    except OSError as error:
-        raise SpecError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: {error}") from None
+        data = load_design(path, "limits file")
+    except DesignError as error:
+        raise SpecError(str(error)) from None
     corners = {}
     for index, entry in enumerate(data.get("corner", [])):
         where = f"{path}: corner {entry.get('name', index + 1)}"

@@ -3,9 +3,15 @@
 {% include "benches/_core_supply.j2" %}
 
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
-xdut vdd vss en inp inn outp outn vcm nbias pbias pcas ota1_core
+xdut vdd vss en inph innh outp outn vcm nbias pbias pcas ota1_core
 {% include "benches/_core_load.j2" %}
 {% with s = "" %}{% include "benches/_core_servo.j2" %}{% endwith %}
+
+* The servo does not act within a transient, and an extracted core's offset walks the outputs apart
+* and moves the common mode with them. Feedback of 0.1 holds the difference, as in the wake bench.
+.param hold = 0.1
+eholdp inph inp outp outn {-0.5*hold}
+eholdn innh inn outp outn {0.5*hold}
 
 .ic v(outp)=0 v(outn)=0 v(xdut.vddi)=0 v(xdut.tail)=0 v(xdut.topn)=0 v(xdut.topp)=0
 .control

@@ -1,0 +1,61 @@
+import copy
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from easystart_sizer import folded, render, sizing
+from easystart_sizer.lookup import Lookup
+from easystart_sizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def circuit(design_tables):
+    design = render.load_design(ROOT / "design" / "ota1.toml")
+    choices = sizing.CellChoices("ota1_core", design["ota1_core"])
+    sizer = sizing.Sizer(Lookup(design_tables), load_spec(ROOT / "signoff" / "ota1.limits.toml"), choices)
+    fingers = render.load_design(ROOT / "sizes" / "ota1.toml")["ota1_core"]
+    return sizer.model({name: fingers[name]["nf"] for name in choices.owners}), sizer
+
+
+def test_missing_size_is_named(circuit):
+    model, _ = circuit
+    sizes = dict(model.sizes)
+    del sizes["mpcasn"]
+    with pytest.raises(folded.SolveError, match=r"no size for mpcasn"):
+        folded.FoldedCascode(model.lookup, sizes, model.lines, model.vcmi)
+
+
+def test_missing_line_is_named(circuit):
+    model, _ = circuit
+    lines = dict(model.lines)
+    del lines["pcas"]
+    with pytest.raises(folded.SolveError, match=r"no bias line pcas"):
+        folded.FoldedCascode(model.lookup, model.sizes, lines, model.vcmi)
+
+
+def test_sources_that_leave_the_cmfb_nothing_fail(circuit):
+    model, sizer = circuit
+    sizes = copy.deepcopy(model.sizes)
+    for name in ("mpsrcn", "mpsrcp"):
+        sizes[name] = (sizes[name][0], sizes[name][1], 12)
+    heavy = folded.FoldedCascode(model.lookup, sizes, model.lines, model.vcmi)
+    with pytest.raises(folded.SolveError, match=r"the CMFB cannot balance the outputs"):
+        heavy.operating_point(sizer.corner)
+
+
+def test_swing_moves_the_outputs_apart(circuit):
+    model, sizer = circuit
+    point = model.operating_point(sizer.corner, 0.02)
+    nodes = point.nodes
+    assert nodes["outp"] - nodes["outn"] == pytest.approx(0.04)
+    assert nodes["topp"] > nodes["topn"]
+
+
+def test_crossing_on_log_axes():
+    frequency = np.array([1.0, 10.0, 100.0])
+    assert folded.crossing(frequency, np.array([100.0, 10.0, 0.1]), 1.0) == pytest.approx(10 ** 1.5)
+    assert folded.crossing(frequency, np.array([100.0, 10.0, 2.0]), 1.0) is None
+    assert folded.crossing(frequency, np.array([0.5, 0.2, 0.1]), 1.0) is None

@@ -1,6 +1,6 @@
 # easystart-sizer
 
-easystart-sizer sizes duty-cycled analog blocks for the IHP SG13G2 process at 1.2 V by the gm/ID method. It builds its own gm/ID tables of one 2 µm finger from ngspice sweeps over the kit's corners. From a design file it writes each cell's SPICE netlist, the Magic Tcl that draws its layout with the kit's device generators, and the testbenches that characterise it. The first block is ota1, the first-integrator OTA of a second-order incremental modulator together with its switchable bias generator, which is powered down between conversions.
+easystart-sizer sizes duty-cycled analog blocks for the IHP SG13G2 process at 1.2 V by the gm/ID method. It builds its own gm/ID tables of one 2 µm finger from ngspice sweeps over the kit's corners. A design file states the designer's choices for each group of devices (a bias line, a gm/ID or a current density, a branch current), and the sizer turns them into whole fingers, predicts the figures and checks every device's headroom. From the sizes it writes each cell's SPICE netlist, the Magic Tcl that draws its layout with the kit's device generators, and the testbenches that characterise it. The first block is ota1, the first-integrator OTA of a second-order incremental modulator together with its switchable bias generator, which is powered down between conversions.
 
 ## Setting up
 
@@ -10,10 +10,10 @@ The machine needs Python 3.11, Magic, ngspice, KLayout and the IHP SG13G2 kit un
 
 Then
 
-    make          # views, layout and sign-off of the default design, design/ota1.toml
-    make test     # the ci tables, unit tests and the document check, then fresh views, the layout and the sign-off run
+    make          # sizes, views, layout and sign-off of the default design, design/ota1.toml
+    make test     # the tables the sizer reads, unit tests, the document check, the sizer against the schematic, then the layout and the sign-off run
 
-`make tables` sweeps the table set that CI needs into `build/tables/` (`easystart-sizer tables --corners ci`), and `make tables TABLE_CORNERS=default` sweeps every corner. `make charts` draws the design charts of `doc/gmid.rst` from the default set. `make views` rewrites the committed netlists, layout scripts and benches from the design file. `make gen` writes the same views into `build/gen/` (`easystart-sizer views design/ota1.toml --out build/gen`), and the sign-off run compares them with the committed ones, so a committed view that no longer follows the design file fails there. `make docs` renders `doc/*.rst` with docutils and fails on any warning. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`. `make study` runs the single-finger operating points behind the first sizes at the three corners of the specification (`make study-fingers`) and the operating point of the whole block over temperature and resistor corner (`make study-bias`), which `doc/bias_gen.rst` quotes.
+`make tables` sweeps the corners that sizing the design reads into `build/tables/` (`easystart-sizer tables --design design/ota1.toml`), and `make tables TABLE_CORNERS=default` sweeps every corner. `make charts` draws the design charts of `doc/gmid.rst` from the default set. `make views` runs `easystart-sizer size design/ota1.toml`, which writes `sizes/ota1.toml`, and then rewrites the committed netlists, layout scripts and benches from it (`easystart-sizer views sizes/ota1.toml`). `make gen` writes the sizes and views into `build/gen/`, and the sign-off run compares them with the committed ones, so a committed file that no longer follows the design file and the tables fails there. `make compare` simulates the core benches on the schematic through spicelib at the predicted corners and fails where the sizer's predicted gain, ft, poles, phase margins, currents or margins lie outside their tolerances (`easystart-sizer compare`). `make docs` renders `doc/*.rst` with docutils and fails on any warning. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`. `make study` runs the single-finger operating points behind the first sizes at the three corners of the specification (`make study-fingers`) and the operating point of the whole block over temperature and resistor corner (`make study-bias`), which `doc/bias_gen.rst` quotes.
 
 ## Sign-off
 
@@ -23,7 +23,8 @@ The project needs `signoff`, a sign-off command installed on the machine. `make 
 
 | folder | contents |
 |---|---|
-| `design/` | device sizes of each cell |
+| `design/` | the designer's choices for each table-sized cell, and the drawn devices of the others |
+| `sizes/` | every device's size as the sizer chose it, with its predictions and headroom, generated and committed |
 | `src/easystart_sizer/` | the package, its Jinja2 templates and the table grid (`tables.toml`) |
 | `netlist/`, `layout/`, `benches/` | generated views, committed, first line naming the generator |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
