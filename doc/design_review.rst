@@ -56,9 +56,9 @@ covers a fault is not built yet, the table names that part.
        39.4 MHz at ss_1v08_125c. ``core_fold --schematic``: signal-path pole
        168 MHz there, 4.3 times ``ft``. Extracted (RC): the ``core_gain`` and
        ``core_ft`` stretch rows in every ``signoff run``, and ``core_fold`` at
-       103 MHz for ``foldn``, 2.84 times ``ft``, under the bound, listed in the
-       design notes of ota1 (``foldn`` carries twice ``foldp``'s wiring). The
-       locked ``gain`` and ``ft`` rows come with the top cell.
+       107 MHz for ``foldp``, 2.94 times ``ft``, 2% under the bound, listed in
+       the design notes of ota1. The locked ``gain`` and ``ft`` rows come with
+       the top cell.
    * - DR5
      - high
      - A switched-capacitor CMFB and storage capacitors leave the 2 µs wake
@@ -69,15 +69,15 @@ covers a fault is not built yet, the table names that part.
      - ``core_power``: the core's common mode settles to 1% in 206 to 279 ns
        from a discharged state on the schematic, with a hand estimate of 200 ns
        at tt against 233 ns (design notes of ota1). The ``wake`` and
-       ``wake_mismatch`` rows in every ``signoff run``: 0.62 to 1.05 µs at the
-       corners and 0.83 to 0.88 µs over 20 samples on the extracted top cell.
+       ``wake_mismatch`` rows in every ``signoff run``: 0.61 to 1.06 µs at the
+       corners and 0.82 to 0.88 µs over 20 samples on the extracted top cell.
    * - DR6
      - high
      - The benches' CPU time had no budget.
      - Each stage of ``make test`` prints its elapsed time, and the design notes
        keep the CPU seconds per simulated µs.
      - ``.ci/run`` prints every stage's time. ``core_power`` on the
-       RC-extracted netlist: about 3.4 CPU seconds per µs at 1 ns steps.
+       RC-extracted netlist: about 3.0 CPU seconds per µs at 1 ns steps.
        ``wake`` on the extracted top cell with steps of up to 20 ns: 0.96 CPU
        seconds per µs at the first sizes (design notes of ota1).
    * - DR7
@@ -174,7 +174,7 @@ shortest simulation that shows a case was run where its part exists.
      - Met. The ``wake`` bench presets the labelled lines and plates to five
        partial charges (0.5 to 0.9 of the way to live), which bracket the
        start-up device's trip point near 0.65 at tt. Project row
-       ``wake_partial``: 0.52 to 0.94 µs on the extracted top cell.
+       ``wake_partial``: 0.52 to 0.96 µs on the extracted top cell.
    * - 2
      - The wake figure checks only total current and common mode, so a cascode
        line still charging can pass.

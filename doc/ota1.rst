@@ -519,17 +519,21 @@ times the node pole at each corner, so we hold the lower, signal-path figure to
 DR4's three times ``ft``. On the schematic it is 4.3 times ``ft`` at
 ss_1v08_125c.
 
-The extracted netlist misses that bound. ``signoff sim signoff/ota1.toml
-core_fold`` (extracted, "rc") reads a signal-path figure of 103 MHz for
-``foldn`` and 125 MHz for ``foldp`` at ss_1v08_125c, 2.84 and 3.4 times the
-extracted ``ft`` of 36.3 MHz. The node poles there are 148 and 186 MHz. With the
-first sizes ``foldn`` read 106 MHz against 35.4 MHz, 3.0 times. The two sides
-differ because ``foldn`` carries 58.5 fF of wiring capacitance in the extracted
-netlist and ``foldp`` 28.5 fF (the sum of the capacitors on each net's pieces in
-``build/signoff/ota1/netlists/ota1_core.spice``). The layout places the ``n``
-side of every differential net on the far tracks of each channel, to keep
-``outp`` and ``outn`` apart, so ``foldn``'s straps cross the whole channel. This
-is listed: the layout must shorten ``foldn``'s tracks and balance the two sides.
+The extracted netlist sits just under that bound. ``signoff sim
+signoff/ota1.toml core_fold`` (extracted, "rc") reads a signal-path figure of
+119 MHz for ``foldn`` and 107 MHz for ``foldp`` at ss_1v08_125c, 3.3 and 2.94
+times the extracted ``ft`` of 36.4 MHz, and node poles of 166 and 164 MHz. The
+layout used to place the ``n`` side of every differential net far from both
+rows, so ``foldn`` carried 58.5 fF of wiring against ``foldp``'s 28.5 fF and
+read 103 MHz, 2.84 times ``ft``. Now each side runs next to one row (Layout
+below), and the two carry 42.9 and 44.0 fF (the sum of the capacitors on each
+net's pieces in ``build/signoff/ota1/netlists/ota1_core.spice``). ``foldp``'s
+signal path stays 2% under DR4's three times ``ft``, because its booster gate
+``ncgp`` now carries 26.2 fF of wiring against ``ncgn``'s 19.2 fF. This is
+listed. The sizer predicts that a larger MOS capacitor on the booster outputs
+raises the signal-path pole (L 4 µm instead of 3 µm: 201 against 180 MHz at
+ss_1v08_125c on the schematic, ``ft`` 2% lower), but it also slows the booster
+loop, whose doublet the integrator bench must judge first.
 
 The thesis' stage 1 opamp (Sections 4.5 and 5.1.2) is also a PMOS-input folded
 cascode, but its NMOS sources are driven as a second input pair and it adds a
@@ -689,7 +693,9 @@ channel beside its row through its own Metal2 strap. A net used in both rows is
 joined by a Metal4 bridge placed within the span of its tracks. The two sides of
 each differential net are kept on tracks far apart, because adjacent ``outp``
 and ``outn`` tracks added about 37 fF of coupling in the first layout and cut
-``ft`` by 22%. Every port is labelled on Metal3, and ``vss`` is one net that
+``ft`` by 22%. In the lower channel the ``n`` side runs next to the NMOS row and
+in the upper channel the ``p`` side next to the PMOS row, so each side has its
+long straps in one channel only and the two sides load alike. Every port is labelled on Metal3, and ``vss`` is one net that
 ties every NMOS guard ring.
 
 ``make layout`` runs Magic in batch with the kit's magicrc and writes
@@ -702,7 +708,7 @@ Every cell is extracted with resistance and capacitance (``parasitics = "rc"``
 in ``signoff/ota1.toml``). ``signoff run signoff/ota1.toml`` on 2026-12-22 at
 the sizer's sizes passed ``drc``, ``lvs``, ``pex`` and ``rebuilt`` on
 ``ota1_core`` and ended SIGNOFF OPEN, every failure being on the pending list.
-The extracted netlist carries 548 fF of wiring capacitance. The ``core_ac``
+The extracted netlist carries 547 fF of wiring capacitance. The ``core_ac``
 bench of that run gave the figures below, beside those of the sign-off run of
 the same day at the first sizes.
 
@@ -723,9 +729,9 @@ the same day at the first sizes.
      - 0.607
    * - tt_1v20_27c, sizer
      - 72.8
-     - 51.5
-     - 69.0
-     - 34.2
+     - 51.7
+     - 68.9
+     - 33.2
      - 0.617
    * - ss_1v08_125c, first
      - 68.5
@@ -735,9 +741,9 @@ the same day at the first sizes.
      - 0.535
    * - ss_1v08_125c, sizer
      - 67.7
-     - 36.3
-     - 72.0
-     - 39.0
+     - 36.4
+     - 71.9
+     - 38.1
      - 0.550
    * - ff_1v32_m40c, first
      - 76.0
@@ -747,19 +753,19 @@ the same day at the first sizes.
      - 0.677
    * - ff_1v32_m40c, sizer
      - 75.2
-     - 69.6
-     - 65.1
-     - 29.6
+     - 70.0
+     - 65.0
+     - 28.5
      - 0.683
 
 The stretch rows ``core_gain`` (60 dB) and ``core_ft`` (30 MHz) are met at every
 corner. Against the schematic, extraction costs about 8% of ``ft`` at
-ss_1v08_125c, and the sizer's smaller header drop gives about 2% more ``ft`` and
-0.8 dB less gain than the first sizes.
+ss_1v08_125c, and the sizer's smaller header drop and the balanced folding-node
+tracks give about 3% more ``ft`` and 0.8 dB less gain than the first sizes.
 
 For the simulation budget (DR6), ``core_power`` on the RC-extracted netlist at
-tt simulates 6 µs with 1 ns steps. The whole ``signoff sim`` command took 20 s
-of user time, about 3.4 CPU seconds per simulated µs
+tt simulates 6 µs with 1 ns steps. The whole ``signoff sim`` command took 18 s
+of user time, about 3.0 CPU seconds per simulated µs
 (``/usr/bin/time -v signoff sim signoff/ota1.toml core_power --corner tt_1v20_27c``).
 Its common mode settles to 1% in 261 ns there, against 233 ns on the
 schematic. The bench holds the differential output with a feedback of 0.1, as
@@ -844,13 +850,15 @@ the schematic.
 A differential feedback of 0.1 in the bench holds it near zero and leaves the
 common-mode loop alone.
 
-The deck raises ngspice's ``gmin`` from 1 pS to 10 pS a junction. At the
-sizer's sizes one extraction of the ``startup_removed`` copy left the preset
-operating point of a partial run at ff_1v32_m40c without a solution, and the
-fault entry reported a crash instead of a catch. The extra 13 pA a junction at
-1.3 V is far below the 10% of the reference current (about 3.6 µA) that counts
-a cycle as stuck, and the same deck with the raised ``gmin`` still counted 4
-stuck cycles there.
+The deck sets ngspice's ``noopiter`` option, so the operating point that
+starts each partial run goes straight to gmin stepping. At the sizer's sizes
+one extraction of the ``startup_removed`` copy left the direct Newton start of
+a partial run at ff_1v32_m40c without a solution, and the fault entry reported
+a crash instead of a catch. A gmin raised from 1 pS to 10 pS cured that deck
+but left a partial run of another extraction settled 0.3 mV off its lines, one
+line band, so it never woke. With ``noopiter`` both decks ran through: the
+fault copy counted 4 stuck cycles at ff_1v32_m40c and the other deck woke its
+partial runs in 0.519 µs at most.
 
 ``python3 -m easystart_sizer.wake`` reads the recorded runs. An on time
 starts at the first sample with ``en`` and ``vdd`` both within 0.1% of the
@@ -876,28 +884,28 @@ than 2.1 µs.
      - reference current (µA)
      - reference common mode (V)
    * - tt_1v20_27c
-     - 0.837
+     - 0.836
      - first, from zero current
      - 0
      - 0.694
      - 36.18
      - 0.643
    * - ss_1v08_125c
-     - 1.050
+     - 1.058
      - first
      - 0
      - 0.955
      - 33.45
      - 0.596
    * - ff_1v32_m40c
-     - 0.625
+     - 0.605
      - first
      - 0
-     - 0.520
+     - 0.519
      - 38.81
      - 0.697
 
-Under mismatch (20 samples at tt) ``t_wake_us`` lies between 0.825 and
+Under mismatch (20 samples at tt) ``t_wake_us`` lies between 0.815 and
 0.879 µs and no cycle is stuck. The wake from the zero-current state is the
 slowest cycle at every corner. On the schematic the same bench gave 0.648,
 0.751 and 0.484 µs (``signoff sim signoff/ota1.toml wake --schematic --samples
@@ -908,7 +916,7 @@ and 0.811 to 0.886 µs under mismatch.
 As a second reading of the same waveform, the bench also finds the first
 cycle's wake time inside ngspice. It forms each error in units of its band,
 takes their largest and measures its last fall through 1 (``t_wake_first_s``).
-At tt on the extracted netlist that gives 0.8348 µs against 0.8371 µs from the
+At tt on the extracted netlist that gives 0.8348 µs against 0.8361 µs from the
 script. The script is longer by up to one time step, because it counts from
 the first sample back in band rather than the interpolated crossing.
 
@@ -922,7 +930,7 @@ a kicked reference run (second review, case 3). The current reached the
 reference at every corner, so the project row ``startup_ramp`` is met.
 
 The ``off`` bench starts live, lowers ``en`` at 1 µs and averages the supply
-current from 38 to 40 µs. On the extracted block it reads 0.42 nA at tt,
+current from 38 to 40 µs. On the extracted block it reads 0.43 nA at tt,
 against 10 nA.
 
 ``tests/faults/startup_removed.patch`` deletes ``mnstart`` from

@@ -136,12 +136,12 @@ box 184.22 31.5 184.52 31.8; paint metal3
 box 184.22 31.5 184.52 31.8
 label inn c metal3
 port make 5
-box 89.58 5.7 89.88 6; paint metal3
-box 89.58 5.7 89.88 6
+box 89.58 23.9 89.88 24.2; paint metal3
+box 89.58 23.9 89.88 24.2
 label outp c metal3
 port make 6
-box 118.89 23.9 119.19 24.2; paint metal3
-box 118.89 23.9 119.19 24.2
+box 118.89 5.7 119.19 6; paint metal3
+box 118.89 5.7 119.19 6
 label outn c metal3
 port make 7
 box 96.5 18.3 96.8 18.6; paint metal3

@@ -113,6 +113,21 @@ def test_partner_and_track_order():
     order = layout.order_nets({"outn", "vss", "outp", "nbias"})
     assert abs(order.index("outp") - order.index("outn")) == 3
     assert order == layout.order_nets({"nbias", "outp", "outn", "vss"})
+    assert order[0] == "outp"
+    assert layout.order_nets({"outn", "vss", "outp", "nbias"}, "n") == ["outn", "nbias", "vss", "outp"]
+
+
+def test_each_side_of_a_pair_runs_next_to_one_row():
+    devices = [
+        {"name": "mn", "model": "sg13_lv_nmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "foldn", "g": "g", "s": "vss", "b": "vss"},
+        {"name": "mp", "model": "sg13_lv_nmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "foldp", "g": "g", "s": "vss", "b": "vss"},
+        {"name": "pn", "model": "sg13_lv_pmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "foldn", "g": "g", "s": "vdd", "b": "vdd"},
+        {"name": "pp", "model": "sg13_lv_pmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "foldp", "g": "g", "s": "vdd", "b": "vdd"},
+    ]
+    plan = layout.plan_cell("pair", devices, ["vdd", "vss", "foldn", "foldp"])
+    # the NMOS row lies below the lower channel and the PMOS row above the upper one
+    assert plan.lower.tracks["foldn"] < plan.lower.tracks["foldp"]
+    assert plan.upper.tracks["foldp"] > plan.upper.tracks["foldn"]
 
 
 def test_bridges_keep_their_pitch_in_either_order():

@@ -292,12 +292,12 @@ def partner(net):
     return None
 
 
-def order_nets(nets):
-    """Track order that keeps the two sides of every differential net far apart."""
+def order_nets(nets, first_side="p"):
+    """Track order that keeps the two sides of every differential net far apart, first_side's first."""
     nets = sorted(nets)
     paired = [net for net in nets if partner(net) in nets]
-    first = [net for net in paired if net.endswith("p")]
-    second = [net for net in paired if net.endswith("n")]
+    first = [net for net in paired if net.endswith(first_side)]
+    second = [net for net in paired if net not in first]
     return first + [net for net in nets if net not in paired] + second
 
 
@@ -472,7 +472,9 @@ def plan_cell(cell, devices, ports, rows=None, passives=()):
     n_reach = max((device.half_height for device in nmos), default=0) + WELL_BEYOND_GUARD
     p_reach = max((device.half_height for device in pmos), default=0) + WELL_BEYOND_GUARD
 
-    lower = Channel(order_nets(nmos_nets), n_reach + CHANNEL_CLEAR, TRACK_PITCH)
+    # The n side runs next to the NMOS row and the p side next to the PMOS row, so each side of a
+    # differential net has its long straps in one channel only and the two sides load alike.
+    lower = Channel(order_nets(nmos_nets, "n"), n_reach + CHANNEL_CLEAR, TRACK_PITCH)
     p_base = lower.base + len(lower.nets) * TRACK_PITCH + 2 * CHANNEL_CLEAR
     upper = Channel(order_nets(pmos_nets)[::-1], p_base, TRACK_PITCH)
     p_row = snap(p_base + (len(upper.nets) - 1) * TRACK_PITCH + CHANNEL_CLEAR + p_reach)

@@ -41,10 +41,10 @@ xdut vdd vss en inp inn outp outn vcm vcmi ota1
 .ic v(xdut.pbias)={vdd - fraction*(vdd - live_pbias)} v(xdut.pcas)={vdd - fraction*(vdd - live_pcas)}
 + v(xdut.nbias)={fraction*live_nbias} v(xdut.nref)={fraction*live_nref} v(xdut.nstart)={fraction*live_nstart}
 
-* gmin of 10 pS a junction: with the start-up device removed, the preset operating point of a partial run
-* failed to converge at ff_1v32_m40c on one extraction at the default 1 pS. It adds about 13 pA a junction at
-* 1.3 V, far below the 10% of the reference current that counts a cycle as stuck.
-.options method=gear gmin=1e-11
+* noopiter: the preset operating point of a partial run goes straight to gmin stepping. On one extraction
+* the direct Newton start failed at ff_1v32_m40c with the start-up device removed, and a raised gmin, which
+* cured that, left another extraction's partial run settled 0.3 mV off its lines.
+.options method=gear noopiter
 .control
 * offset of this sample with the servo closed
 alterparam kick=0
