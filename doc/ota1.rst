@@ -954,9 +954,12 @@ The wake bench simulates 48.7 µs in all (4 µs of reference, 32.2 µs cycled an
 five partial runs of 2.5 µs) with steps of at most 20 ns. On the extracted
 netlist at tt ngspice took 46.7 CPU seconds, about 0.96 CPU seconds per
 simulated µs. The sign-off run runs it at three corners, 20 mismatch samples
-and twice three corners for the fault entries. In the run of 2026-12-22 on two
-cores (``taskset -c 0,1 make signoff``) the whole ``signoff run`` took 829 s:
-the spec rows 669 s and the fault entries 160 s.
+and twice three corners for the fault entries. In ``.ci/run`` on a clean clone,
+pinned to two cores (``taskset -c 0,1``), at the sizer's sizes the spec rows
+took 290 s and the fault entries 71 s, and the whole run 535 s. With the first
+sizes, ``taskset -c 0,1 make signoff`` had taken 829 s, of which the spec rows
+669 s and the fault entries 160 s. The cause of the difference was not
+studied.
 
 Open items
 ----------

@@ -19,8 +19,8 @@ tran 1n 6u uic
 let out_cm = (v(outp) + v(outn)) / 2
 meas tran out_cm_tran_v avg out_cm from=5.5u to=6u
 let cm_error = abs(out_cm - out_cm_tran_v)
-meas tran t_cm_ns when cm_error=0.01*out_cm_tran_v cross=last
-let cm_settle_ns = (t_cm_ns - 1e-6) * 1e9
+meas tran t_cm_s when cm_error=0.01*out_cm_tran_v cross=last
+let cm_settle_ns = (t_cm_s - 1e-6) * 1e9
 echo "cm_settle_ns = $&cm_settle_ns"
 
 * kick on the bench's pbias line when the header raises vddi
