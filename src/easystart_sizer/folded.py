@@ -84,10 +84,6 @@ class OperatingPoint:
     # gate-source voltage of each line's diode
     lines: dict
 
-    @property
-    def supply_current(self):
-        return self.nodes["i_vdd"]
-
 
 class FoldedCascode:
     """ota1_core at given sizes: devices is name to (model, l, nf), lines is name to (model, w, l, current)."""

@@ -26,7 +26,7 @@ CELL_KEYS = {
     "topology", "sizing_corner", "predict", "headroom", "margin_mv", "swing_v", "vcmi", "lines", "groups", "fixed",
 }
 LINE_KEYS = {"model", "w", "l", "current_ua"}
-TOPOLOGIES = {"folded_cascode": folded}
+TOPOLOGIES = ("folded_cascode",)
 # the figures whose least value must fall at the sizing corner
 SIZED_FIGURES = ("gain_db", "ft_mhz")
 PASSES = 8
@@ -153,7 +153,7 @@ class CellChoices:
         topology = require(cell, entry, "topology")
         if topology not in TOPOLOGIES:
             raise SizingError(f"{cell}.topology: unknown topology {topology!r} ({', '.join(TOPOLOGIES)})")
-        self.topology = TOPOLOGIES[topology]
+        self.topology = topology
         self.sizing_corner = require(cell, entry, "sizing_corner")
         self.predict = list(require(cell, entry, "predict"))
         self.headroom = list(require(cell, entry, "headroom"))
@@ -332,7 +332,7 @@ class Sizer:
         }
         lines = {name: (line["model"], line["w"], line["l"], line["current"]) for name, line in self.choices.lines.items()}
         try:
-            return self.choices.topology.FoldedCascode(self.lookup, sizes, lines, self.choices.vcmi)
+            return folded.FoldedCascode(self.lookup, sizes, lines, self.choices.vcmi)
         except folded.SolveError as error:
             raise SizingError(str(error)) from None
 
