@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from easystart_sizer.spec import SpecError, load_spec
+from easystart_sizer.spec import SpecError, block_spec, load_spec
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ota1.limits.toml"
 
@@ -49,3 +49,10 @@ def test_garbled_limits_file_fails(tmp_path, text, message):
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(SpecError, match=r"no such limits file"):
         load_spec(tmp_path / "ota1.limits.toml")
+
+
+def test_block_spec_defaults_to_the_blocks_limits(monkeypatch, tmp_path):
+    monkeypatch.chdir(LIMITS.parents[1])
+    assert "tt_1v20_27c" in block_spec("design/ota1.toml").corners
+    with pytest.raises(SpecError, match=r"signoff/nokit\.limits\.toml: no such limits file"):
+        block_spec(tmp_path / "nokit.toml")

@@ -56,11 +56,10 @@ def run_tables(arguments):
 
 def design_corners(design_path, limits):
     from . import sizing
-    from .spec import SpecError, load_spec
+    from .spec import SpecError, block_spec
 
-    block = Path(design_path).stem
     try:
-        spec = load_spec(limits or Path("signoff") / f"{block}.limits.toml")
+        spec = block_spec(design_path, limits)
     except SpecError as error:
         raise sizing.SizingError(str(error)) from None
     return sizing.table_corners(render.load_design(design_path), spec)

@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from . import render, simulate
-from .spec import SpecError, load_spec
+from .spec import SpecError, block_spec
 
 # bench that prints each compared figure; the schematic is the cell's netlist alone
 BENCHES = {
@@ -90,10 +90,8 @@ def jobs(cell, views, corners, headroom):
 def run(sizes_path, views=".", limits=None, folder="build/compare", parallel=2, progress=None, cell="ota1_core"):
     """Simulate the benches and return every comparison row."""
     sizes = render.load_design(sizes_path, "sizes file")
-    block = Path(sizes_path).stem
-    limits = Path(limits) if limits else Path("signoff") / f"{block}.limits.toml"
     try:
-        spec = load_spec(limits)
+        spec = block_spec(sizes_path, limits)
         predicted = sizes["predicted"][cell]
         margins = sizes["headroom_mv"][cell]
     except (SpecError, KeyError) as error:

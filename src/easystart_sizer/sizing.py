@@ -8,7 +8,7 @@ from pathlib import Path
 from . import folded, render
 from . import kit as kits
 from .lookup import Lookup
-from .spec import SpecError, load_spec
+from .spec import SpecError, block_spec
 from .tables import TableError
 
 FINGER_UM = render.FINGER_UM
@@ -582,10 +582,8 @@ def write_sizes(path, document, header):
 def size_design(design_path, tables="build/tables", limits=None, progress=None):
     """Every table-sized cell of a design file; returns the sizes document and its header line."""
     design = render.load_design(design_path)
-    block = Path(design_path).stem
-    limits = Path(limits) if limits else Path("signoff") / f"{block}.limits.toml"
     try:
-        spec = load_spec(limits)
+        spec = block_spec(design_path, limits)
     except SpecError as error:
         raise SizingError(str(error)) from None
     kit = design.get("kit", kits.KIT)

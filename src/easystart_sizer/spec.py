@@ -65,6 +65,11 @@ class Spec:
         return replace(self.typical, name=name, process=match["process"], vdd=vdd, temp=temp, res="typ", cap="typ")
 
 
+def block_spec(source, limits=None):
+    """The limits of the block that a design or sizes file names, signoff/BLOCK.limits.toml unless given."""
+    return load_spec(limits or Path("signoff") / f"{Path(source).stem}.limits.toml")
+
+
 def load_spec(path):
     path = Path(path)
     try:
