@@ -4,8 +4,9 @@ import shutil
 
 import numpy as np
 import pytest
-from conftest import operating_point
+from conftest import operating_point, printed, run_ngspice
 
+from easystart_sizer import kit as kits
 from easystart_sizer.lookup import Lookup, peak_index
 from easystart_sizer.tables import TableError
 
@@ -78,6 +79,32 @@ def test_drain_capacitance_of_fingers(small_tables, tmp_path, fingers):
     error = table["cdd"] / (drawn["cdd"] / fingers) - 1
     print(f"cdd, {fingers} fingers: {100 * error:+.2f}%")
     assert abs(error) < 0.02
+
+
+@pytest.mark.parametrize("device, fingers", [(NMOS, 3), (PMOS, 8)])
+def test_capacitance_matrix_against_operating_point(small_tables, tmp_path, device, fingers):
+    table = Lookup(small_tables).at_vgs(device, "tt_27c", 0.5, 0.175, 0.15, 0.505, fingers=fingers)
+    sign = -1 if device.endswith("pmos") else 1
+    keys = ("cdg", "cds", "csg", "csd", "css", "cgsol", "cgdol", "cjs")
+    prints = "\n".join(f"print @n.xm.n{device}[{key}]" for key in keys)
+    output = run_ngspice(
+        tmp_path, "matrix",
+        f".lib {kits.kit_file(kits.MOS_LIBRARY)} mos_tt\n.temp 27\n"
+        f"vg g 0 {sign * 0.505}\nvd d 0 {sign * 0.175}\nvb b 0 {-sign * 0.15}\n"
+        f"xm d g 0 b {device} w={2 * fingers}u l=0.5u ng={fingers}\n.control\nop\n{prints}\n.endc",
+    )
+    drawn = {key: printed(output, f"@n.xm.n{device}[{key}]") / fingers for key in keys}
+    simulated = {
+        "cdg": drawn["cdg"] + drawn["cgdol"],
+        "csg": drawn["csg"] + drawn["cgsol"],
+        "css": drawn["css"] + drawn["cgsol"] + drawn["cjs"],
+    }
+    errors = {name: table[name] / value - 1 for name, value in simulated.items()}
+    print(" ".join(f"{name} {100 * error:+.2f}%" for name, error in errors.items()))
+    assert all(abs(error) < 0.02 for error in errors.values()), errors
+    # the off-diagonal source and drain terms are small and can change sign, so they are held absolutely
+    for name in ("cds", "csd"):
+        assert table[name] == pytest.approx(drawn[name], abs=0.02 * simulated["css"])
 
 
 @pytest.mark.parametrize("device, corner, length, vds, vsb, gm_id", [
