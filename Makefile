@@ -12,7 +12,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias study-modulator clean
 
 all: views layout signoff
 
@@ -78,7 +78,7 @@ CORNERS := tt:1.2:27 ss:1.08:125 ff:1.32:-40
 BIAS_CASES := tt:typ:1.2:27 tt:typ:1.2:-40 tt:typ:1.2:125 ss:wcs:1.08:125 ff:bcs:1.32:-40 \
     ss:bcs:1.08:125 ff:bcs:1.08:125 ss:wcs:1.08:-40 ff:wcs:1.08:-40
 
-study: study-fingers study-bias
+study: study-fingers study-bias study-modulator
 
 study-fingers:
 	@mkdir -p build/study
@@ -105,6 +105,10 @@ study-bias:
 	    (cd build/study/bias && ngspice -b $$name.sp > $$name.log 2>&1) || exit 1; \
 	    echo "== $$1 MOS, $$2 resistors, $$3 V, $$4 C"; grep " = " build/study/bias/$$name.log | grep -v "^\." ; \
 	done
+
+study-modulator:
+	@mkdir -p build/study
+	easystart-sizer modulator > build/study/modulator.txt
 
 clean:
 	rm -rf build

@@ -102,6 +102,14 @@ def run_charts(arguments):
         print(f"wrote {path}")
 
 
+def run_modulator(arguments):
+    from . import modulator
+
+    model = modulator.load_model(arguments.model)
+    loop = modulator.load_loop(model, arguments.limits)
+    print(modulator.report(model, loop, arguments.limits))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="easystart-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -141,9 +149,16 @@ def main(argv=None):
     charts_command = commands.add_parser("charts", help="draw the design charts from the default tables")
     charts_command.add_argument("--tables", default="build/tables", type=Path)
     charts_command.add_argument("--out", default="doc/gmid", type=Path)
+
+    modulator_command = commands.add_parser(
+        "modulator", help="stable input range and first-integrator swing of the modulator's behavioural model"
+    )
+    modulator_command.add_argument("model", nargs="?", default="design/modulator.toml")
+    modulator_command.add_argument("--limits", default="signoff/ota1.limits.toml", help="locked limits file (default: %(default)s)")
     arguments = parser.parse_args(argv)
 
     from .compare import CompareError
+    from .modulator import ModulatorError
     from .sizing import SizingError
 
     try:
@@ -155,12 +170,15 @@ def main(argv=None):
             run_size(arguments)
         elif arguments.command == "compare":
             return run_compare(arguments)
+        elif arguments.command == "modulator":
+            run_modulator(arguments)
         else:
             sizes = arguments.sizes or Path(arguments.out) / "sizes" / "ota1.toml"
             for path in views.write_views(sizes, arguments.out):
                 print(f"wrote {path}")
     except (
         render.DesignError, layout.LayoutError, views.OutputError, TableError, KitError, SizingError, CompareError,
+        ModulatorError,
     ) as error:
         print(f"easystart-sizer: {error}", file=sys.stderr)
         return 2
