@@ -49,6 +49,50 @@ def test_margin_that_core_op_did_not_print_fails():
         compare.margin_rows("ss_1v08_m40c", {"mncasn": 80.0}, {"margin_mptail_mv": 200.0})
 
 
+# outp at the top of the output range
+RANGE_END = {"out_cm_v": 0.571, "margins_mv": {"mpcasp": -157.0, "mncasn": -44.0}}
+PRINTED = {"range_out_cm_v": 0.575, "range_margin_mpcasp_mv": -150.0, "range_margin_mncasn_mv": -39.0}
+
+
+@pytest.mark.parametrize("simulated, met", [(-137.01, True), (-136.99, False), (-176.99, True), (-177.01, False)])
+def test_range_end_margin_just_past_its_limit_misses(simulated, met):
+    result = compare.range_rows("ss_1v08_125c", RANGE_END, dict(PRINTED, range_margin_mpcasp_mv=simulated))
+    assert {row[1]: row[-1] for row in result}["range end margin mpcasp (mV)"] is met
+
+
+@pytest.mark.parametrize("cm, met", [(0.5859, True), (0.5861, False), (0.5561, True), (0.5559, False)])
+def test_range_end_common_mode_just_past_its_limit_misses(cm, met):
+    result = compare.range_rows("ss_1v08_125c", RANGE_END, dict(PRINTED, range_out_cm_v=cm))
+    assert result[0][1] == "range end out_cm_v" and result[0][-1] is met
+
+
+@pytest.mark.parametrize("predicted, simulated, message", [
+    (RANGE_END, {"range_out_cm_v": 0.575, "range_margin_mpcasp_mv": -150.0}, r"core_op printed no range_margin_mncasn"),
+    (RANGE_END, {"range_margin_mpcasp_mv": -150.0, "range_margin_mncasn_mv": -39.0}, r"printed no range_out_cm_v"),
+    ({"margins_mv": {"mpcasp": -157.0}}, PRINTED, r"range end has no out_cm_v"),
+    (dict(RANGE_END, out_cm_v="0.57"), PRINTED, r"predicted out_cm_v: not a number"),
+])
+def test_range_end_missing_or_garbled_fails(predicted, simulated, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.range_rows("ss_1v08_125c", predicted, simulated)
+
+
+def test_range_end_without_an_operating_point_gives_no_rows():
+    assert compare.range_rows("ss_1v08_m40c", {"error": "ota1_core.mncmob: vgs below the peak"}, PRINTED) == []
+
+
+def test_range_ends_that_the_sizer_never_solved_fail():
+    ends = {"ss_1v08_m40c": {"outp_high": {"error": "no operating point"}}}
+    with pytest.raises(compare.CompareError, match=r"solved no end of the output range"):
+        compare.range_end_rows(ends, ["ss_1v08_m40c"], {"core_op_ss_1v08_m40c": PRINTED}, "sizes/ota1.toml")
+
+
+def test_range_end_missing_at_a_headroom_corner_fails():
+    ends = {"ss_1v08_125c": {"outp_high": RANGE_END}}
+    with pytest.raises(compare.CompareError, match=r"no range end outp_high at ss_1v08_m40c"):
+        compare.range_end_rows(ends, ["ss_1v08_125c", "ss_1v08_m40c"], {"core_op_ss_1v08_125c": PRINTED}, "sizes")
+
+
 def test_missing_sizes_file_fails(tmp_path):
     with pytest.raises(Exception, match=r"no such sizes file"):
         compare.run(tmp_path / "ota1.toml", limits=LIMITS)

@@ -60,6 +60,54 @@ def test_headroom_without_margins_fails(cases):
 
 
 # sizing corner
+# ends of the output range: reported, not fatal
+def test_range_end_just_past_the_margin_is_short():
+    short = sizing.range_shortfalls({"ss_1v08_125c/outp_high": {"out_cm_v": 0.55, "margins": {"mpcasp": 0.0149}}}, 0.015)
+    assert short == {"ss_1v08_125c/outp_high": [("mpcasp", 0.0149)]}
+
+
+def test_range_end_just_inside_the_margin_is_not_short():
+    assert sizing.range_shortfalls({"ss_1v08_125c/outp_high": {"out_cm_v": 0.55, "margins": {"mpcasp": 0.0151}}}, 0.015) == {}
+
+
+@pytest.mark.parametrize("first, second", [(-0.157, -0.044), (-0.044, -0.157)])
+def test_range_end_lists_the_worse_device_first_in_either_order(first, second):
+    margins = {"mpcasp": first, "mncasn": second, "mptail": 0.2}
+    short = sizing.range_shortfalls({"ss_1v08_125c/outp_high": {"out_cm_v": 0.57, "margins": margins}}, 0.015)
+    names = [device for device, _ in short["ss_1v08_125c/outp_high"]]
+    assert names == (["mpcasp", "mncasn"] if first < second else ["mncasn", "mpcasp"])
+
+
+def test_range_end_without_an_operating_point_keeps_the_error():
+    error = folded.SolveError("ota1_core.mncmob at ss_1v08_m40c: vgs below the gm/ID peak")
+    short = sizing.range_shortfalls({"ss_1v08_m40c/outp_high": error}, 0.015)
+    assert "mncmob" in short["ss_1v08_m40c/outp_high"]
+
+
+@pytest.mark.parametrize("cases", [{}, {"ss_1v08_125c/outp_high": {"out_cm_v": 0.55, "margins": {}}},
+                                   {"ss_1v08_125c/outp_high": {"out_cm_v": 0.55}}])
+def test_range_end_without_margins_fails(cases):
+    with pytest.raises(sizing.SizingError):
+        sizing.range_shortfalls(cases, 0.015)
+
+
+@pytest.mark.parametrize("value, message", [
+    (True, r"range_v: not a number above swing_v"), ("0.2", r"range_v: not a number"), (0.02, r"range_v: not a number"),
+])
+def test_garbled_range_names_the_field(design, value, message):
+    design["ota1_core"]["range_v"] = value
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.CellChoices("ota1_core", design["ota1_core"])
+
+
+def test_design_range_covers_the_modulator_range():
+    from easystart_sizer import modulator
+
+    model = modulator.load_model(ROOT / "design" / "modulator.toml")
+    swing = modulator.side_range(model, modulator.load_loop(model, LIMITS))
+    assert 0.19 < swing <= render.load_design(DESIGN)["ota1_core"]["range_v"]
+
+
 @pytest.mark.parametrize("tt, ss, fails", [(50.0, 40.0, False), (38.0, 40.0, True)])
 def test_sizing_corner_must_give_the_least_figure(tt, ss, fails):
     predictions = {

@@ -75,6 +75,33 @@ def margin_rows(corner, predicted, simulated):
     ]
 
 
+def range_rows(corner, predicted, simulated):
+    """Rows for outp at the top of the range: the common mode and each device's margin, the sizer's against core_op's.
+
+    A case where the sizer found no operating point has nothing to compare and gives no rows.
+    """
+    if "error" in predicted:
+        return []
+    try:
+        figures = {"out_cm_v": predicted["out_cm_v"]}
+        margins = predicted["margins_mv"]
+    except KeyError as error:
+        raise CompareError(f"{corner}: the sizer's range end has no {error.args[0]}") from None
+    printed = {}
+    for key in ["range_out_cm_v"] + [f"range_margin_{name}_mv" for name in margins]:
+        if key not in simulated:
+            raise CompareError(f"{corner}: core_op printed no {key}")
+    printed["out_cm_v"] = simulated["range_out_cm_v"]
+    tolerances = {"out_cm_v": TOLERANCES["out_cm_v"]}
+    rows = [(corner, "range end out_cm_v", *rest) for _, _, *rest in compare(corner, figures, printed, tolerances)]
+    printed = {name: simulated[f"range_margin_{name}_mv"] for name in margins}
+    tolerances = {name: ("difference", MARGIN_TOLERANCE_MV) for name in margins}
+    return rows + [
+        (corner, f"range end margin {figure} (mV)", *rest)
+        for _, figure, *rest in compare(corner, margins, printed, tolerances)
+    ]
+
+
 def jobs(cell, views, corners, headroom):
     netlist = Path(views) / "netlist" / f"{cell}.spice"
     planned = []
@@ -120,6 +147,23 @@ def run(sizes_path, views=".", limits=None, folder="build/compare", parallel=2, 
         rows += compare(corner.name, predicted[corner.name], simulated, tolerances)
     for corner in headroom:
         rows += margin_rows(corner.name, margins[corner.name]["vcm"], printed[f"core_op_{corner.name}"])
+    ends = sizes.get("range_ends", {}).get(cell)
+    if ends is not None:
+        rows += range_end_rows(ends, [corner.name for corner in headroom], printed, sizes_path)
+    return rows
+
+
+def range_end_rows(ends, corners, printed, source):
+    """Rows for the top of the range at every headroom corner where the sizer solved it; one at least."""
+    rows = []
+    for corner in corners:
+        try:
+            predicted = ends[corner]["outp_high"]
+        except (KeyError, TypeError):
+            raise CompareError(f"{source}: no range end outp_high at {corner}") from None
+        rows += range_rows(corner, predicted, printed[f"core_op_{corner}"])
+    if not rows:
+        raise CompareError(f"{source}: the sizer solved no end of the output range, so none can be compared")
     return rows
 
 

@@ -207,7 +207,7 @@ class FoldedCascode:
         pcas = vdd - self.line_voltage("pcas", corner)
         d = {name: self.device(name) for name in DEVICES}
         nodes = {
-            "drop": 0.0, "tail": self.vcmi + 0.5, "ncg": 0.8, "cmta": vcm - 0.35, "cmtb": vcm - 0.35,
+            "drop": 0.0, "tail": self.vcmi + 0.5, "ncgn": 0.8, "ncgp": 0.8, "cmta": vcm - 0.35, "cmtb": vcm - 0.35,
             "cmx": vdd - 0.5, "shift": 0.0, "topn": vdd - 0.2, "topp": vdd - 0.2,
         }
         for _ in range(ITERATIONS):
@@ -220,8 +220,8 @@ class FoldedCascode:
             tail = self.at_vgs(d["mptail"], corner, pbias - drop, vddi - nodes["tail"], drop)
             fixed = 0.0
             for side, names in SIDES.items():
-                load = self.at_vgs(d[names["booster_load"]], corner, pbias - drop, vddi - nodes["ncg"], drop)
-                booster = self.at_current(d[names["booster"]], corner, load.current, nodes["ncg"], 0.0)
+                load = self.at_vgs(d[names["booster_load"]], corner, pbias - drop, vddi - nodes[f"ncg{side}"], drop)
+                booster = self.at_current(d[names["booster"]], corner, load.current, nodes[f"ncg{side}"], 0.0)
                 nodes[f"fold{side}"] = booster.vgs
                 sink = self.at_vgs(d[names["sink"]], corner, nbias, booster.vgs, 0.0)
                 source = self.at_vgs(d[names["source"]], corner, pbias - drop, vddi - nodes[f"top{side}"], drop)
@@ -249,7 +249,9 @@ class FoldedCascode:
                 )
                 nodes[f"top{side}"] = self.cascode_source(d[names["pcascode"]], corner, branch, pcas, out, top)
                 fold = nodes[f"fold{side}"]
-                nodes["ncg"] = self.cascode_gate(d[names["cascode"]], corner, branch, fold, out, nodes["ncg"])
+                nodes[f"ncg{side}"] = self.cascode_gate(
+                    d[names["cascode"]], corner, branch, fold, out, nodes[f"ncg{side}"]
+                )
                 pair = self.at_current(
                     d[names["pair"]], corner, d[names["sink"]].current - branch, nodes["tail"] - fold, 0.0
                 )
@@ -298,7 +300,7 @@ class FoldedCascode:
         nodes["outp"], nodes["outn"] = outs["p"], outs["n"]
         self.at_vgs(d["mphdr"], corner, vdd, max(nodes["drop"], LEAST_VDS), 0.0)
         for side, names in SIDES.items():
-            self.at_vgs(d[names["mos_cap"]], corner, nodes["ncg"], LEAST_VDS, 0.0)
+            self.at_vgs(d[names["mos_cap"]], corner, nodes[f"ncg{side}"], LEAST_VDS, 0.0)
         lines = {"nbias": nbias, "pbias": pbias, "pcas": vdd - pcas}
         return OperatingPoint(corner, nodes, d, lines)
 

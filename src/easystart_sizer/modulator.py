@@ -268,18 +268,30 @@ def place(end):
     return f"{end.label}, conversion {end.conversion} cycle {end.cycle}"
 
 
-def report(model, loop, limits):
+def study(model, loop):
+    """The stable range, and the range's ends over DC inputs, over sine inputs and over both."""
     limit = stable_range(loop, model.dc_step)
     values = grid(model.dc_step, limit)
     dc = dc_runs(loop, np.concatenate([-values[:0:-1], values]))
     sine = sine_runs(loop, model, limit)
-    vfs = loop.vfs
     groups = {
         f"dc, {len(dc.labels)} inputs": [dc],
         f"sine, {len(sine.labels)} inputs x {model.sine_conversions} conversions": [sine],
         "all": [dc, sine],
     }
-    ends = {name: output_range(loop, sets) for name, sets in groups.items()}
+    return limit, {name: output_range(loop, sets) for name, sets in groups.items()}
+
+
+def side_range(model, loop):
+    """The largest excursion of either output from the output common mode, in V."""
+    _, ends = study(model, loop)
+    least, greatest = ends["all"]
+    return max(-least.value, greatest.value) * loop.vfs / 2
+
+
+def report(model, loop, limits):
+    limit, ends = study(model, loop)
+    vfs = loop.vfs
 
     loop_rows = [
         ["a1, b1", f"{loop.a1:g}, {loop.b1:g}", ""],

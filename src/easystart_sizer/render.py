@@ -234,7 +234,8 @@ def render_bench(name, design, cell, source="design file"):
     bias = design.get("bias", {}).get(cell)
     if bias is None:
         raise DesignError(f"{cell}: no bias lines for its benches in {source}")
-    return template.render(header=header(source), active=active, mirrors=mirrors, bias=bias)
+    output_range = design.get("range_ends", {}).get(cell, {}).get("range_v")
+    return template.render(header=header(source), active=active, mirrors=mirrors, bias=bias, output_range=output_range)
 
 
 # CI form of the wake schedule (us): on time, short and long off times, supply ramp, reference run

@@ -23,7 +23,8 @@ KINDS = {
 }
 GROUP_KEYS = {"devices", "model", "l", "current_ua"} | set(KINDS)
 CELL_KEYS = {
-    "topology", "sizing_corner", "predict", "headroom", "margin_mv", "swing_v", "vcmi", "lines", "groups", "fixed",
+    "topology", "sizing_corner", "predict", "headroom", "margin_mv", "swing_v", "range_v", "vcmi", "lines", "groups",
+    "fixed",
 }
 LINE_KEYS = {"model", "w", "l", "current_ua"}
 TOPOLOGIES = ("folded_cascode",)
@@ -162,6 +163,12 @@ class CellChoices:
         if isinstance(swing, bool) or not isinstance(swing, (int, float)) or swing < 0:
             raise SizingError(f"{cell}.swing_v: not a number of at least 0: {swing!r}")
         self.swing = float(swing)
+        self.range = None
+        if "range_v" in entry:
+            output_range = entry["range_v"]
+            if isinstance(output_range, bool) or not isinstance(output_range, (int, float)) or output_range <= self.swing:
+                raise SizingError(f"{cell}.range_v: not a number above swing_v ({self.swing:g}): {output_range!r}")
+            self.range = float(output_range)
         self.vcmi = positive(f"{cell}.vcmi", require(cell, entry, "vcmi"))
         self.lines = {name: check_line(cell, name, line) for name, line in require(cell, entry, "lines").items()}
         groups = require(cell, entry, "groups")
@@ -296,7 +303,7 @@ class Sizer:
     def cap_fingers(self, group_name, group, point):
         where = f"{self.choices.cell}.groups.{group_name}"
         wanted = positive(f"{where}.cap_ff", group["value"]) * 1e-15
-        gate = point.nodes["ncg"] if point is not None else self.corner.vdd / 2
+        gate = point.nodes["ncgn"] if point is not None else self.corner.vdd / 2
         fingers = 1
         try:
             while True:
@@ -401,18 +408,17 @@ def check_sizing_corner(predictions, sizing_corner, figures=SIZED_FIGURES):
 SWINGS = {"vcm": 0.0, "outp_high": 1.0, "outp_low": -1.0}
 
 
-def headroom_cases(sizer, circuit, step=None):
-    """Device margins by case name, corner/case; a case whose operating point fails holds the error."""
+def solve_cases(sizer, circuit, signs, amount, step=None):
+    """Operating points by case name, corner/case, with outp at vcm + sign * amount; a failed one holds its error."""
     cases = {}
     choices = sizer.choices
     for name in choices.headroom:
         corner = sizer.named_corner(name, f"{choices.cell}.headroom")
-        for case, sign in SWINGS.items():
-            if sign and not choices.swing:
+        for case, sign in signs.items():
+            if sign and not amount:
                 continue
             try:
-                point = circuit.operating_point(corner, sign * choices.swing)
-                cases[f"{name}/{case}"] = circuit.margins(point)
+                cases[f"{name}/{case}"] = circuit.operating_point(corner, sign * amount)
             except folded.SolveError as error:
                 cases[f"{name}/{case}"] = error
             if step:
@@ -420,10 +426,52 @@ def headroom_cases(sizer, circuit, step=None):
     return cases
 
 
+def headroom_cases(sizer, circuit, step=None):
+    """Device margins by case name, corner/case; a case whose operating point fails holds the error."""
+    cases = solve_cases(sizer, circuit, SWINGS, sizer.choices.swing, step)
+    return {case: point if isinstance(point, Exception) else circuit.margins(point) for case, point in cases.items()}
+
+
+# the ends of the output range, checked and reported without stopping the sizer
+RANGE_ENDS = {"outp_high": 1.0, "outp_low": -1.0}
+
+
+def range_cases(sizer, circuit, step=None):
+    """Each headroom corner with the outputs at the range's ends: common mode and device margins, or the error."""
+    cases = solve_cases(sizer, circuit, RANGE_ENDS, sizer.choices.range, step)
+    return {
+        case: point if isinstance(point, Exception) else {
+            "out_cm_v": (point.nodes["outp"] + point.nodes["outn"]) / 2, "margins": circuit.margins(point),
+        }
+        for case, point in cases.items()
+    }
+
+
+def range_shortfalls(cases, margin):
+    """Each case whose operating point fails or that leaves a device under margin, with what fell short.
+
+    The devices of a case are listed least margin first.
+    """
+    if not cases:
+        raise SizingError("range ends: no cases")
+    short = {}
+    for case, result in cases.items():
+        if isinstance(result, Exception):
+            short[case] = str(result)
+            continue
+        margins = result.get("margins") if isinstance(result, dict) else None
+        if not margins:
+            raise SizingError(f"range end {case}: no device margins")
+        under = sorted((value, device) for device, value in margins.items() if value < margin)
+        if under:
+            short[case] = [(device, value) for value, device in under]
+    return short
+
+
 def size_cell(lookup, spec, choices, progress=None):
     """Fingers, predictions and headroom of one cell; any miss of the headroom check is an error."""
     # operating points to solve: two sizing passes as a rule, then predictions and headroom cases
-    cases_count = len(choices.headroom) * (3 if choices.swing else 1)
+    cases_count = len(choices.headroom) * ((3 if choices.swing else 1) + (2 if choices.range else 0))
     count = {"done": 0, "total": 2 + len(choices.predict) + cases_count}
 
     def step():
@@ -449,8 +497,10 @@ def size_cell(lookup, spec, choices, progress=None):
     check_sizing_corner(predictions, choices.sizing_corner)
     cases = headroom_cases(sizer, circuit, step)
     check_headroom(cases, choices.margin)
+    ends = range_cases(sizer, circuit, step) if choices.range else {}
     return {
         "fingers": fingers, "point": point, "predictions": predictions, "headroom": cases, "sizer": sizer,
+        "range": ends,
     }
 
 
@@ -518,7 +568,7 @@ def sizes_header(source, version):
 def sizes_document(design, source, results, version):
     """Every cell's devices for the views, with the sizer's report."""
     document = {"kit": kits.KIT, "kit_version": version}
-    lines, report, predicted, headroom = {}, {}, {}, {}
+    lines, report, predicted, headroom, ranges = {}, {}, {}, {}, {}
     for cell, entry in design.items():
         if cell in ("kit", "layout"):
             continue
@@ -538,14 +588,34 @@ def sizes_document(design, source, results, version):
                 corner, name = case.split("/")
                 ordered = sorted(margins.items(), key=lambda item: item[1])
                 headroom[cell].setdefault(corner, {})[name] = {device: margin * 1e3 for device, margin in ordered}
+            if result.get("range"):
+                ranges[cell] = range_table(result["range"], choices)
         else:
             document[cell] = entry
     document["bias"] = lines
     document["groups"] = report
     document["predicted"] = predicted
     document["headroom_mv"] = headroom
+    if ranges:
+        document["range_ends"] = ranges
     document["layout"] = design.get("layout", {})
     return document
+
+
+def range_table(cases, choices):
+    """The range's ends for the sizes file: each case's common mode and the devices under the margin."""
+    table = {"range_v": choices.range, "margin_mv": choices.margin * 1e3}
+    short = range_shortfalls(cases, choices.margin)
+    for case, result in cases.items():
+        corner, name = case.split("/")
+        if isinstance(result, Exception):
+            entry = {"error": str(result)}
+        else:
+            ordered = sorted(result["margins"].items(), key=lambda item: item[1])
+            entry = {"out_cm_v": result["out_cm_v"], "margins_mv": {device: value * 1e3 for device, value in ordered}}
+            entry["short"] = [device for device, _ in short.get(case, [])]
+        table.setdefault(corner, {})[name] = entry
+    return table
 
 
 def group_report(result):
@@ -633,4 +703,17 @@ def report(cell, document, result):
         for case, margins in cases.items():
             device, margin = next(iter(margins.items()))
             lines.append(f"  headroom at {corner}, {case}: least {margin:.0f} mV ({device})")
+    ranges = document.get("range_ends", {}).get(cell, {})
+    for corner, cases in ranges.items():
+        if not isinstance(cases, dict):
+            continue
+        for case, entry in cases.items():
+            where = f"  {case} ({ranges['range_v']:g} V) at {corner}:"
+            if "error" in entry:
+                lines.append(f"{where} no operating point, {entry['error']}")
+            elif entry["short"]:
+                shown = ", ".join(f"{device} {entry['margins_mv'][device]:.0f} mV" for device in entry["short"])
+                lines.append(f"{where} common mode {entry['out_cm_v']:.3f} V, under the margin: {shown}")
+            else:
+                lines.append(f"{where} common mode {entry['out_cm_v']:.3f} V, every device within the margin")
     return "\n".join(lines)

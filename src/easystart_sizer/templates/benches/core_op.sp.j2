@@ -62,5 +62,17 @@ let i_unit_p = @n.xdp.nsg13_lv_pmos[ids]
 let ratio_{{ device.name }} = @n.xdut.x{{ device.name }}.n{{ device.model }}[ids] / ({{ device.nf }} * i_unit_{{ device.model[-4] }})
 echo "ratio_{{ device.name }} = $&ratio_{{ device.name }}"
 {%- endfor %}
+{%- if output_range %}
+
+* outp at the top of the output range, as in the sizer's range check
+alter vod dc = {{ -2 * output_range }}
+op
+let range_out_cm_v = (v(outp) + v(outn)) / 2
+echo "range_out_cm_v = $&range_out_cm_v"
+{%- for device in active %}
+let range_margin_{{ device.name }}_mv = 1000 * (abs(@n.xdut.x{{ device.name }}.n{{ device.model }}[vds]) - abs(@n.xdut.x{{ device.name }}.n{{ device.model }}[vdss]))
+echo "range_margin_{{ device.name }}_mv = $&range_margin_{{ device.name }}_mv"
+{%- endfor %}
+{%- endif %}
 .endc
 .end

@@ -20,6 +20,8 @@ foreach side 0 1 2
   let out_diff_v = v(outp) - v(outn)
   echo "out_cm_{$side}_v = $&out_cm_v"
   echo "out_diff_{$side}_v = $&out_diff_v"
+  let cm_shift_mv = 1000 * (out_cm_v - v(vcm))
+  echo "cm_shift_{$side}_mv = $&cm_shift_mv"
   ac dec 40 1 10g
   let gdb = db(v(outp) - v(outn))
   meas ac gain_db find gdb at=1
