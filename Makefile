@@ -12,7 +12,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias study-modulator clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias study-modulator study-swing clean
 
 all: views layout signoff
 
@@ -78,7 +78,7 @@ CORNERS := tt:1.2:27 ss:1.08:125 ff:1.32:-40
 BIAS_CASES := tt:typ:1.2:27 tt:typ:1.2:-40 tt:typ:1.2:125 ss:wcs:1.08:125 ff:bcs:1.32:-40 \
     ss:bcs:1.08:125 ff:bcs:1.08:125 ss:wcs:1.08:-40 ff:wcs:1.08:-40
 
-study: study-fingers study-bias study-modulator
+study: study-fingers study-bias study-modulator study-swing
 
 study-fingers:
 	@mkdir -p build/study
@@ -109,6 +109,19 @@ study-bias:
 study-modulator:
 	@mkdir -p build/study
 	easystart-sizer modulator > build/study/modulator.txt
+
+# attempts at the output range on the schematic, at ss and 1.08 V, -40 and 125 C: name:netlist:sizes (see doc/ota1.rst)
+SWING_ATTEMPTS := booster:cg_booster: \
+    cold:cg_booster:ld=10u,wsrc=2u,nsrc=1,wpcas=8u,npcas=4,wpc=2u,wct=4u,nct=2,wcd=8u,ncd=4,lcm=4u \
+    hot:cg_booster:ld=10u,wsrc=6u,nsrc=3,wpc=2u \
+    ideal:ideal_cm:ld=6u,wsrc=6u,nsrc=3,wpcas=8u,npcas=4,wpc=2u
+
+study-swing:
+	for attempt in $(SWING_ATTEMPTS); do \
+	    name=$${attempt%%:*}; rest=$${attempt#*:}; netlist=$${rest%%:*}; sizes=$${rest#*:}; \
+	    set -- --at temp=-40,125; for size in $$(echo $$sizes | tr , ' '); do set -- "$$@" --at $$size; done; \
+	    echo "== $$name"; signoff sim study/swing/$$netlist.toml swing --schematic --corner ss_1v08_125c "$$@" || exit 1; \
+	done
 
 clean:
 	rm -rf build
