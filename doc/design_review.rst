@@ -194,10 +194,16 @@ shortest simulation that shows a case was run where its part exists.
    * - 4
      - Two integration steps of one sign leave the outputs 0.2 V from ``vcm`` a
        side, where the CMFB pair and the cascodes run out of range.
-     - Held. ``core_swing`` shows 47.8 dB at ss_1v08_125c with the outputs 0.4 V
-       apart on the extracted core, and the common mode moves by up to 132 mV.
-       Project rows ``core_gain_swing_high`` and ``core_gain_swing_low``, still
-       open.
+     - Held, out of reach so far. The modulator model puts the first
+       integrator's outputs 0.195 V from ``vcm`` a side (``make
+       study-modulator``). On the extracted core ``core_swing`` shows 47.8 dB at
+       ss_1v08_125c and 32.9 dB at ss, 1.08 V and -40 °C with the outputs 0.4 V
+       apart, and the common mode moves by up to 159 mV. Project rows
+       ``core_gain_swing_*`` and ``core_cm_swing_*``, at the corners and at the
+       crossings, pending as out of reach after three recorded attempts
+       (``study/swing/``). An ideal common-mode loop on a common-gate-boosted
+       stage reaches 60.8 dB at 125 °C, so the CMFB sensor is what is left to
+       redesign.
    * - 5
      - Open-loop ``ac`` and ``wake`` benches saturate under offset, so the
        mismatch rows measure a saturated stage.

@@ -315,11 +315,87 @@ misses. The design file states a range of 25 mV and a margin of 15 mV.
      - 57 mV (``mncasp``)
      - 18 mV (``mpcasn``)
 
-This range is what the present core holds, not the integrator's. The second
-review's case 4 asks for 0.2 V a side, and there the PMOS cascodes leave
-saturation at ss_1v08_125c, where the ``pcas`` line leaves them about 0.12 V of
-``vds`` at ``vcm``. The output-range work states the integrator's range and
-sizes the core for it.
+This range is what the present core holds, not the integrator's. The design
+file also states the integrator's range, 0.2 V a side (``range_v``, from the
+modulator model below). The sizer solves the same corners with the outputs at
+its ends and writes each case's output common mode and the devices under the
+margin into the sizes file, but it does not stop there, because the core does
+not hold that range yet (open items).
+
+.. list-table:: Ends of the output range, ``outp`` 0.2 V from ``vcm`` and ``outn`` opposite (``easystart-sizer size``)
+   :header-rows: 1
+
+   * - case
+     - ss, -40 °C
+     - ss, 125 °C
+   * - ``outp`` high
+     - no operating point, ``mncmob`` off
+     - common mode 0.571 V, ``mpcasp`` -157 mV, ``mncasn`` -44 mV
+   * - ``outp`` low
+     - no operating point, ``mncmoa`` off
+     - common mode 0.573 V, ``mpcasn`` -159 mV, ``mncasp`` -41 mV
+
+At -40 °C the sense device of the CMFB half on the low output falls below the
+table's gm/ID peak, where leakage sets its current, so the sizer finds no
+operating point. ``make compare`` holds the top end at ss_1v08_125c against a
+second operating point of ``core_op`` with the servo holding ``outp`` 0.4 V
+above ``outn``. The common mode agreed within 4 mV and every margin within
+20 mV in the run of 2026-12-23 at effeb6d (``mpcasp`` -157 against -151 mV,
+``mncasn`` -44 against -39 mV). Before that run the sizer solved one cascode
+gate for both sides, which put the booster devices 28 mV off at the range's
+ends, and each side now has its own.
+
+The first integrator's output range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The range comes from a behavioural model of the modulator around ota1
+(``easystart-sizer modulator``, ``make study-modulator``). It runs the thesis'
+second-order CIFB loop with a 1-bit quantizer and two delaying integrators (A
+Frequency-Scalable 14-bit ADC for Low Power Sensor Applications, Section 3.2,
+Figure 3.1), with the rounded coefficients of Table 3.2 (``a1 = b1 = 0.5``,
+``a2 = b2 = 1.5``) from ``design/modulator.toml``. Both states are reset at the
+start of each conversion. A conversion lasts 1507 cycles, the OSR of equations
+4.2 to 4.4 with ``cs`` of 550 fF, 400 mV and 90 dB. The states are in units of
+the locked ``vfs`` (0.4 V differential full scale), and the first integrator's
+gain is ``cs/ci``, which the model checks against ``b1``.
+
+An input is stable when the quantizer input stays within 20 full scales on
+every cycle and the mean of the bits matches the input within 2/N. For this
+loop the mean's error is exactly the first state at the end over ``b1*N``, so
+the second condition says that the first integrator ends within full scale.
+The bound of 20 is our choice for the ideal loop, whose quantizer input grows
+without bound as the input nears full scale. A DC scan in steps of 0.005 gives
+a stable range of ±0.95 of full scale. The first integrator's range was then
+taken over every DC input of the scan and over sine inputs of 0.475 and 0.95 of
+full scale with periods of one, two and four conversions, run for eight
+conversions.
+
+.. list-table:: First integrator's range (``make study-modulator`` on 2026-12-23 at effeb6d)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - differential output, least and greatest
+     - -0.390 V and +0.385 V
+   * - each output from the output common mode
+     - 0.195 V either way
+   * - largest step out of the greatest state
+     - -0.389 V differential
+   * - step out of the least state
+     - +0.010 V differential
+
+The least state is the first step after reset with an input of -0.95 of full
+scale, since a quantizer input of zero counts as a 1 and the first step is then
+``b1*u - a1``. The greatest is reached by a sine of 0.95 of full scale, from
+which the next step is nearly a whole full-scale step. So each output must hold
+its gain 0.195 V from ``vcm``, which the rows at 0.4 V apart cover, and no row
+was added beyond them. The unit tests check the model's bit mean against DC
+inputs of both signs, four cycles against values written out from the
+difference equations, the NTF of equation 3.3, inputs past the stable range,
+and a garbled model file. They also run the same loop in ngspice with ideal switches,
+capacitors of 550 fF and 1.1 pF and ideal amplifiers
+(``tests/cases/modulator/loop_bench.sp``): over 40 cycles the first
+integrator's output agrees with the model within 1 µV and the bits are the same.
 
 What the sizer changed
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -964,21 +1040,68 @@ studied.
 Open items
 ----------
 
-The second design review found that two integration steps of one sign leave
-the outputs 0.2 V from ``vcm`` on each side. ``core_swing`` holds the outputs
-0.4 V apart with the servo. In the RC sign-off run the gain falls to 56.4 and
-58.2 dB at tt, 50.9 and 50.0 dB at ss_1v08_125c and 62.1 and 62.3 dB at
-ff_1v32_m40c (``outn`` high, then ``outp`` high), and the output common mode
-moves by up to +52, -38 and +122 mV. At the sizer's sizes the same run reads
-48.9 and 49.4 dB at tt, 47.8 and 48.7 dB at ss_1v08_125c and 59.2 and 59.4 dB
-at ff_1v32_m40c, with the common mode up by 90, 16 and 132 mV. The smaller
-header drop raised the output common mode by 10 to 14 mV. A probe outside the
-repository ran ``core_swing`` on the schematic through ``simulate.run_benches``
-with the first sizes, the sizer's, and the sizer's with three-finger PMOS
-cascodes: 53.7, 48.3 and 47.6 dB at tt, and 52.8, 46.5 and 46.3 dB at
-ss_1v08_125c. So the header's change costs about 6 dB here, and the cascodes'
-finger count less than 1 dB.
-The output cascodes leave the saturation region
-and the CMFB pair is steered beyond its linear range. The project rows
-``core_gain_swing_high`` and ``core_gain_swing_low`` hold this case and are on
-the pending list until the output stage and the CMFB sensor are redesigned.
+The first integrator's outputs reach 0.195 V from ``vcm`` on each side (second
+design review, case 4, and the modulator model above). ``core_swing`` holds the
+outputs 0.4 V apart with the servo and reads the gain and the output common
+mode. The project rows ``core_gain_swing_high`` and ``core_gain_swing_low``
+(60 dB) hold it at the three corners, and ``core_cm_swing_high`` and
+``core_cm_swing_low`` keep the common mode within 15 mV of ``vcm``, the
+headroom margin that the sizer keeps on every output device. A copy of each
+(``_crossings``) runs at -40 °C and 125 °C and at 1.08 V and 1.32 V at every
+corner, so the slow-cold crossing (ss, 1.08 V, -40 °C) and the fast-hot one (ff,
+1.08 V, 125 °C) are rows too. None of the eight is met, and each stands pending
+as out of reach with the records of three attempts (``study/swing/``).
+
+.. list-table:: ``core_swing`` on the RC-extracted core (``signoff run`` on 2026-12-23 at c88d66d with the new rows)
+   :header-rows: 1
+
+   * - case
+     - gain, ``outn`` high (dB)
+     - gain, ``outp`` high (dB)
+     - common mode less ``vcm`` (mV)
+   * - tt_1v20_27c
+     - 48.9
+     - 49.4
+     - +107, +104
+   * - ss_1v08_125c
+     - 47.8
+     - 48.7
+     - +26, +22
+   * - ff_1v32_m40c
+     - 59.2
+     - 59.4
+     - +155, +153
+   * - ss, 1.08 V, -40 °C
+     - 32.9
+     - 32.4
+     - -81, -83
+   * - ff, 1.08 V, 125 °C
+     - 36.3
+     - 36.7
+     - +109, +107
+
+The cause was found device by device. The sizer's range check and
+``core_op`` agree that at ss_1v08_125c the PMOS cascode on the high output and
+the NMOS cascode on the low one leave saturation (table of the headroom check).
+At -40 °C the boosters hold the folding nodes at their own ``vgs``, 0.34 V, so
+the low output's NMOS cascode has almost no ``vds``, and each half of the
+differential-difference CMFB is fully steered with 0.2 V between an output and
+``vcm``. The common mode is then set by the current balance alone and moves by
+up to 159 mV.
+
+Three attempts were made on the schematic at ss and 1.08 V (``make
+study-swing``). The first is the core as built. The second regulates each NMOS
+cascode with a common-gate device whose source is the folding node and whose
+gate is a line from a long diode, with its drain current mirrored onto the
+cascode gate. That holds the folding nodes at 0.12 V at -40 °C and 0.20 V at
+125 °C, but the common mode rises by 95 to 233 mV, because the share that the
+CMFB must steer now moves with temperature. The third widened the PMOS cascodes
+and moved the fixed and steered shares of the PMOS sources. One set of sizes
+gives 74.9 dB at -40 °C and 23.2 dB at 125 °C, another 57.9 dB at 125 °C and
+39.0 dB at -40 °C. With a behavioural common-mode loop in place of the CMFB
+(an analysis bound, never a design) the same output stage gives 74.9 dB and
+60.8 dB. So the output stage can hold the range at ss and 1.08 V, and what is
+missing is a CMFB whose sensor stays linear with 0.2 V between an output and
+``vcm`` and whose steering covers the temperature range. These attempts did not
+go through the sizer or the layout, and the signed-off core is still the one
+of the table above.

@@ -33,7 +33,7 @@ def limit(model, loop):
 
 
 def runs_of(*named):
-    """Hand-made runs of one conversion each, with first-integrator states alone."""
+    """Made-up runs of one conversion each, with first-integrator states alone."""
     labels = tuple(name for name, _ in named)
     x1 = np.array([states for _, states in named], dtype=float)[:, None, :]
     cycles = np.zeros(x1.shape[:2] + (x1.shape[2] - 1,))
@@ -77,7 +77,7 @@ def test_mean_of_bits_follows_dc_input(loop, limit):
     assert modulator.stable(loop, runs).all()
 
 
-def test_first_cycles_by_hand(loop):
+def test_first_cycles_follow_the_difference_equations(loop):
     # u = 0.25, so b1 u = 0.125 and b2 u = 0.375, all exact in binary
     # n=0: x2 0 -> v +1, x1 = 0.125 - 0.5 = -0.375, x2 = 0 + 0 + 0.375 - 1.5 = -1.125
     # n=1: v -1, x1 = -0.375 + 0.125 + 0.5 = 0.25, x2 = -1.125 - 0.375 + 0.375 + 1.5 = 0.375

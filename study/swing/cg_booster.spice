@@ -1,5 +1,5 @@
 * ota1_core with a common-gate booster, for the output-range study; every size is a parameter of the deck
-* drawn by hand from netlist/ota1_core.spice: the boosters and the CMFB differ, the rest is the same
+* derived from netlist/ota1_core.spice: the boosters and the CMFB differ, the rest is the same
 
 .subckt ota1_core vdd vss en inp inn outp outn vcm nbias pbias pcas
 + wb=4u lb=4u nb=2 lm=1u ws=0.5u ld=10u lc=3u wsrc=8u nsrc=4 wst=8u nst=4 wpcas=4u npcas=2 wct=2u nct=1 wcd=4u ncd=2 wcp=2u ncp=1 lcm=2u

@@ -1,5 +1,5 @@
 * ota1_core with a common-gate booster and an ideal common-mode loop, for the output-range study
-* drawn by hand from netlist/ota1_core.spice; the behavioural source holds the output common mode at vcm
+* derived from netlist/ota1_core.spice; the behavioural source holds the output common mode at vcm
 
 .subckt ota1_core vdd vss en inp inn outp outn vcm nbias pbias pcas
 + wb=4u lb=4u nb=2 lm=1u ws=0.5u ld=10u lc=3u wsrc=8u nsrc=4 wst=8u nst=4 wpcas=4u npcas=2
