@@ -91,13 +91,17 @@ def branch_currents(cell, groups):
     return currents
 
 
-def check_group(cell, name, group, lines):
-    where = f"{cell}.groups.{name}"
-    if not isinstance(group, dict):
-        raise SizingError(f"{where}: expected a table of choices")
-    unknown = sorted(set(group) - GROUP_KEYS)
+def check_table(where, entry, keys, what="a table"):
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: expected {what}")
+    unknown = sorted(set(entry) - keys)
     if unknown:
         raise SizingError(f"{where}: unknown key {unknown[0]}")
+
+
+def check_group(cell, name, group, lines):
+    where = f"{cell}.groups.{name}"
+    check_table(where, group, GROUP_KEYS, "a table of choices")
     kinds = [key for key in KINDS if key in group]
     if len(kinds) != 1:
         raise SizingError(f"{where}: needs exactly one of {', '.join(KINDS)}, not {len(kinds)}")
@@ -126,11 +130,7 @@ def check_group(cell, name, group, lines):
 
 def check_line(cell, name, line):
     where = f"{cell}.lines.{name}"
-    if not isinstance(line, dict):
-        raise SizingError(f"{where}: expected a table")
-    unknown = sorted(set(line) - LINE_KEYS)
-    if unknown:
-        raise SizingError(f"{where}: unknown key {unknown[0]}")
+    check_table(where, line, LINE_KEYS)
     for field in sorted(LINE_KEYS):
         require(where, line, field)
     if line["model"] not in render.MODELS:
@@ -146,11 +146,7 @@ class CellChoices:
 
     def __init__(self, cell, entry):
         self.cell = cell
-        if not isinstance(entry, dict):
-            raise SizingError(f"{cell}: expected a table of choices")
-        unknown = sorted(set(entry) - CELL_KEYS)
-        if unknown:
-            raise SizingError(f"{cell}: unknown key {unknown[0]}")
+        check_table(cell, entry, CELL_KEYS, "a table of choices")
         topology = require(cell, entry, "topology")
         if topology not in TOPOLOGIES:
             raise SizingError(f"{cell}.topology: unknown topology {topology!r} ({', '.join(TOPOLOGIES)})")
