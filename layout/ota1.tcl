@@ -128,20 +128,20 @@ port make 2
 box 68.47 12.7 68.77 13
 label en c metal5
 port make 3
-box 131.46 51.1 131.76 51.4; paint metal3
-box 131.46 51.1 131.76 51.4
+box 132.84 51.1 133.14 51.4; paint metal3
+box 132.84 51.1 133.14 51.4
 label inp c metal3
 port make 4
-box 184.22 31.5 184.52 31.8; paint metal3
-box 184.22 31.5 184.52 31.8
+box 186.98 31.5 187.28 31.8; paint metal3
+box 186.98 31.5 187.28 31.8
 label inn c metal3
 port make 5
 box 89.58 23.9 89.88 24.2; paint metal3
 box 89.58 23.9 89.88 24.2
 label outp c metal3
 port make 6
-box 118.89 5.7 119.19 6; paint metal3
-box 118.89 5.7 119.19 6
+box 118.39 5.7 118.69 6; paint metal3
+box 118.39 5.7 118.69 6
 label outn c metal3
 port make 7
 box 96.5 18.3 96.8 18.6; paint metal3

@@ -93,6 +93,36 @@ def test_range_end_missing_at_a_headroom_corner_fails():
         compare.range_end_rows(ends, ["ss_1v08_125c", "ss_1v08_m40c"], {"core_op_ss_1v08_125c": PRINTED}, "sizes")
 
 
+GROUPS = {"cmfb_pair": {"devices": ["mncmoa", "mncmob"], "designed_ua": 0.875}}
+OFF_END = {"error": "ota1_core.mncmob: vgs below the peak", "off": "mncmob"}
+
+
+@pytest.mark.parametrize("current, met", [(0.0874, True), (0.0876, False)])
+def test_device_off_at_the_range_end_just_past_its_limit(current, met):
+    result = compare.range_rows("ss_1v08_125c", OFF_END, {"range_id_mncmob_ua": current}, GROUPS)
+    assert len(result) == 1
+    assert result[0][1] == "range end mncmob off (uA)"
+    assert result[0][3] == current and result[0][-1] is met
+
+
+@pytest.mark.parametrize("simulated, groups, message", [
+    ({}, GROUPS, r"core_op printed no range_id_mncmob_ua"),
+    ({"range_id_mncmob_ua": "low"}, GROUPS, r"not a number"),
+    ({"range_id_mncmob_ua": 0.01}, {"cmfb_pair": {"devices": ["mncmoa"], "designed_ua": 0.875}}, r"no designed current"),
+    ({"range_id_mncmob_ua": 0.01}, None, r"no designed current for mncmob"),
+])
+def test_device_off_missing_or_garbled_fails(simulated, groups, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.range_rows("ss_1v08_125c", OFF_END, simulated, groups)
+
+
+def test_range_ends_with_a_device_off_are_compared():
+    ends = {"ss_1v08_m40c": {"outp_high": OFF_END}, "ss_1v08_125c": {"outp_high": OFF_END}}
+    printed = {"core_op_ss_1v08_m40c": {"range_id_mncmob_ua": 0.2}, "core_op_ss_1v08_125c": {"range_id_mncmob_ua": 0.02}}
+    rows = compare.range_end_rows(ends, ["ss_1v08_m40c", "ss_1v08_125c"], printed, "sizes", GROUPS)
+    assert [row[-1] for row in rows] == [False, True]
+
+
 def test_missing_sizes_file_fails(tmp_path):
     with pytest.raises(Exception, match=r"no such sizes file"):
         compare.run(tmp_path / "ota1.toml", limits=LIMITS)

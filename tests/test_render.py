@@ -92,7 +92,7 @@ def test_netlist_devices_read_back(design):
     devices = {device["name"]: device for device in render.netlist_devices(text)}
     assert set(devices) == set(design["ota1_core"])
     tail = devices["mptail"]
-    assert (tail["w"], tail["l"], tail["nf"]) == (2.0, 1.0, 24)
+    assert (tail["w"], tail["l"], tail["nf"]) == (2.0, 1.0, 25)
     assert (tail["d"], tail["g"], tail["s"], tail["b"]) == ("tail", "pbias", "vddi", "vdd")
     assert render.subckt_ports(text, "ota1_core")[:2] == ["vdd", "vss"]
 

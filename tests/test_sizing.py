@@ -84,6 +84,23 @@ def test_range_end_without_an_operating_point_keeps_the_error():
     assert "mncmob" in short["ss_1v08_m40c/outp_high"]
 
 
+def test_range_end_names_the_device_that_is_off():
+    class Choices:
+        range, margin = 0.2, 0.015
+
+    off = folded.SolveError("ota1_core.mncmob at ss_1v08_125c: vgs below the gm/ID peak", off="mncmob")
+    other = folded.SolveError("ota1_core at ss_1v08_m40c: the operating point does not settle")
+    table = sizing.range_table({"ss_1v08_125c/outp_high": off, "ss_1v08_m40c/outp_high": other}, Choices())
+    assert table["ss_1v08_125c"]["outp_high"]["off"] == "mncmob"
+    assert "off" not in table["ss_1v08_m40c"]["outp_high"]
+
+
+def test_solve_under_the_gm_id_peak_names_the_device(design, design_tables):
+    lookup = Lookup(design_tables)
+    with pytest.raises(tables.BelowPeakError):
+        lookup.at_vgs("sg13_lv_nmos", "tt_27c", 1.0, 0.3, 0.0, 0.0)
+
+
 @pytest.mark.parametrize("cases", [{}, {"ss_1v08_125c/outp_high": {"out_cm_v": 0.55, "margins": {}}},
                                    {"ss_1v08_125c/outp_high": {"out_cm_v": 0.55}}])
 def test_range_end_without_margins_fails(cases):
@@ -203,7 +220,7 @@ def test_drop_below_the_table_names_the_field(design, design_tables, tmp_path):
 
 def test_design_that_misses_its_headroom_names_the_device(design, design_tables, tmp_path):
     design["ota1_core"]["margin_mv"] = 30
-    with pytest.raises(sizing.SizingError, match=r"headroom: mpcas[np] at ss_1v08_125c/outp_(high|low) has"):
+    with pytest.raises(sizing.SizingError, match=r"headroom: mncas[np] at ss_1v08_m40c/outp_(high|low) has"):
         size(design, design_tables, tmp_path)
 
 

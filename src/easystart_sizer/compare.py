@@ -26,6 +26,8 @@ TOLERANCES = {
     "fold_v": ("difference", 0.015),
 }
 MARGIN_TOLERANCE_MV = 20.0
+# a device that the sizer finds under its table's gm/ID peak must carry under this share of its designed current
+OFF_SHARE = 0.1
 
 
 class CompareError(RuntimeError):
@@ -75,12 +77,31 @@ def margin_rows(corner, predicted, simulated):
     ]
 
 
-def range_rows(corner, predicted, simulated):
+def off_row(corner, device, simulated, groups):
+    """Row for a device that the sizer found off at the range end: its current on the schematic against its design."""
+    designed = None
+    for group in (groups or {}).values():
+        if device in group.get("devices", []) and "designed_ua" in group:
+            designed = number(f"{corner}: designed current of {device}", group["designed_ua"])
+    if designed is None:
+        raise CompareError(f"{corner}: the sizes file gives no designed current for {device}")
+    key = f"range_id_{device}_ua"
+    if key not in simulated:
+        raise CompareError(f"{corner}: core_op printed no {key}")
+    value = number(f"{corner}: simulated {key}", simulated[key])
+    limit = OFF_SHARE * designed
+    return (corner, f"range end {device} off (uA)", 0.0, value, value, limit, "", value <= limit)
+
+
+def range_rows(corner, predicted, simulated, groups=None):
     """Rows for outp at the top of the range: the common mode and each device's margin, the sizer's against core_op's.
 
-    A case where the sizer found no operating point has nothing to compare and gives no rows.
+    Where the sizer found no operating point because a device fell under its table, the row holds that device off.
+    Any other case without an operating point has nothing to compare and gives no rows.
     """
     if "error" in predicted:
+        if "off" in predicted:
+            return [off_row(corner, predicted["off"], simulated, groups)]
         return []
     try:
         figures = {"out_cm_v": predicted["out_cm_v"]}
@@ -149,19 +170,20 @@ def run(sizes_path, views=".", limits=None, folder="build/compare", parallel=2, 
         rows += margin_rows(corner.name, margins[corner.name]["vcm"], printed[f"core_op_{corner.name}"])
     ends = sizes.get("range_ends", {}).get(cell)
     if ends is not None:
-        rows += range_end_rows(ends, [corner.name for corner in headroom], printed, sizes_path)
+        groups = sizes.get("groups", {}).get(cell)
+        rows += range_end_rows(ends, [corner.name for corner in headroom], printed, sizes_path, groups)
     return rows
 
 
-def range_end_rows(ends, corners, printed, source):
-    """Rows for the top of the range at every headroom corner where the sizer solved it; one at least."""
+def range_end_rows(ends, corners, printed, source, groups=None):
+    """Rows for the top of the range at every headroom corner where the sizer solved it or found a device off."""
     rows = []
     for corner in corners:
         try:
             predicted = ends[corner]["outp_high"]
         except (KeyError, TypeError):
             raise CompareError(f"{source}: no range end outp_high at {corner}") from None
-        rows += range_rows(corner, predicted, printed[f"core_op_{corner}"])
+        rows += range_rows(corner, predicted, printed[f"core_op_{corner}"], groups)
     if not rows:
         raise CompareError(f"{source}: the sizer solved no end of the output range, so none can be compared")
     return rows

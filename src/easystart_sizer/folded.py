@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import kit as kits
-from .tables import TableError
+from .tables import BelowPeakError, TableError
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 FINGER = 2e-6
@@ -50,7 +50,10 @@ TOLERANCE = 1e-7
 
 
 class SolveError(RuntimeError):
-    pass
+    def __init__(self, message, off=None):
+        super().__init__(message)
+        # the device whose gate fell under its table's gm/ID peak, if that stopped the solve
+        self.off = off
 
 
 @dataclass
@@ -124,7 +127,8 @@ class FoldedCascode:
             return getattr(self.lookup, method)(device.model, corner.table, device.l, vds, vsb, value, fingers=device.nf)
         except TableError as error:
             raise SolveError(
-                f"ota1_core.{device.name} at {corner.name} (vds {vds:.3f} V, vsb {vsb:.3f} V): {error}"
+                f"ota1_core.{device.name} at {corner.name} (vds {vds:.3f} V, vsb {vsb:.3f} V): {error}",
+                off=device.name if isinstance(error, BelowPeakError) else None,
             ) from None
 
     def line_voltage(self, name, corner):

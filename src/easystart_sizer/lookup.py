@@ -11,7 +11,7 @@ import numpy as np
 
 from . import kit as kits
 from .render import MODELS
-from .tables import ARRAY_FINGERS, QUANTITIES, TableError, table_path
+from .tables import ARRAY_FINGERS, QUANTITIES, BelowPeakError, TableError, table_path
 
 BOLTZMANN = 1.380649e-23
 
@@ -287,7 +287,7 @@ class Lookup:
         for index, _, curve in curves:
             peak = table.vgs[self.branch(table, curve)[0]]
             if vgs < peak:
-                raise TableError(
+                raise BelowPeakError(
                     f"{table.path}: vgs {vgs:g} is below the {peak:g} V where gm/ID peaks in {table.name} at"
                     f" l {length_um:g} um, vds {vds:g} V, vsb {table.vsb[index]:g} V, where leakage sets the current"
                 )

@@ -249,10 +249,52 @@ WAKE = {
 RAMPS = (0.01, 100.0)
 
 
-def render_top_bench(name, source="design file"):
+# CI form of the integrator bench: clock edges, gaps and the held steps' schedule (s, us for the run lengths)
+INTEGRATOR = {
+    "edge": 0.5e-9, "delay": 1e-9, "gap": 3e-9, "step": 2e-9,
+    "idle": 0.3, "hold": 1.0, "light": 0.3, "periods": 10,
+}
+
+
+def integrator_cases(range_v):
+    """Held steps: from the middle and from each end of the output range, by vfs and by the loop's largest step.
+
+    drive is the sampled level less the reference level in units of vfs, so that each output step is cs/ci times
+    drive times vfs. From an end only the step back into the range is taken, since the loop never steps outward
+    from its greatest or least state.
+    """
+    span = 2 * range_v
+    cases = [
+        {"start": 0.0, "drive": 1, "about": "from the middle, up by vfs"},
+        {"start": 0.0, "drive": -1, "about": "from the middle, down by vfs"},
+        {"start": span, "drive": -1, "about": "from the top end, down by vfs"},
+        {"start": -span, "drive": 1, "about": "from the bottom end, up by vfs"},
+        {"start": span, "drive": -2, "about": "from the top end, down by twice vfs, the loop's largest step"},
+        {"start": -span, "drive": 2, "about": "from the bottom end, up by twice vfs"},
+    ]
+    return cases
+
+
+def top_bench_data(design, source):
+    """Values that the ac and integrator benches take from the sizes file."""
+    switches = design.get("integrator")
+    if switches is None:
+        raise DesignError(f"{source}: no integrator switches")
+    cell = switches.get("cell")
+    bias = design.get("bias", {}).get(cell)
+    if bias is None:
+        raise DesignError(f"{source}: no bias lines of {cell!r} for the integrator")
+    output_range = design.get("range_ends", {}).get(cell, {}).get("range_v")
+    if output_range is None:
+        raise DesignError(f"{source}: no output range of {cell!r} for the integrator")
+    return {"vcmi": bias["vcmi"], "switches": switches, "cases": integrator_cases(output_range), "timing": INTEGRATOR}
+
+
+def render_top_bench(name, source="design file", design=None):
     # the bench's own reading of the wake time uses the same line band as the post script
     template = environment().get_template(f"benches/{name}.sp.j2")
+    data = top_bench_data(design, source) if name in ("ac", "integrator") else {}
     return template.render(
         header=header(source), ramps=RAMPS, slope_factor=wake.SLOPE_FACTOR,
-        boltzmann_over_charge=wake.BOLTZMANN_OVER_CHARGE, **WAKE,
+        boltzmann_over_charge=wake.BOLTZMANN_OVER_CHARGE, **WAKE, **data,
     )

@@ -606,6 +606,8 @@ def range_table(cases, choices):
         corner, name = case.split("/")
         if isinstance(result, Exception):
             entry = {"error": str(result)}
+            if getattr(result, "off", None):
+                entry["off"] = result.off
         else:
             ordered = sorted(result["margins"].items(), key=lambda item: item[1])
             entry = {"out_cm_v": result["out_cm_v"], "margins_mv": {device: value * 1e3 for device, value in ordered}}
@@ -645,6 +647,72 @@ def write_sizes(path, document, header):
     return path
 
 
+SWITCH_KEYS = {"model", "l", "input_cm", "ron_share", "corners"}
+# drain-source voltage at which the tables give a switch's on-resistance as vds / id
+SWITCH_VDS = 0.01
+
+
+def switch_resistance(lookup, model, corner, length_um, vdd, level):
+    """On-resistance of one finger with its gate at vdd and both ends at level."""
+    try:
+        table = lookup.table(model, corner.table)
+    except TableError as error:
+        raise SizingError(f"integrator.model: {error}") from None
+    try:
+        lookup.length_index(table, length_um)
+    except TableError as error:
+        raise SizingError(f"integrator.l: {error}") from None
+    try:
+        point = lookup.at_vgs(model, corner.table, length_um, SWITCH_VDS, level, vdd - level)
+    except TableError as error:
+        raise SizingError(f"integrator switch at {corner.name}: {error}") from None
+    return SWITCH_VDS / point["id"]
+
+
+def size_switches(lookup, spec, entry, vcmi, predictions):
+    """Fingers of the integrator bench's switches.
+
+    In the integration phase a sampling capacitor reaches the summing node through two switches in series, one at
+    the sampled level and one at vcmi, and the pair must stay under ron_share / gm (thesis equation 4.6). A corner
+    that the sizer does not predict takes the greatest gm that it does.
+    """
+    check_table("integrator", entry, SWITCH_KEYS)
+    for key in sorted(SWITCH_KEYS):
+        require("integrator", entry, key)
+    corners = entry["corners"]
+    if not isinstance(corners, list) or not corners or not all(isinstance(name, str) for name in corners):
+        raise SizingError("integrator.corners: expected a list of corner names")
+    length = positive("integrator.l", entry["l"])
+    share = positive("integrator.ron_share", entry["ron_share"])
+    input_cm = positive("integrator.input_cm", entry["input_cm"])
+    gms = {}
+    for name, figures in predictions.items():
+        gms[name] = positive(f"predicted gm_pair_us at {name}", require(f"predicted at {name}", figures, "gm_pair_us"))
+    if not gms:
+        raise SizingError("integrator: no predicted gm of the input pair")
+    vfs = positive("vfs", require("the typical corner's parameters", spec.typical.params, "vfs"))
+
+    # the largest step puts each sampled level vfs/2 from input_cm
+    highest = input_cm + vfs / 2
+    fingers, resistances = 1, {}
+    for name in entry["corners"]:
+        try:
+            corner = spec.corner(name)
+        except SpecError as error:
+            raise SizingError(f"integrator.corners: {error}") from None
+        series = (switch_resistance(lookup, entry["model"], corner, length, corner.vdd, highest)
+                  + switch_resistance(lookup, entry["model"], corner, length, corner.vdd, vcmi))
+        limit = share / (gms.get(name, max(gms.values())) * 1e-6)
+        resistances[name] = (series, limit)
+        fingers = max(fingers, math.ceil(series / limit))
+    return {
+        "model": entry["model"], "w": FINGER_UM, "l": length, "nf": fingers, "input_cm": input_cm,
+        "ron_share": share,
+        "series_ohm": {name: series / fingers for name, (series, _) in resistances.items()},
+        "limit_ohm": {name: limit for name, (_, limit) in resistances.items()},
+    }
+
+
 def size_design(design_path, tables="build/tables", limits=None, progress=None):
     """Every table-sized cell of a design file; returns the sizes document and its header line."""
     design = render.load_design(design_path)
@@ -667,7 +735,16 @@ def size_design(design_path, tables="build/tables", limits=None, progress=None):
     if not results:
         raise SizingError(f"{design_path}: no cell with a topology to size")
     source = f"design/{Path(design_path).name}"
-    return sizes_document(design, source, results, lookup.version), sizes_header(source, lookup.version), results
+    document = sizes_document(design, source, results, lookup.version)
+    if "integrator" in design:
+        cell = design["integrator"].get("cell")
+        if cell not in results:
+            raise SizingError(f"integrator.cell: {cell!r} is no sized cell")
+        entry = {key: value for key, value in design["integrator"].items() if key != "cell"}
+        document["integrator"] = {"cell": cell, **size_switches(
+            lookup, spec, entry, results[cell]["choices"].vcmi, results[cell]["predictions"],
+        )}
+    return document, sizes_header(source, lookup.version), results
 
 
 def report(cell, document, result):

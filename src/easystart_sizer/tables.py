@@ -46,6 +46,10 @@ class TableError(RuntimeError):
     pass
 
 
+class BelowPeakError(TableError):
+    """A gate voltage under the table's gm/ID peak, where leakage sets the current: the device is off."""
+
+
 @dataclass(frozen=True)
 class Grid:
     path: Path

@@ -8,7 +8,7 @@ CELLS = {"ota1": ["ota1_core", "bias_gen"]}
 TOPS = {"ota1": "ota1"}
 BENCHES = {
     "ota1_core": ["core_ac", "core_op", "core_power", "core_off", "core_swing", "core_fold"],
-    "ota1": ["wake", "off", "ramp"],
+    "ota1": ["wake", "off", "ramp", "ac", "integrator"],
 }
 
 
@@ -44,7 +44,7 @@ def write_views(sizes_path, root="."):
     tcl = layout.emit_top(top, netlist, plans, render.header(source))
     written.append(write(root, Path("layout") / f"{top}.tcl", tcl))
     for bench in BENCHES.get(top, []):
-        written.append(write(root, Path("benches") / f"{bench}.sp", render.render_top_bench(bench, source)))
+        written.append(write(root, Path("benches") / f"{bench}.sp", render.render_top_bench(bench, source, design)))
     return written
 
 

@@ -1,11 +1,12 @@
 """Wake time and stuck cycles of the wake bench, read from its two recorded runs."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import recorded
 
 COLUMNS = ("i_vdd", "out_cm", "en", "vdd", "nbias", "pbias", "pcas", "nref", "nstart")
 LINES = ("nbias", "pbias", "pcas", "nref", "nstart")
@@ -29,47 +30,11 @@ class WakeError(ValueError):
 
 
 def read_run(path):
-    """Columns of a wrdata file (time and value pairs) by name. Lines starting with # are notes."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WakeError(f"{path}: no such recorded run") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise WakeError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-        if len(values) != 2 * len(COLUMNS):
-            raise WakeError(f"{path}:{number}: {len(values)} values, expected {2 * len(COLUMNS)}")
-        rows.append(values)
-    if len(rows) < 3:
-        raise WakeError(f"{path}: {len(rows)} rows, too few for a run")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WakeError(f"{path}: holds a value that is not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise WakeError(f"{path}: time does not rise from row to row")
-    run = {"time": time}
-    for index, name in enumerate(COLUMNS):
-        run[name] = data[:, 2 * index + 1]
-    return run
+    return recorded.read_run(path, COLUMNS, WakeError)
 
 
 def average(run, name, start, end):
-    """Time average of a column from start to end, interpolated linearly between samples."""
-    time = run["time"]
-    if not time[0] <= start < end <= time[-1]:
-        raise WakeError(f"{name}: no data from {start * 1e6:.3f} to {end * 1e6:.3f} us")
-    inside = time[(time > start) & (time < end)]
-    grid = np.concatenate(([start], inside, [end]))
-    values = np.interp(grid, time, run[name])
-    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))
-    return float(area / (end - start))
+    return recorded.average(run, name, start, end, WakeError)
 
 
 def final_values(run):
@@ -167,23 +132,11 @@ def figures(reference_run, cycled_run, partial_runs, wake_band, temperature):
 
 
 def partial_files(folder):
-    paths = []
-    while (folder / PARTIAL.format(len(paths) + 1)).exists():
-        paths.append(folder / PARTIAL.format(len(paths) + 1))
-    return paths
+    return recorded.numbered_files(folder, PARTIAL)
 
 
 def environment_number(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise WakeError(f"{name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise WakeError(f"{name}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise WakeError(f"{name}: not a number: {text!r}")
-    return value
+    return recorded.environment_number(name, WakeError)
 
 
 def main():

@@ -72,6 +72,8 @@ echo "range_out_cm_v = $&range_out_cm_v"
 {%- for device in active %}
 let range_margin_{{ device.name }}_mv = 1000 * (abs(@n.xdut.x{{ device.name }}.n{{ device.model }}[vds]) - abs(@n.xdut.x{{ device.name }}.n{{ device.model }}[vdss]))
 echo "range_margin_{{ device.name }}_mv = $&range_margin_{{ device.name }}_mv"
+let range_id_{{ device.name }}_ua = 1e6 * abs(@n.xdut.x{{ device.name }}.n{{ device.model }}[ids])
+echo "range_id_{{ device.name }}_ua = $&range_id_{{ device.name }}_ua"
 {%- endfor %}
 {%- endif %}
 .endc
