@@ -63,6 +63,7 @@ build/gds/%.gds: layout/%.tcl mk/gds.tcl mk/extblock.py
 
 signoff: gen layout
 	$(call timed,signoff,signoff run signoff/ota1.toml)
+	$(call timed,agreement,easystart-sizer agreement build/signoff/ota1)
 
 unit:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q)

@@ -148,3 +148,34 @@ def test_cap_cmim_side_against_a_hand_calculation():
 def test_unknown_cap_corner_fails():
     with pytest.raises(kit.KitError, match=r"no section cap_nokit"):
         kit.cmim_constants("cap_nokit")
+
+
+def write_logs(folder, ac, integrator):
+    for bench, text in (("ac", ac), ("integrator", integrator)):
+        path = folder / "spec" / bench / "tt_1v20_27c" / "run.log"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if text is not None:
+            path.write_text(text)
+
+
+@pytest.mark.parametrize("ac, integrator, met", [
+    (0.6419, 0.6320, True), (0.6320, 0.6419, True), (0.6421, 0.6320, False), (0.6320, 0.6421, False),
+])
+def test_common_modes_just_past_their_agreement(tmp_path, ac, integrator, met):
+    write_logs(tmp_path, f"out_cm_v = {ac}\n", f"out_cm_v            =  {integrator} from=  4.5e-07 to=  5.0e-07\nout_cm_v = {integrator}\n")
+    row = compare.bench_agreement(tmp_path)
+    assert row[2:4] == (ac, integrator)
+    assert row[-1] is met
+
+
+@pytest.mark.parametrize("ac, integrator, message", [
+    (None, "out_cm_v = 0.63\n", r"no such run log"),
+    ("gain_db = 73\n", "out_cm_v = 0.63\n", r"printed no out_cm_v"),
+    ("out_cm_v = high\n", "out_cm_v = 0.63\n", r"out_cm_v is not a number"),
+    ("out_cm_v = 0.63\n", "out_cm_v = 0.63\nout_cm_v = 0.61\n", r"printed as both"),
+    ("out_cm_v = nan\n", "out_cm_v = 0.63\n", r"not a number"),
+])
+def test_common_mode_agreement_with_a_missing_or_garbled_log_fails(tmp_path, ac, integrator, message):
+    write_logs(tmp_path, ac, integrator)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.bench_agreement(tmp_path)

@@ -95,6 +95,18 @@ def run_compare(arguments):
     return 0
 
 
+def run_agreement(arguments):
+    from . import compare
+
+    row = compare.bench_agreement(arguments.folder, arguments.corner)
+    print(compare.table([row], sides=("ac", "integrator")))
+    if not row[-1]:
+        print(f"agreement: the benches' output common modes differ by more than {row[5] * 1e3:g} mV", file=sys.stderr)
+        return 1
+    print("agreement: the ac bench's operating point is the integrator's")
+    return 0
+
+
 def run_charts(arguments):
     from . import charts
 
@@ -136,6 +148,12 @@ def main(argv=None):
     compare_command.add_argument("--folder", default="build/compare", type=Path, help="run folders")
     compare_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
 
+    agreement_command = commands.add_parser(
+        "agreement", help="hold the ac bench's output common mode against the integrator bench's in a sign-off run"
+    )
+    agreement_command.add_argument("folder", nargs="?", default="build/signoff/ota1", type=Path)
+    agreement_command.add_argument("--corner", default="tt_1v20_27c")
+
     tables_command = commands.add_parser("tables", help="sweep one finger of each device and store the gm/ID tables")
     tables_command.add_argument(
         "--corners", nargs="+", help="corner names or sets of the grid file (default: default, unless --design is given)"
@@ -170,6 +188,8 @@ def main(argv=None):
             run_size(arguments)
         elif arguments.command == "compare":
             return run_compare(arguments)
+        elif arguments.command == "agreement":
+            return run_agreement(arguments)
         elif arguments.command == "modulator":
             run_modulator(arguments)
         else:

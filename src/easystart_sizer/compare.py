@@ -189,8 +189,47 @@ def range_end_rows(ends, corners, printed, source, groups=None):
     return rows
 
 
-def table(rows):
-    lines = [f"{'corner':14s} {'figure':28s} {'sizer':>10s} {'schematic':>10s} {'error':>9s} {'limit':>7s}"]
+# DR7: the ac bench's operating point must be the integrator's
+COMMON_MODE_AGREEMENT_V = 0.010
+AGREEMENT_CORNER = "tt_1v20_27c"
+
+
+def printed_figure(path, name):
+    """A figure that a sign-off run printed as 'name = value', the same wherever it was printed."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CompareError(f"{path}: no such run log") from None
+    values = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            try:
+                values.append(float(words[2]))
+            except ValueError:
+                raise CompareError(f"{path}: {name} is not a number: {words[2]!r}") from None
+    if not values:
+        raise CompareError(f"{path}: printed no {name}")
+    for value in values:
+        number(f"{path}: {name}", value)
+        if abs(value - values[0]) > 1e-6 * max(1.0, abs(values[0])):
+            raise CompareError(f"{path}: {name} printed as both {values[0]:g} and {value:g}")
+    return values[0]
+
+
+def bench_agreement(folder, corner=AGREEMENT_CORNER):
+    """Row for the output common mode of the ac bench against the integrator bench's in a sign-off run."""
+    folder = Path(folder)
+    ac = printed_figure(folder / "spec" / "ac" / corner / "run.log", "out_cm_v")
+    integrator = printed_figure(folder / "spec" / "integrator" / corner / "run.log", "out_cm_v")
+    error = ac - integrator
+    return (corner, "out_cm_v, ac against integrator", ac, integrator, error, COMMON_MODE_AGREEMENT_V, "",
+            abs(error) <= COMMON_MODE_AGREEMENT_V)
+
+
+def table(rows, sides=("sizer", "schematic")):
+    lines = [f"{'corner':14s} {'figure':28s} {sides[0]:>10s} {sides[1]:>10s} {'error':>9s} {'limit':>7s}"]
     for corner, figure, guess, value, error, limit, unit, met in rows:
         scale = 100 if unit == "%" else 1
         lines.append(

@@ -19,7 +19,7 @@ SMALLEST_STEP = 1e-3
 STEPPED_SHARE = 0.5
 # A switch starts to turn off as soon as its clock leaves the high level, so a half period is taken to start
 # there, and its kick on the outputs falls outside the window that it closes.
-EDGE_LEVEL = 0.99
+EDGE_LEVEL = 0.9999
 
 
 class IntegratorError(ValueError):

@@ -252,7 +252,7 @@ RAMPS = (0.01, 100.0)
 # CI form of the integrator bench: clock edges, gaps and the held steps' schedule (s, us for the run lengths)
 INTEGRATOR = {
     "edge": 0.5e-9, "delay": 1e-9, "gap": 3e-9, "step": 2e-9,
-    "idle": 0.3, "hold": 1.0, "light": 0.3, "periods": 10,
+    "idle": 0.25, "hold": 0.6, "light": 0.2, "periods": 10,
 }
 
 

@@ -60,7 +60,9 @@ xs{{ name }}{{ side }} {{ drain }}{{ side }} {{ gate }} {{ source if source == "
 vtime_period time_period 0 {1/fclk}
 vtime_start time_start 0 {ta}
 
-.options method=gear
+* The worst step's settling time moved by 0.5 ns between 2 ns steps at the default reltol and 1 ns steps at
+* reltol 1e-4, but single steps by up to 16 ns, so the bench runs at reltol 1e-4.
+.options method=gear reltol=1e-4
 .control
 op
 let t_start = v(time_start)
