@@ -79,12 +79,12 @@ at ss_1v08_125c, 1.5 nA at ff_1v32_m40c, and rises to 23 nA only at the fast,
 hot crossing (ff, 1.08 V, 125 °C).
 
 The header ``mphdr`` (two fingers of 2 µm, L 0.3 µm, gated by the inverted
-``en``) cuts the generator from ``vdd``. Its drop of 4.6 mV at tt
-(``make study-bias`` prints it) is about half the core header's 7.5 mV, so the core's
-PMOS mirrors run slightly under their diode's current, as they did against the
-bench diodes. No line is
-clamped while ``en`` is low. The lines and their storage capacitors float, so a
-short off time leaves them near their live values.
+``en``) cuts the generator from ``vdd``. Its drop of 4.6 mV at tt (``make
+study-bias`` prints it) is a little over half the core header's 8.0 mV (``make
+compare`` at 5a65a00), so the core's PMOS mirrors run slightly under their
+diode's current, as they did against the bench diodes. No line is clamped while
+``en`` is low. The lines and their storage capacitors float, so a short off time
+leaves them near their live values.
 
 .. list-table:: Storage and compensation capacitors (cap_cmim, top plate on the line)
    :header-rows: 1
@@ -129,16 +129,16 @@ the reference without the start-up device and hide a fault.
 Layout
 ------
 
-``layout/bias_gen.tcl`` draws the transistors in the same two rows as the
-core, NMOS below and PMOS above, routed on Metal3 channel tracks. The 21
-resistor segments stand side by side to the left of the rows, joined end to
-end by Metal1 jumpers, so only ``nref`` and ``vss`` reach the tracks. The four
-capacitors form a column further left, each plate led down on Metal4 to its
-net's track. The cell is 5,640 µm², most of it the 52 µm tall resistor block.
-In the sign-off run of 2026-12-22 it passed ``drc``, ``lvs`` and ``pex`` with
-296 fF of extracted wiring. Magic writes rppd without the kit's EXTBlock
-layer, so ``mk/extblock.py`` adds it to the GDS over the resistor chain after
-Magic has written it.
+``layout/bias_gen.tcl`` draws the transistors in the same two rows as the core,
+NMOS below and PMOS above, routed on Metal3 channel tracks. The 21 resistor
+segments stand side by side to the left of the rows, joined end to end by Metal1
+jumpers, so only ``nref`` and ``vss`` reach the tracks. The four capacitors form
+a column further left, each plate led down on Metal4 to its net's track. The
+cell is 5,640 µm², most of it the 52 µm tall resistor block. In the sign-off run
+of ``.ci/run`` at 5a65a00 it passed ``drc``, ``lvs`` and ``pex`` with 296 fF of
+extracted wiring. Magic writes rppd without the kit's EXTBlock layer, so
+``mk/extblock.py`` adds it to the GDS over the resistor chain after Magic has
+written it.
 
 Bias current over temperature and resistor corner (DR9)
 -------------------------------------------------------
@@ -150,7 +150,7 @@ ss and ff transistors at 1.08 V with best-case resistors at 125 °C and with
 worst-case resistors at -40 °C. The reference current is that of ``mpdiode``,
 and ``nbias`` that of ``mnnb``.
 
-.. list-table:: ``make study-bias`` on the schematic
+.. list-table:: ``make study-bias`` on the schematic at 5a65a00
    :header-rows: 1
 
    * - MOS
@@ -169,16 +169,16 @@ and ``nbias`` that of ``mnnb``.
      - 0.736
      - 1.764
      - 4.11
-     - 36.9
+     - 39.2
      - 0.004
    * - tt
      - typ
      - 1.2
      - -40
      - 0.759
-     - 1.818
+     - 1.817
      - 4.20
-     - 37.6
+     - 39.8
      - 0.000
    * - tt
      - typ
@@ -187,7 +187,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.708
      - 1.703
      - 4.01
-     - 36.2
+     - 38.7
      - 8.8
    * - ss
      - wcs
@@ -196,7 +196,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.683
      - 1.626
      - 3.76
-     - 33.9
+     - 36.3
      - 0.039
    * - ff
      - bcs
@@ -205,7 +205,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.777
      - 1.890
      - 4.44
-     - 39.8
+     - 42.2
      - 1.5
    * - ss
      - bcs
@@ -214,7 +214,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.920
      - 2.185
      - 5.01
-     - 45.5
+     - 48.5
      - 0.051
    * - ff
      - bcs
@@ -223,7 +223,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.742
      - 1.789
      - 4.22
-     - 38.2
+     - 40.9
      - 22.7
    * - ss
      - wcs
@@ -232,7 +232,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.745
      - 1.756
      - 3.97
-     - 35.6
+     - 37.7
      - 0.000
    * - ff
      - wcs
@@ -241,7 +241,7 @@ and ``nbias`` that of ``mnnb``.
      - 0.594
      - 1.427
      - 3.32
-     - 29.8
+     - 31.5
      - 0.000
 
 At tt the reference current moves by +3% and -4% between -40 and 125 °C. The
@@ -257,24 +257,25 @@ The worst case of the table, ss transistors with best-case resistors at 1.08 V
 and 125 °C, is the one that the current budget carries. The core's share is
 the total less the generator's.
 
-.. list-table:: Supply current of ``ota1`` (``make study-bias``)
+.. list-table:: Supply current of ``ota1`` (``make study-bias`` at 5a65a00)
    :header-rows: 1
 
    * - part
      - tt, 1.2 V, 27 °C (µA)
      - ss, bcs, 1.08 V, 125 °C (µA)
    * - ``ota1_core``
-     - 32.8
-     - 40.5
+     - 35.1
+     - 43.5
    * - ``bias_gen``
      - 4.1
      - 5.0
    * - total, against 60 µA
-     - 36.9
-     - 45.5
+     - 39.2
+     - 48.5
 
-The typical total stays under the plan's 40 µA, and the worst crossing leaves
-14.5 µA of the 60 µA row. The figures are those of ``make study-bias`` at the
-sizer's sizes. The first sizes drew 0.1 to 0.2 µA less. These are operating points on the schematic. The
-sign-off figure of the ``i_active`` row comes from the integrator bench on the
-extracted top cell, with the clocked load.
+The typical total stays under the plan's 40 µA, by 0.8 µA, and the worst
+crossing leaves 11.5 µA of the 60 µA row. Before 5a65a00 the sizer's sizes drew
+36.9 and 45.5 µA in all, and the first sizes 0.1 to 0.2 µA less than that. These
+are operating points on the schematic. The sign-off figure of the ``i_active``
+row comes from the integrator bench on the extracted top cell, with the clocked
+load.

@@ -53,12 +53,18 @@ covers a fault is not built yet, the table names that part.
        against its peaking at the fast corner. ``core_ac`` prints
        ``pm_light_deg``, and ``core_op`` prints the folding-node pole.
      - ``signoff sim signoff/ota1.toml core_ac --schematic``: 67.8 dB and
-       39.4 MHz at ss_1v08_125c. ``core_fold --schematic``: signal-path pole
-       168 MHz there, 4.3 times ``ft``. Extracted (RC): the ``core_gain`` and
-       ``core_ft`` stretch rows in every ``signoff run``, and ``core_fold`` at
-       107 MHz for ``foldp``, 2.94 times ``ft``, 2% under the bound, listed in
-       the design notes of ota1. The locked ``gain`` and ``ft`` rows come with
-       the top cell.
+       39.4 MHz at ss_1v08_125c at the first booster current. ``core_fold
+       --schematic``: signal-path pole 168 MHz there, 4.3 times ``ft``.
+       Extracted (RC): the ``core_gain`` and ``core_ft`` stretch rows in every
+       ``signoff run``, and ``core_fold`` at 113 MHz for ``foldp``, 2.92 times
+       ``ft``, 3% under the bound at the doubled booster current (107 MHz and
+       2.94 times before), listed in the design notes of ota1. On the
+       extracted top cell the ``ac`` bench holds the locked ``gain`` and
+       ``ft`` rows at the three corners and under 30 samples: 68.1 dB and
+       39.2 MHz at ss_1v08_125c, and ``pm_light_deg`` of 25.4° at its
+       lowest, ff_1v32_m40c (the sign-off run of ``.ci/run`` at e9e839e). The ``integrator`` bench counts the
+       boosters in the settling budget, and their recovery after a large step
+       set the booster current (design notes of ota1).
    * - DR5
      - high
      - A switched-capacitor CMFB and storage capacitors leave the 2 µs wake
@@ -66,11 +72,12 @@ covers a fault is not built yet, the table names that part.
      - Continuous-time CMFB (a differential-difference pair). Storage
        capacitors of 0.075 to 0.15 pF, under 0.5 pF a µA of their branch
        (design notes of the bias generator).
-     - ``core_power``: the core's common mode settles to 1% in 206 to 279 ns
-       from a discharged state on the schematic, with a hand estimate of 200 ns
-       at tt against 233 ns (design notes of ota1). The ``wake`` and
-       ``wake_mismatch`` rows in every ``signoff run``: 0.61 to 1.06 µs at the
-       corners and 0.82 to 0.88 µs over 20 samples on the extracted top cell.
+     - ``core_power``: the core's common mode settles to 1% in 222 to 303 ns
+       from a discharged state on the schematic, with a hand estimate of 216 ns
+       at tt against 252 ns (design notes of ota1, at 5a65a00). The ``wake``
+       and ``wake_mismatch`` rows in every ``signoff run``: 0.66 to 1.11 µs at
+       the corners and 0.88 to 0.93 µs over 20 samples on the extracted top
+       cell (the sign-off run of ``.ci/run`` at 5a65a00).
    * - DR6
      - high
      - The benches' CPU time had no budget.
@@ -79,21 +86,33 @@ covers a fault is not built yet, the table names that part.
      - ``.ci/run`` prints every stage's time. ``core_power`` on the
        RC-extracted netlist: about 3.0 CPU seconds per µs at 1 ns steps.
        ``wake`` on the extracted top cell with steps of up to 20 ns: 0.96 CPU
-       seconds per µs at the first sizes (design notes of ota1).
+       seconds per µs at the first sizes. ``integrator``: 6.8 CPU seconds
+       per µs at steps of up to 2 ns, and ``ac`` 4.1 CPU seconds a run
+       (design notes of ota1).
    * - DR7
      - medium
      - With a switched-capacitor CMFB, ``.op`` puts the outputs near ``vdd`` and
        ``ac`` reads gain in triode.
      - Continuous-time CMFB. ``core_ac`` prints its output common mode.
      - ``core_power`` settles to the ``.op`` common mode of ``core_ac`` within
-       0.1 mV at all three corners. The comparison with the integrator bench
-       comes with the top cell.
+       0.1 mV at all three corners. On the extracted top cell the ``ac``
+       bench's output common mode lies 0.8 mV from the ``integrator``
+       bench's at tt (the sign-off run of ``.ci/run`` at e9e839e), and ``easystart-sizer agreement``, which
+       ``make test`` runs after every sign-off run, fails beyond 10 mV.
    * - DR8
      - medium
      - Mid-rail transmission gates at ss, -40 °C and 1.08 V are too slow for
        the settling row.
-     - Inputs at ``vcmi`` of 0.3 V, so the switches are NMOS.
-     - Not built yet: the ``integrator`` bench and its crossing run. Listed.
+     - Inputs at ``vcmi`` of 0.3 V, so the switches are NMOS. The sizer
+       counts the switch fingers from the tables so that the pair in series
+       stays under ``0.2/gm`` at tt, ss_1v08_125c and ss_1v08_m40c (5 fingers
+       of 2 µm). ``settle_ns`` runs from the start of the half period, with
+       the 3 ns gaps inside it.
+     - The ``settle`` row on the extracted top cell in every ``signoff run``:
+       87.0 to 89.6 ns at the three corners (the sign-off run of ``.ci/run`` at e9e839e). The slow-cold crossing,
+       run once outside CI (``signoff sim signoff/ota1.toml integrator
+       --corner ss_1v08_125c --at temp=-40 --samples 0`` at e9e839e):
+       98.1 ns against the row's 100 ns.
    * - DR9
      - medium
      - A self-biased reference with poly resistors rises 1.42 times at hot
@@ -207,7 +226,10 @@ shortest simulation that shows a case was run where its part exists.
    * - 5
      - Open-loop ``ac`` and ``wake`` benches saturate under offset, so the
        mismatch rows measure a saturated stage.
-     - The core benches hold the outputs with a DC servo. The ``wake`` and
-       ``ramp`` benches find each sample's offset with a servo in a first
-       operating point and apply it as a fixed source. The ``ac`` bench comes
-       with its issue, carried in the pending reasons of its mismatch rows.
+     - Met. The core benches and the ``ac`` bench of the top cell hold the
+       outputs with a DC servo, so each of the 30 samples of ``gain_mismatch``
+       and ``ft_mismatch`` is read at its own balanced operating point
+       (71.2 and 74.5 dB and 54.9 and 61.5 MHz, the sign-off run of ``.ci/run`` at e9e839e). The ``wake`` and ``ramp`` benches
+       find each sample's offset with a servo in a first operating point and
+       apply it as a fixed source. The integrator bench needs none, because
+       ``ci`` closes the loop.

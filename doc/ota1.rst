@@ -101,8 +101,8 @@ Fingers are always rounded up. A branch current is a number in µA or a sum of
 other groups' currents, such as ``"sink - pair"``. Since ``vds`` and ``vsb``
 come from the operating point, which depends on the fingers, the sizer solves
 the operating point, sizes again and stops when the fingers no longer change
-(two passes for ota1_core). Devices narrower than a finger, such as the
-enable inverter, are listed with their drawn size under ``fixed``.
+(three passes for ota1_core at 5a65a00). Devices narrower than a finger, such
+as the enable inverter, are listed with their drawn size under ``fixed``.
 
 The operating point and the predicted figures come from
 ``src/easystart_sizer/folded.py``. It solves the core as the core benches drive
@@ -116,7 +116,7 @@ capacitance matrix from the tables, into the integrator load (``cl`` plus
 corner). The folding-node poles are read as ``core_fold`` reads them, with the
 output held.
 
-.. list-table:: Choices for ota1_core (``design/ota1.toml``) and the sizer's fingers
+.. list-table:: Choices for ota1_core (``design/ota1.toml`` at 5a65a00) and the sizer's fingers
    :header-rows: 1
 
    * - group
@@ -127,13 +127,13 @@ output held.
    * - header
      - ``mphdr``
      - L 0.35 µm, drop 12 mV
-     - 32.7 (the core's supply current)
+     - 33.9 (the core's supply current)
      - 11
    * - tail
      - ``mptail``
      - ``pbias`` line
      - 15
-     - 24
+     - 25
    * - pair
      - ``mpinp``, ``mpinn``
      - L 0.5 µm, gm/ID 16.5
@@ -146,22 +146,22 @@ output held.
      - 8
    * - cascode
      - ``mncasn``, ``mncasp``
-     - L 0.5 µm, gm/ID 15.5
+     - L 0.5 µm, gm/ID 17
      - sink - pair
-     - 3
+     - 4
    * - booster_load
      - ``mpboostn``, ``mpboostp``
      - ``pbias`` line
-     - 0.6
-     - 1
+     - 1.2
+     - 2
    * - booster
      - ``mnboostn``, ``mnboostp``
-     - L 4 µm, gm/ID 12.5
+     - L 4 µm, gm/ID 10
      - booster_load
      - 1
    * - mos_cap
      - ``mncompn``, ``mncompp``
-     - L 3 µm, 60 fF
+     - L 2 µm, 40 fF
      -
      - 1
    * - source
@@ -209,7 +209,7 @@ Predictions against the schematic
 ``core_op`` on the schematic netlist that the sizer's fingers give, through
 spicelib at tt_1v20_27c and ss_1v08_125c, and ``core_op`` at ss, 1.08 V and
 -40 °C, and fails on any figure outside its tolerance. The table is the output
-of ``make compare`` on 2026-12-22 at the sizes of this note.
+of ``make compare`` at 5a65a00.
 
 .. list-table:: Sizer against schematic (``make compare``)
    :header-rows: 1
@@ -221,66 +221,72 @@ of ``make compare`` on 2026-12-22 at the sizes of this note.
      - ss schematic
      - tolerance
    * - DC gain (dB)
-     - 73.11
-     - 72.95
-     - 67.61
-     - 67.75
+     - 72.66
+     - 72.48
+     - 67.58
+     - 67.60
      - 3 dB
    * - ``ft`` (MHz)
-     - 56.43
-     - 56.49
-     - 39.33
-     - 39.39
+     - 61.80
+     - 61.86
+     - 42.63
+     - 42.78
      - 20%
    * - phase margin (°)
-     - 73.04
-     - 73.03
-     - 75.53
-     - 75.50
+     - 70.74
+     - 70.69
+     - 74.11
+     - 73.99
      - 5°
    * - phase margin, ``cl`` alone (°)
-     - 28.8
-     - 28.8
-     - 35.09
-     - 35.01
+     - 24.85
+     - 24.81
+     - 31.86
+     - 31.65
      - 5°
    * - folding-node pole, node (MHz)
+     - 261.7
      - 277.7
-     - 297.6
-     - 228.3
-     - 243.4
+     - 217.8
+     - 229.2
      - 20%
    * - folding-node pole, signal path (MHz)
-     - 224.6
-     - 208.9
-     - 179.8
-     - 168.3
+     - 216.7
+     - 203.2
+     - 176.3
+     - 165.7
      - 20%
    * - supply current (µA)
-     - 32.32
-     - 32.33
-     - 32.14
-     - 32.15
+     - 34.54
+     - 34.55
+     - 34.49
+     - 34.51
      - 5%
    * - header drop (mV)
-     - 7.53
-     - 7.51
-     - 10.87
-     - 10.74
+     - 8.042
+     - 8.033
+     - 11.76
+     - 11.54
      - 15%
    * - output common mode (V)
-     - 0.619
-     - 0.619
-     - 0.552
-     - 0.552
+     - 0.6095
+     - 0.6092
+     - 0.5317
+     - 0.5330
+     - 15 mV
+   * - folding node (V)
+     - 0.3185
+     - 0.3185
+     - 0.3130
+     - 0.3134
      - 15 mV
 
-The node pole reads 6% low and the signal path 7% high at both corners. The
+The sizer's node pole reads 5 to 6% low and its signal path 6 to 7% high. The
 ``vds - vdsat`` of every active device agrees within 11 mV at ss_1v08_125c and
-at ss, -40 °C, against a tolerance of 20 mV. The largest errors are on the PMOS
-sources and cascodes, whose shared node sits on the ``pcas`` line. That line's
-diode is 1 µm wide, and the sizer reads it from the 2 µm finger at the same
-current density.
+at ss, -40 °C, against a tolerance of 20 mV. The largest errors, 10 to 11 mV,
+are on the PMOS sources, steered sources and cascodes, whose shared node sits
+on the ``pcas`` line. That line's diode is 1 µm wide, and the sizer reads it
+from the 2 µm finger at the same current density.
 
 Two lessons came out of the first comparisons. Without the transcapacitance
 ``cdg`` of the input pair, the phase margin with ``cl`` alone read 12° high,
@@ -299,30 +305,34 @@ the other opposite). Every active device must keep ``vds - vdsat`` of at least
 ``margin_mv``. The sizer fails with the device's name and the case where one
 misses. The design file states a range of 25 mV and a margin of 15 mV.
 
-.. list-table:: Least ``vds - vdsat`` of each case (``easystart-sizer size``)
+.. list-table:: Least ``vds - vdsat`` of each case (``sizes/ota1.toml`` at 5a65a00)
    :header-rows: 1
 
    * - case
      - ss, -40 °C
      - ss, 125 °C
    * - outputs at ``vcm``
-     - 65 mV (``mncmtaila``)
-     - 43 mV (``mpcasn``)
+     - 43 mV (``mncasn``)
+     - 64 mV (``mncasn``)
    * - ``outp`` 25 mV above ``vcm``
-     - 56 mV (``mncasn``)
-     - 18 mV (``mpcasp``)
+     - 16 mV (``mncasn``)
+     - 39 mV (``mncasn``)
    * - ``outp`` 25 mV below ``vcm``
-     - 57 mV (``mncasp``)
-     - 18 mV (``mpcasn``)
+     - 16 mV (``mncasp``)
+     - 39 mV (``mncasp``)
+
+The NMOS cascodes now set the least margin in every case. At -40 °C the one on
+the low output keeps 16 mV, 1 mV above the margin.
 
 This range is what the present core holds, not the integrator's. The design
 file also states the integrator's range, 0.2 V a side (``range_v``, from the
 modulator model below). The sizer solves the same corners with the outputs at
-its ends and writes each case's output common mode and the devices under the
-margin into the sizes file, but it does not stop there, because the core does
-not hold that range yet (open items).
+its ends and writes into the sizes file each case's output common mode and the
+devices under the margin, or the device that leaves it without an operating
+point. It does not stop there, because the core does not hold that range yet
+(open items).
 
-.. list-table:: Ends of the output range, ``outp`` 0.2 V from ``vcm`` and ``outn`` opposite (``easystart-sizer size``)
+.. list-table:: Ends of the output range, ``outp`` 0.2 V from ``vcm`` and ``outn`` opposite (``sizes/ota1.toml`` at 5a65a00)
    :header-rows: 1
 
    * - case
@@ -330,20 +340,27 @@ not hold that range yet (open items).
      - ss, 125 °C
    * - ``outp`` high
      - no operating point, ``mncmob`` off
-     - common mode 0.571 V, ``mpcasp`` -157 mV, ``mncasn`` -44 mV
+     - no operating point, ``mncmob`` off
    * - ``outp`` low
      - no operating point, ``mncmoa`` off
-     - common mode 0.573 V, ``mpcasn`` -159 mV, ``mncasp`` -41 mV
+     - no operating point, ``mncmoa`` off
 
-At -40 °C the sense device of the CMFB half on the low output falls below the
-table's gm/ID peak, where leakage sets its current, so the sizer finds no
-operating point. ``make compare`` holds the top end at ss_1v08_125c against a
-second operating point of ``core_op`` with the servo holding ``outp`` 0.4 V
-above ``outn``. The common mode agreed within 4 mV and every margin within
-20 mV in the run of 2026-12-23 at effeb6d (``mpcasp`` -157 against -151 mV,
-``mncasn`` -44 against -39 mV). Before that run the sizer solved one cascode
-gate for both sides, which put the booster devices 28 mV off at the range's
-ends, and each side now has its own.
+At both temperatures the sense device of the CMFB half on the low output falls
+below its table's gm/ID peak, where leakage sets its current, so the sizer
+finds no operating point at either end of the range. ``make compare`` then
+checks the device found off at the top end, ``mncmob``, in a second operating
+point of ``core_op`` with the servo holding ``outp`` 0.4 V above ``outn``. Its
+current must stay under 10% of its designed 0.875 µA, that is 87.5 nA. In
+``make compare`` at 5a65a00 it carried 0.087 nA at ss_1v08_m40c and 22 nA at
+ss_1v08_125c.
+
+Before 5a65a00 the sizer still solved the top end at ss_1v08_125c (common mode
+0.571 V, ``mpcasp`` -157 mV, ``mncasn`` -44 mV), and ``make compare`` held
+those figures against the same operating point of ``core_op``. The common mode
+agreed within 4 mV and every margin within 20 mV in the run of 2026-12-23 at
+effeb6d (``mpcasp`` -157 against -151 mV, ``mncasn`` -44 against -39 mV).
+Before that run the sizer solved one cascode gate for both sides, which put the
+booster devices 28 mV off at the range's ends, and each side now has its own.
 
 The first integrator's output range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -401,10 +418,10 @@ What the sizer changed
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The first sizes came from a hand calculation and single-finger operating points
-(``make study-fingers``, ``study/finger_op.sp``). The sizer keeps every finger
-count but two.
+(``make study-fingers``, ``study/finger_op.sp``). The sizer's first run, on the
+design file of that time, kept every finger count but two.
 
-.. list-table:: First sizes against the sizer's
+.. list-table:: First sizes against the sizer's first run
    :header-rows: 1
 
    * - device
@@ -415,18 +432,20 @@ count but two.
      - 8 fingers, L 0.3 µm
      - 11 fingers, L 0.35 µm
      - L 0.3 µm is no node of the table grid. 11 fingers keep the drop at or
-       below 12 mV at ss_1v08_125c (10.9 mV).
+       below 12 mV at ss_1v08_125c (10.9 mV then, 11.8 mV at 5a65a00).
    * - ``mpcasn``, ``mpcasp``
      - 3 fingers
      - 2 fingers
-     - A gm/ID of 9 raises their gate-source voltage, so they keep 43 mV of
-       margin at ss_1v08_125c instead of 27 mV.
+     - A gm/ID of 9 raises their gate-source voltage, so they kept 43 mV of
+       margin at ss_1v08_125c instead of 27 mV (65 mV at 5a65a00).
 
-The header now drops less, so the PMOS sources carry about 3% more and the
-output common mode sits 10 to 14 mV higher at tt and ss. The extracted
-figures are compared in the sign-off section below.
+In that run the header dropped less than at the first sizes, so the PMOS
+sources carried about 3% more and the output common mode sat 10 to 14 mV higher
+at tt and ss. The sizes below are those of 5a65a00, after that commit changed
+the tail, the NMOS cascodes, the booster devices and the MOS capacitors in the
+design file.
 
-.. list-table:: Device sizes (``sizes/ota1.toml``)
+.. list-table:: Device sizes (``sizes/ota1.toml`` at 5a65a00)
    :header-rows: 1
 
    * - device
@@ -436,7 +455,7 @@ figures are compared in the sign-off section below.
    * - ``mptail``
      - PMOS
      - 1
-     - 24
+     - 25
    * - ``mpinp``, ``mpinn``
      - PMOS
      - 0.5
@@ -448,7 +467,7 @@ figures are compared in the sign-off section below.
    * - ``mncasn``, ``mncasp``
      - NMOS
      - 0.5
-     - 3
+     - 4
    * - ``mnboostn``, ``mnboostp``
      - NMOS
      - 4
@@ -456,10 +475,10 @@ figures are compared in the sign-off section below.
    * - ``mpboostn``, ``mpboostp``
      - PMOS
      - 1
-     - 1
+     - 2
    * - ``mncompn``, ``mncompp`` (MOS capacitors)
      - NMOS
-     - 3
+     - 2
      - 1
    * - ``mpsrcn``, ``mpsrcp``
      - PMOS
@@ -510,7 +529,8 @@ series with ``cs``, all ``cap_cmim`` sized from the locked parameters.
 Open-loop response
 ~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/ota1.toml core_ac --schematic`` gave, at the sizer's sizes:
+``signoff sim signoff/ota1.toml core_ac --schematic --samples 0`` at 5a65a00
+gave:
 
 .. list-table:: ``core_ac`` on the schematic
    :header-rows: 1
@@ -522,26 +542,26 @@ Open-loop response
      - phase margin, ``cl`` alone (°)
      - output common mode (V)
    * - tt_1v20_27c
-     - 73.0
-     - 56.5
-     - 73.0
-     - 28.8
-     - 0.619
+     - 72.5
+     - 61.9
+     - 70.7
+     - 24.8
+     - 0.609
    * - ss_1v08_125c
-     - 67.8
-     - 39.4
-     - 75.5
-     - 35.0
-     - 0.552
+     - 67.6
+     - 42.8
+     - 74.0
+     - 31.7
+     - 0.533
    * - ff_1v32_m40c
-     - 75.5
-     - 77.6
-     - 69.4
-     - 22.6
-     - 0.685
+     - 75.1
+     - 85.7
+     - 65.8
+     - 18.4
+     - 0.680
 
 The schematic meets 60 dB and 36 MHz at ss_1v08_125c. The phase margin with
-``cl`` alone is low (23 to 35°) because the sampling-phase load is only 40 fF.
+``cl`` alone is low (18 to 32°) because the sampling-phase load is only 40 fF.
 That figure is recorded, not a row, and the settling bench of the top cell will
 show whether it matters in the sampling phase.
 
@@ -565,7 +585,7 @@ phase of the node voltage per injected ampere reaches -45°. The signal-path
 figure is where the cascode's share of the injected current, read in the
 output's holding source, falls 3 dB below its value at 1 kHz.
 
-.. list-table:: Folding-node pole of ``foldn`` on the schematic (``signoff sim signoff/ota1.toml core_op --schematic`` and ``core_fold --schematic``)
+.. list-table:: Folding-node pole of ``foldn`` on the schematic (``signoff sim signoff/ota1.toml core_op --schematic --samples 0`` and ``core_fold --schematic --samples 0`` at 5a65a00)
    :header-rows: 1
 
    * - corner
@@ -574,63 +594,75 @@ output's holding source, falls 3 dB below its value at 1 kHz.
      - ``core_fold`` signal path (MHz)
      - ``ft`` of ``core_ac`` (MHz)
    * - tt_1v20_27c
-     - 281
-     - 298
-     - 209
-     - 56.5
+     - 276
+     - 278
+     - 203
+     - 61.9
    * - ss_1v08_125c
-     - 227
-     - 243
-     - 168
-     - 39.4
+     - 228
+     - 229
+     - 166
+     - 42.8
    * - ff_1v32_m40c
-     - 321
-     - 335
-     - 237
-     - 77.6
+     - 314
+     - 314
+     - 232
+     - 85.7
 
-The estimate lies 4 to 6% below the node pole that the AC run reads, inside
-the 20% that we hold it to. The signal path rolls off earlier, at 0.69 to 0.71
+The estimate lies within 1% of the node pole that the AC run reads, inside
+the 20% that we hold it to. The signal path rolls off earlier, at 0.72 to 0.74
 times the node pole at each corner, so we hold the lower, signal-path figure to
-DR4's three times ``ft``. On the schematic it is 4.3 times ``ft`` at
+DR4's three times ``ft``. On the schematic it is 3.9 times ``ft`` at
 ss_1v08_125c.
 
-The extracted netlist sits just under that bound. ``signoff sim
-signoff/ota1.toml core_fold`` (extracted, "rc") reads a signal-path figure of
-119 MHz for ``foldn`` and 107 MHz for ``foldp`` at ss_1v08_125c, 3.3 and 2.94
-times the extracted ``ft`` of 36.4 MHz, and node poles of 166 and 164 MHz. The
-layout used to place the ``n`` side of every differential net far from both
-rows, so ``foldn`` carried 58.5 fF of wiring against ``foldp``'s 28.5 fF and
-read 103 MHz, 2.84 times ``ft``. Now each side runs next to one row (Layout
-below), and the two carry 42.9 and 44.0 fF (the sum of the capacitors on each
-net's pieces in ``build/signoff/ota1/netlists/ota1_core.spice``). ``foldp``'s
-signal path stays 2% under DR4's three times ``ft``, because its booster gate
-``ncgp`` now carries 26.2 fF of wiring against ``ncgn``'s 19.2 fF. This is
-listed. The sizer predicts that a larger MOS capacitor on the booster outputs
-raises the signal-path pole (L 4 µm instead of 3 µm: 201 against 180 MHz at
-ss_1v08_125c on the schematic, ``ft`` 2% lower), but it also slows the booster
-loop, whose doublet the integrator bench must judge first.
+At the sizes before 5a65a00 the extracted netlist sat just under that bound.
+``signoff sim signoff/ota1.toml core_fold`` (extracted, "rc") read a
+signal-path figure of 119 MHz for ``foldn`` and 107 MHz for ``foldp`` at
+ss_1v08_125c, 3.3 and 2.94 times the extracted ``ft`` of 36.4 MHz, and node
+poles of 166 and 164 MHz. An earlier layout placed the ``n`` side of every
+differential net far from both rows, so ``foldn`` carried 58.5 fF of wiring
+against ``foldp``'s 28.5 fF and read 103 MHz, 2.84 times ``ft``. Now each side
+runs next to one row (Layout below), and at those sizes the two carried 42.9
+and 44.0 fF (the sum of the capacitors on each net's pieces in
+``build/signoff/ota1/netlists/ota1_core.spice``). ``foldp``'s signal path
+stayed 2% under DR4's three times ``ft``, because its booster gate ``ncgp``
+carried 26.2 fF of wiring against ``ncgn``'s 19.2 fF. The sizer predicted then
+that a larger MOS capacitor on the booster outputs raises the signal-path pole
+(L 4 µm instead of 3 µm: 201 against 180 MHz at ss_1v08_125c on the schematic,
+``ft`` 2% lower), but it also slows the booster loop, whose doublet the
+integrator bench must judge first. The integrator bench then asked for the
+opposite (Booster current for settling, below). At 5a65a00 the extracted
+``core_fold`` reads 126 MHz for ``foldn`` and 113 MHz for ``foldp`` at
+ss_1v08_125c, 3.26 and 2.92 times the extracted ``ft`` of 38.7 MHz
+(``signoff sim signoff/ota1.toml core_fold --samples 0`` and ``core_ac
+--samples 0`` at e9e839e, the same design). ``foldp`` stays 3% under the
+bound, and that stays listed.
+
+The sign-off run does not run ``core_fold``, so the extracted pole has not been
+read at 5a65a00. In the extracted netlist of the sign-off run of ``.ci/run`` at
+5a65a00, ``foldn`` and ``foldp`` carry 42.6 and 44.1 fF, and ``ncgp`` carries
+28.2 fF against ``ncgn``'s 23.0 fF.
 
 The thesis' stage 1 opamp (Sections 4.5 and 5.1.2) is also a PMOS-input folded
 cascode, but its NMOS sources are driven as a second input pair and it adds a
 slew-enhancing network. Its Table 5.1 gives 76.4 dB, 76.8° and a ``β·ft`` of
-20.0 MHz at its slow corner (SS, 1.6 V, 125 °C) for 8.3 µA. Our core spends about
-32 µA for an ``ft`` of 38 MHz into a heavier load at 1.08 V, and reaches 68.6 dB
-at ss only through gain boosting. At 1.08 V there is no room for the thesis'
-stacked complementary input, and a second pair on the NMOS side would have to
-sit near ``vss`` with the folding node. Slew enhancement was left out of this
-first design, and the settling bench of the top cell will show whether the
-100 ns row needs it. The price is a core current about four times the thesis' at a supply
-about two thirds of it.
+20.0 MHz at its slow corner (SS, 1.6 V, 125 °C) for 8.3 µA. Our core spends
+about 35 µA for an ``ft`` of 43 MHz into a heavier load at 1.08 V, and reaches
+67.6 dB at ss only through gain boosting (schematic runs at 5a65a00). At 1.08 V
+there is no room for the thesis' stacked complementary input, and a second pair
+on the NMOS side would have to sit near ``vss`` with the folding node. Slew
+enhancement was left out of this first design, and the settling bench of the top
+cell will show whether the 100 ns row needs it. The price is a core current
+about four times the thesis' at a supply about two thirds of it.
 
 Common mode after power-up (DR5, DR7)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``core_power`` starts with every node discharged and raises ``en`` at 1 µs
-(``signoff sim signoff/ota1.toml core_power --schematic``). The output common mode
-settles to 1% in 233 ns at tt, 279 ns at ss_1v08_125c and 206 ns at ff_1v32_m40c,
-and its final value (0.619, 0.552 and 0.685 V) equals the ``.op`` value of
-``core_ac`` to 0.1 mV at each corner.
+``core_power`` starts with every node discharged and raises ``en`` at 1 µs.
+In ``signoff sim signoff/ota1.toml core_power --schematic --samples 0`` at
+5a65a00 the output common mode settles to 1% in 252 ns at tt, 303 ns at
+ss_1v08_125c and 222 ns at ff_1v32_m40c, and its final value (0.609, 0.533 and
+0.680 V) equals the ``.op`` value of ``core_ac`` to 0.1 mV at each corner.
 
 The CMFB loop does not set this time. Its transconductance per side is::
 
@@ -639,28 +671,28 @@ The CMFB loop does not set this time. Its transconductance per side is::
 where the first factor is one half of the differential-difference pair
 (``mncmoa`` against ``mncmra``) and the second is the ratio of a steered source
 (``mpcmn``) to the CMFB diode (``mpcmdiode``). With the values that ``core_op``
-prints at tt (18.6, 14.5, 46.9 and 24.3 µS) G is 31.5 µS. Into ``cl`` plus ``ci``
-in series with ``cs``, 407 fF a side, that is a time constant of 12.9 ns, and 1%
-takes 4.6 of them, 59 ns.
+prints at tt at 5a65a00 (17.6, 15.6, 49.9 and 25.9 µS) G is 31.8 µS. Into ``cl``
+plus ``ci`` in series with ``cs``, 407 fF a side, that is a time constant of
+12.8 ns, and 1% takes 4.6 of them, 59 ns.
 
 The time is set by the bench's ``pbias`` line. When the header raises
 ``vddi``, the gate capacitance of the PMOS devices on ``pbias`` kicks the line
-up by 153 mV (``core_power`` prints ``pbias_kick_mv``), and the bench's
+up by 151 mV (``core_power`` prints ``pbias_kick_mv``), and the bench's
 one-finger diode pulls it back. ``core_op`` gives the line's capacitance as
-499 fF (gate capacitance with overlaps of the tail, both sources, both booster
+538 fF (gate capacitance with overlaps of the tail, both sources, both booster
 loads and the diode) and the diode's conductance as 12.5 µS, a time constant
-of 40.0 ns. A ``pbias`` error of δv moves each output's current by
-(``gm_src`` + ``gm_tail``/2)·δv, that is 190 µS·δv, and the CMFB turns that
+of 43.1 ns. A ``pbias`` error of δv moves each output's current by
+(``gm_src`` + ``gm_tail``/2)·δv, that is 194 µS·δv, and the CMFB turns that
 current into a common-mode error of 1/G. The common mode is within 1%
-(6.2 mV) once δv is below 6.2 mV · 31.5 / 190 = 1.03 mV, which takes
-40.0 ns · ln(153 / 1.03) = 200 ns. The simulation reads 233 ns, 17% longer.
+(6.1 mV) once δv is below 6.1 mV · 31.8 / 194 = 1.00 mV, which takes
+43.1 ns · ln(151 / 1.00) = 216 ns. The simulation reads 252 ns, 17% longer.
 The estimate takes one figure from the same run, the size of the kick, and
 depends on it only through the logarithm.
 
 The bias generator therefore has to bring ``pbias`` back quickly after the
 header switches. In ``bias_gen`` the line is held by the reference's own PMOS
 diode with only 75 fF of storage, and the wake bench below shows the whole
-block settled to 1% in under 1.1 µs.
+block settled to 1% in under 1.2 µs.
 
 Saturation margins at ss, 1.08 V and -40 °C (DR10)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -668,45 +700,45 @@ Saturation margins at ss, 1.08 V and -40 °C (DR10)
 ``signoff sim signoff/ota1.toml core_op --schematic --corner ss_1v08_125c --at temp=-40``
 prints ``vds - vdsat`` of every active device, and ``make compare`` runs the
 same operating point through spicelib and holds the sizer's margins against it
-(table above). Every margin is positive, and the core draws 31.2 µA. Both
-halves of each pair read the same.
+(table above). In that run at 5a65a00 every margin is positive, and the core
+draws 33.2 µA. Both halves of each pair read the same.
 
 .. list-table:: Saturation margins at ss, 1.08 V and -40 °C
    :header-rows: 1
 
    * - device
      - margin (mV)
-   * - ``mncmtaila``, ``mncmtailb``
-     - 65
-   * - ``mpcmn``, ``mpcmp``
-     - 71
-   * - ``mpsrcn``, ``mpsrcp``
-     - 79
    * - ``mncasn``, ``mncasp``
-     - 82
+     - 43
+   * - ``mncmtaila``, ``mncmtailb``
+     - 63
+   * - ``mpcmn``, ``mpcmp``
+     - 68
+   * - ``mpsrcn``, ``mpsrcp``
+     - 77
    * - ``mpboostn``, ``mpboostp``
-     - 179
+     - 148
    * - ``mptail``
-     - 199
+     - 197
    * - ``mpcasn``, ``mpcasp``
-     - 228
+     - 236
    * - ``mnsinkn``, ``mnsinkp``
-     - 239
-   * - ``mncmra``, ``mncmrb``
-     - 301
-   * - ``mncmoa``, ``mncmob``
-     - 327
+     - 274
    * - ``mpinp``, ``mpinn``
-     - 330
+     - 296
+   * - ``mncmra``, ``mncmrb``
+     - 298
+   * - ``mncmoa``, ``mncmob``
+     - 335
    * - ``mpcmx``
-     - 379
+     - 376
    * - ``mpcmdiode``
-     - 390
+     - 392
    * - ``mnboostn``, ``mnboostp``
-     - 683
+     - 700
 
-As a check at tt, the sink's margin of 146 mV equals the folding node's 274 mV less
-the 128 mV ``vdsat`` of a sink finger in ``make study``.
+As a check at tt, the sink's margin of 190.5 mV equals the folding node's 318.5
+mV less the 128 mV ``vdsat`` of a sink finger in ``make study``.
 
 Mirror ratios at tt (DR12)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -714,26 +746,26 @@ Mirror ratios at tt (DR12)
 ``core_op`` divides each mirror's current by its fingers times the current of
 the bench's one-finger diode.
 
-.. list-table:: Mirror ratios at tt (``core_op`` of ``make compare``)
+.. list-table:: Mirror ratios at tt (``core_op`` of ``make compare`` at 5a65a00)
    :header-rows: 1
 
    * - mirror
      - ratio
    * - ``mnsinkn``, ``mnsinkp``
-     - 0.98
+     - 1.02
    * - ``mncmtaila``, ``mncmtailb``
      - 1.00
    * - ``mptail``
-     - 0.87
+     - 0.86
    * - ``mpboostn``, ``mpboostp``
-     - 0.87
+     - 0.86
    * - ``mpsrcn``, ``mpsrcp``
-     - 0.83
+     - 0.82
 
 The NMOS mirrors agree within 2%. The PMOS mirrors read low because their
 sources sit on ``vddi`` while the bench's diode sits on ``vdd``. ``core_op``
-prints the header's drop, 7.5 mV at 32 µA, and at a gm/ID of 16.5 that takes
-about 12% off the current. The sizer counts this drop at the sizing corner
+prints the header's drop, 8.0 mV at 34.5 µA, and at a gm/ID of 16.5 that takes
+about 13% off the current. The sizer counts this drop at the sizing corner
 when it sizes a PMOS mirror. The bias generator's own header drops 4.6 mV at
 tt, so in the top cell the core's PMOS sources carry a few per cent more than
 in the core benches.
@@ -741,13 +773,13 @@ in the core benches.
 Supply current with the core disabled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``core_off`` lowers ``en`` at 1 µs and averages ``i(vsup)`` from 38 to 40 µs
-(``signoff sim signoff/ota1.toml core_off --schematic``). A plain ``.op`` with
-``en`` low found a false solution with ``vdd`` sinking about 0.1 µA, so the
-power-down state is reached by a transient. The core draws 0.19 nA at tt,
-against the specification's 10 nA for the whole block. It draws 21 nA at
-ss_1v08_125c and 0.11 nA at ff_1v32_m40c, where the specification sets no
-limit.
+``core_off`` lowers ``en`` at 1 µs and averages ``i(vsup)`` from 38 to 40 µs. A
+plain ``.op`` with ``en`` low found a false solution with ``vdd`` sinking about
+0.1 µA, so the power-down state is reached by a transient. In ``signoff sim
+signoff/ota1.toml core_off --schematic --samples 0`` at 5a65a00 the core draws
+0.19 nA at tt, against the specification's 10 nA for the whole block. It draws
+22 nA at ss_1v08_125c and 0.11 nA at ff_1v32_m40c, where the specification sets
+no limit.
 
 The off devices are the header ``mphdr`` (11 fingers of 2 µm, L 0.35 µm) and
 the inverter's NMOS stack (two fingers of 0.5 µm, L 0.5 µm, in series). As a
@@ -775,20 +807,21 @@ long straps in one channel only and the two sides load alike. Every port is labe
 ties every NMOS guard ring.
 
 ``make layout`` runs Magic in batch with the kit's magicrc and writes
-``build/gds/ota1_core.gds``. The cell is 9,855 µm².
+``build/gds/ota1_core.gds``. In the sign-off run of ``.ci/run`` at 5a65a00 the
+cell is 10,102 µm².
 
 Sign-off of the extracted core
 ------------------------------
 
 Every cell is extracted with resistance and capacitance (``parasitics = "rc"``
-in ``signoff/ota1.toml``). ``signoff run signoff/ota1.toml`` on 2026-12-22 at
-the sizer's sizes passed ``drc``, ``lvs``, ``pex`` and ``rebuilt`` on
-``ota1_core`` and ended SIGNOFF OPEN, every failure being on the pending list.
-The extracted netlist carries 547 fF of wiring capacitance. The ``core_ac``
-bench of that run gave the figures below, beside those of the sign-off run of
-the same day at the first sizes.
+in ``signoff/ota1.toml``). The sign-off run of ``.ci/run`` at 5a65a00 passed
+``drc``, ``lvs``, ``pex`` and ``rebuilt`` on ``ota1_core`` and ended SIGNOFF
+OPEN, every failure being on the pending list. The extracted netlist carries
+559 fF of wiring capacitance. The ``core_ac`` bench of that run gave the
+figures below. The other rows are history, from the sign-off runs of
+2026-12-22 at the first sizes and at the sizer's sizes before 5a65a00.
 
-.. list-table:: ``core_ac`` on the extracted netlist, RC extraction (``signoff run``), first sizes and sizer's sizes
+.. list-table:: ``core_ac`` on the extracted netlist, RC extraction (``signoff run``): first sizes, sizer's sizes before 5a65a00, and at 5a65a00
    :header-rows: 1
 
    * - corner
@@ -803,51 +836,72 @@ the same day at the first sizes.
      - 69.8
      - 34.8
      - 0.607
-   * - tt_1v20_27c, sizer
+   * - tt_1v20_27c, before 5a65a00
      - 72.8
      - 51.7
      - 68.9
      - 33.2
      - 0.617
+   * - tt_1v20_27c, 5a65a00
+     - 72.3
+     - 55.3
+     - 67.0
+     - 32.3
+     - 0.607
    * - ss_1v08_125c, first
      - 68.5
      - 35.4
      - 72.8
      - 39.8
      - 0.535
-   * - ss_1v08_125c, sizer
+   * - ss_1v08_125c, before 5a65a00
      - 67.7
      - 36.4
      - 71.9
      - 38.1
      - 0.550
+   * - ss_1v08_125c, 5a65a00
+     - 67.5
+     - 38.7
+     - 70.8
+     - 37.9
+     - 0.530
    * - ff_1v32_m40c, first
      - 76.0
      - 68.6
      - 65.9
      - 30.0
      - 0.677
-   * - ff_1v32_m40c, sizer
+   * - ff_1v32_m40c, before 5a65a00
      - 75.2
      - 70.0
      - 65.0
      - 28.5
      - 0.683
+   * - ff_1v32_m40c, 5a65a00
+     - 74.8
+     - 75.2
+     - 62.1
+     - 27.1
+     - 0.678
 
 The stretch rows ``core_gain`` (60 dB) and ``core_ft`` (30 MHz) are met at every
-corner. Against the schematic, extraction costs about 8% of ``ft`` at
-ss_1v08_125c, and the sizer's smaller header drop and the balanced folding-node
-tracks give about 3% more ``ft`` and 0.8 dB less gain than the first sizes.
+corner. At 5a65a00 extraction costs 9.5% of ``ft`` at ss_1v08_125c against the
+schematic (38.7 against 42.8 MHz). In the runs of 2026-12-22 the sizer's
+smaller header drop and the balanced folding-node tracks gave about 3% more
+``ft`` and 0.8 dB less gain than the first sizes.
 
 For the simulation budget (DR6), ``core_power`` on the RC-extracted netlist at
-tt simulates 6 µs with 1 ns steps. The whole ``signoff sim`` command took 18 s
-of user time, about 3.0 CPU seconds per simulated µs
-(``/usr/bin/time -v signoff sim signoff/ota1.toml core_power --corner tt_1v20_27c``).
-Its common mode settles to 1% in 261 ns there, against 233 ns on the
-schematic. The bench holds the differential output with a feedback of 0.1, as
-the wake bench does. Without it the extracted core's offset walked the outputs
-apart by 0.33 V in 30 µs, because the bench's servo does not act within a
-transient, and the common mode followed.
+tt simulates 6 µs with 1 ns steps. The sign-off run does not run ``core_power``,
+so its extracted figures are still those of the sizes before 5a65a00. There the
+whole ``signoff sim`` command took 18 s of user time, about 3.0 CPU seconds per
+simulated µs (``/usr/bin/time -v signoff sim signoff/ota1.toml core_power
+--corner tt_1v20_27c``), and the common mode settled to 1% in 261 ns, against
+233 ns on the schematic at those sizes (252 ns on the schematic at 5a65a00). The
+bench holds the differential output with a feedback of 0.1, as the wake bench
+does. Without it the extracted core's offset walked the outputs apart by 0.33 V
+in 30 µs, because the bench's servo does not act within a transient, and the
+common mode followed.
 
 Top cell
 --------
@@ -861,7 +915,8 @@ initialise them on the extracted netlist and under a layout fault. ``vcmi``
 connects to nothing inside the block. It is a pin on a Metal3 stub for the
 integrator's switches, and LVS accepts it. ``layout/ota1.tcl`` draws the two
 subcells again from their own scripts and places them, and ``make layout``
-writes ``build/gds/ota1.gds``. The cell is 18,876 µm².
+writes ``build/gds/ota1.gds``. In the sign-off run of ``.ci/run`` at 5a65a00
+the cell is 19,151 µm².
 
 .. list-table:: Ports of ``ota1``
    :header-rows: 1
@@ -891,10 +946,9 @@ writes ``build/gds/ota1.gds``. The cell is 18,876 µm².
      - input
      - input common-mode reference, about 0.3 V, passed through
 
-``signoff run signoff/ota1.toml`` (the run of 2026-12-22 described below)
-passed ``drc``, ``lvs`` and ``pex`` on all three cells. With RC extraction the
-extracted wiring is 296 fF in ``bias_gen``, 547 fF in ``ota1_core`` and 862 fF
-in ``ota1``.
+The sign-off run of ``.ci/run`` at 5a65a00 (described below) passed ``drc``,
+``lvs`` and ``pex`` on all three cells. With RC extraction the extracted wiring
+is 296 fF in ``bias_gen``, 559 fF in ``ota1_core`` and 873 fF in ``ota1``.
 
 Wake-up
 ~~~~~~~
@@ -926,13 +980,13 @@ the schematic.
 A differential feedback of 0.1 in the bench holds it near zero and leaves the
 common-mode loop alone.
 
-The deck sets ngspice's ``noopiter`` option, so the operating point that
-starts each partial run goes straight to gmin stepping. At the sizer's sizes
-one extraction of the ``startup_removed`` copy left the direct Newton start of
-a partial run at ff_1v32_m40c without a solution, and the fault entry reported
-a crash instead of a catch. A gmin raised from 1 pS to 10 pS cured that deck
-but left a partial run of another extraction settled 0.3 mV off its lines, one
-line band, so it never woke. With ``noopiter`` both decks ran through: the
+The deck sets ngspice's ``noopiter`` option, so the operating point that starts
+each partial run goes straight to gmin stepping. At the sizer's sizes before
+5a65a00 one extraction of the ``startup_removed`` copy left the direct Newton
+start of a partial run at ff_1v32_m40c without a solution, and the fault entry
+reported a crash instead of a catch. A gmin raised from 1 pS to 10 pS cured that
+deck but left a partial run of another extraction settled 0.3 mV off its lines,
+one line band, so it never woke. With ``noopiter`` both decks ran through: the
 fault copy counted 4 stuck cycles at ff_1v32_m40c and the other deck woke its
 partial runs in 0.519 µs at most.
 
@@ -949,7 +1003,7 @@ cycle still out of band at the end of its on time reads as the whole on time,
 which is longer than the 2 µs limit, and the script refuses on times shorter
 than 2.1 µs.
 
-.. list-table:: ``wake`` on the extracted ``ota1`` (``signoff run``)
+.. list-table:: ``wake`` on the extracted ``ota1`` (the sign-off run of ``.ci/run`` at 5a65a00)
    :header-rows: 1
 
    * - corner
@@ -960,41 +1014,42 @@ than 2.1 µs.
      - reference current (µA)
      - reference common mode (V)
    * - tt_1v20_27c
-     - 0.836
+     - 0.893
      - first, from zero current
      - 0
-     - 0.694
-     - 36.18
-     - 0.643
+     - 0.674
+     - 38.41
+     - 0.633
    * - ss_1v08_125c
-     - 1.058
+     - 1.114
      - first
      - 0
-     - 0.955
-     - 33.45
-     - 0.596
+     - 0.995
+     - 35.70
+     - 0.576
    * - ff_1v32_m40c
-     - 0.605
+     - 0.663
      - first
      - 0
-     - 0.519
-     - 38.81
-     - 0.697
+     - 0.529
+     - 41.07
+     - 0.691
 
-Under mismatch (20 samples at tt) ``t_wake_us`` lies between 0.815 and
-0.879 µs and no cycle is stuck. The wake from the zero-current state is the
-slowest cycle at every corner. On the schematic the same bench gave 0.648,
-0.751 and 0.484 µs (``signoff sim signoff/ota1.toml wake --schematic --samples
-0``), so extraction adds about 30%. The figures are those of the sign-off run
-at the sizer's sizes. At the first sizes they were 0.838, 1.072 and 0.615 µs,
-and 0.811 to 0.886 µs under mismatch.
+Under mismatch (20 samples at tt) ``t_wake_us`` lies between 0.876 and
+0.931 µs and no cycle is stuck. The wake from the zero-current state is the
+slowest cycle at every corner. On the schematic the same bench gave 0.686,
+0.800 and 0.511 µs (``signoff sim signoff/ota1.toml wake --schematic --samples
+0`` at 5a65a00), so extraction adds 30 to 39%. At the sizer's sizes before
+5a65a00 the sign-off run gave 0.836, 1.058 and 0.605 µs, and 0.815 to 0.879 µs
+under mismatch. At the first sizes they were 0.838, 1.072 and 0.615 µs, and
+0.811 to 0.886 µs under mismatch.
 
-As a second reading of the same waveform, the bench also finds the first
-cycle's wake time inside ngspice. It forms each error in units of its band,
-takes their largest and measures its last fall through 1 (``t_wake_first_s``).
-At tt on the extracted netlist that gives 0.8348 µs against 0.8361 µs from the
-script. The script is longer by up to one time step, because it counts from
-the first sample back in band rather than the interpolated crossing.
+As a second reading of the same waveform, the bench also finds the first cycle's
+wake time inside ngspice. It forms each error in units of its band, takes their
+largest and measures its last fall through 1 (``t_wake_first_s``). At tt on the
+extracted netlist the sign-off run at 5a65a00 gives 0.8896 µs against 0.8929 µs
+from the script. The script is longer by up to one time step, because it counts
+from the first sample back in band rather than the interpolated crossing.
 
 Power-up, power-down and the start-up fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1002,40 +1057,382 @@ Power-up, power-down and the start-up fault
 The ``ramp`` bench powers the block up from empty capacitors (``uic``, every
 node at 0 V) with ``en`` following ``vdd``, once in 10 ns and once in 100 µs,
 and prints ``stuck`` = 1 if the current 3 µs after either ramp is below 10% of
-a kicked reference run (second review, case 3). The current reached the
-reference at every corner, so the project row ``startup_ramp`` is met.
+a kicked reference run (second review, case 3). In the sign-off run of
+``.ci/run`` at 5a65a00 the current reached the reference at every corner, so
+the project row ``startup_ramp`` is met.
 
 The ``off`` bench starts live, lowers ``en`` at 1 µs and averages the supply
-current from 38 to 40 µs. On the extracted block it reads 0.43 nA at tt,
-against 10 nA.
+current from 38 to 40 µs. On the extracted block it reads 0.44 nA at tt,
+against 10 nA, in the sign-off run at 5a65a00.
 
 ``tests/faults/startup_removed.patch`` deletes ``mnstart`` from
 ``netlist/bias_gen.spice`` and ``layout/bias_gen.tcl``. Applied to a copy at
 the first sizes, the schematic wake bench (``signoff sim signoff/ota1.toml wake --schematic
 --samples 0``) reported 4 stuck cycles at tt, 2 at ss_1v08_125c and 4 at
 ff_1v32_m40c, with ``t_wake_us`` at the full 2.5 µs on time and no voided run.
-At ss_1v08_125c the first two cycles stay stuck, and leakage at 125 °C lets the
-reference restart by itself within the 20 µs off time, so the last two cycles
-wake in 1.7 and 1.6 µs (extracted fault run). The two ``[[fault]]`` entries (``spec:startup`` and
-``spec:wake``, each rebuilt with ``make layout``) were caught in the sign-off
-run with the same counts on the extracted netlist, and again at the sizer's
-sizes (2 to 4 stuck cycles, ``t_wake_us`` of 2.5 µs at all three corners). The five partial runs still
-wake without the start-up device, because a line preset halfway or more
-already carries enough current for the loop to regenerate.
+At ss_1v08_125c the first two cycles stayed stuck, and leakage at 125 °C let
+the reference restart by itself within the 20 µs off time, so the last two
+cycles woke in 1.7 and 1.6 µs (extracted fault run at the first sizes). The two
+``[[fault]]`` entries (``spec:startup`` and ``spec:wake``, each rebuilt with
+``make layout``) were caught in the sign-off run with the same counts on the
+extracted netlist, and again at the sizer's sizes before 5a65a00. In the
+sign-off run of ``.ci/run`` at 5a65a00 both were caught again, with 4 stuck
+cycles at tt, 2 at ss_1v08_125c and 4 at ff_1v32_m40c and ``t_wake_us`` of
+2.5 µs at all three corners. The five partial runs still wake without the
+start-up device (at most 1.23 µs, at ss_1v08_125c, in that fault run), because
+a line preset halfway or more already carries enough current for the loop to
+regenerate.
+
+The first integrator
+~~~~~~~~~~~~~~~~~~~~
+
+The ``integrator`` bench runs ``ota1`` as the first integrator of the thesis
+(A Frequency-Scalable 14-bit ADC for Low Power Sensor Applications, Figure
+4.2). Each side has a sampling capacitor ``cs`` of 550 fF, an integrating
+capacitor ``ci`` of 1.1 pF from the output back to the opposite input, and
+``cl`` of 40 fF from the output to ground for the next stage. All are
+``cap_cmim`` sized from the locked parameters. Four NMOS switches a side
+connect the sampling capacitor. In the sampling phase (``phi1``) its left plate
+takes the sampled level and its right plate ``vcmi``. In the integration phase
+(``phi2``) the left plate takes the reference level and the right plate the
+summing node, so each step moves the differential output by ``cs/ci`` times the
+change of the left plates. The left-plate switches run on delayed copies of
+the phases (``phi1d``, ``phi2d``), which open 1 ns after the right-plate ones.
+Every edge takes 0.5 ns, and the next phase rises 3 ns after the start of the
+half period, so the gaps lie inside each half period.
+
+The sampled and reference levels are centred on 0.2 V (``input_cm`` in the
+design file), 0.1 V below ``vcmi``, so that a left plate never rises above
+0.4 V, where an NMOS switch at ss and 1.08 V still conducts. The sizer sizes
+the switches (``[integrator]`` in the design file, written to the sizes file).
+At each of tt_1v20_27c, ss_1v08_125c and ss_1v08_m40c it takes the on-resistance
+of one 2 µm finger of length 0.13 µm from the tables (``vds/id`` at 10 mV), at
+0.4 V for the left plate and at ``vcmi`` for the right one, and counts fingers
+until the pair in series stays under ``0.2/gm`` of the input pair (equation
+4.6). A corner that the sizer does not predict, here the slow-cold one, takes
+the greatest predicted ``gm``. It chose 5 fingers (10 µm). The table values agree
+with ngspice operating points of one finger within 0.2% at ss_1v08_m40c and
+ss_1v08_125c (``tests/test_switches.py``).
+
+.. list-table:: Switch pair of the integration phase, 5 fingers (sizes file)
+   :header-rows: 1
+
+   * - corner
+     - in series (Ω)
+     - ``0.2/gm`` (Ω)
+   * - tt_1v20_27c
+     - 331
+     - 1,233
+   * - ss_1v08_125c
+     - 726
+     - 1,595
+   * - ss_1v08_m40c
+     - 1,038
+     - 1,233
+
+The bench first runs ten clocked periods at ``fclk`` from the middle of the
+range, with the sampled level changing sign every period, and prints
+``i_active_ua``, the average ``vdd`` current over those ten periods, and
+``out_cm_v``, the output common mode in the 50 ns before them. It then runs six
+held steps. Each starts from a differential output preset by ``.ic`` and
+settled for 0.25 µs in the sampling phase, holds the integration phase for
+0.6 µs and then the sampling phase for 0.2 µs.
+
+.. list-table:: Held steps of the ``integrator`` bench
+   :header-rows: 1
+
+   * - step
+     - start (V, differential)
+     - step (V, differential)
+   * - 1, 2
+     - 0, the middle
+     - +0.2 and -0.2, by ``vfs``
+   * - 3, 4
+     - +0.4 and -0.4, the ends
+     - -0.2 and +0.2, by ``vfs`` back into the range
+   * - 5, 6
+     - +0.4 and -0.4
+     - -0.4 and +0.4, twice ``vfs``
+
+The ends are those of the stated range (``range_v`` of 0.2 V a side). From an
+end only the step back into the range is taken, because the loop never steps
+outward from its greatest or least state. The loop's largest step, 0.389 V in
+the modulator model, is covered by steps 5 and 6. ``python3 -m
+easystart_sizer.integrator`` reads the six recorded steps. Each half period
+starts where its falling clock leaves its high level. The final value is the
+average over the last 50 ns of the held phase, and ``settle_ns`` is the time
+after which the differential output stays within ``settle_band`` (0.1%) of the
+step from it, ``settle_fine_ns`` the same to ``settle_fine_band`` (0.01%). The
+worst of the six is printed. ``settle_light_ns`` is the same reading for the
+sampling phase that follows, where the load is ``cl`` alone. A step still out
+of band in the final 50 ns, or one that covers less than half of the step the
+case asks for, reads as the whole held phase and is counted in
+``unsettled_steps``. The plan holds the phase for 2 µs. In a run of the
+bench at tt on the extracted netlist with 1 ns steps and ``reltol`` of 1e-4,
+every step stayed within 0.1 µV of its final value from 0.5 µs into the held
+phase, under 1% of the fine band, so the CI form holds it for 0.6 µs.
+The same run gave a worst ``settle_ns`` of 89.38 ns. The bench's own
+accuracy, 2 ns steps at ``reltol`` of 1e-4, gives 89.64 ns, while 2 ns steps
+at the default ``reltol`` gave 89.94 ns for the worst step but moved step 6 by
+16 ns, so the deck sets ``reltol``.
+
+.. list-table:: ``integrator`` on the extracted ``ota1`` (the sign-off run of ``.ci/run`` at e9e839e)
+   :header-rows: 1
+
+   * - corner
+     - ``settle_ns``
+     - worst step
+     - ``settle_fine_ns``
+     - ``settle_light_ns``
+     - ``i_active_ua``
+     - ``out_cm_v``
+   * - tt_1v20_27c
+     - 89.6
+     - 2
+     - 133.8
+     - 19.8
+     - 38.47
+     - 0.632
+   * - ss_1v08_125c
+     - 89.1
+     - 2
+     - 129.9
+     - 22.0
+     - 35.77
+     - 0.575
+   * - ff_1v32_m40c
+     - 87.0
+     - 6
+     - 133.6
+     - 17.5
+     - 41.11
+     - 0.691
+
+Under mismatch (20 samples at tt) ``i_active_ua`` lies between 34.6 and 42.1 µA. The
+current of the whole block agrees with the design's branch currents. The
+design file gives the core ``tail + 2 * (cascode + booster_load + cmfb_tail)``,
+15 + 2 × (6.5 + 1.2 + 1.75) = 33.9 µA, and the bias generator draws 4.1 µA at
+tt (``make study-bias``, design notes of the bias generator), 38.0 µA in all
+against 38.47 µA from the bench.
+
+For the settling time, a hand estimate at tt has three parts. The output first
+slews, then the boosters recover, then it settles linearly.
+
+#. The gaps take 3 ns.
+#. At the start of the integration phase the left plates jump by 0.2 V a side,
+   and the summing node follows by ``cs/(cs + cin + ci·c_o/(ci + c_o))``,
+   0.148 V, with about 0.1 pF at the input (12 fingers of 6.3 fF from the
+   tables, with wiring and switch junctions) and about 0.1 pF on the output
+   (``cl``, the core's 29 fF and the extracted wiring). Through ``ci`` the
+   output takes 0.136 V of that the wrong way, 136% of its 0.1 V step, where
+   a recorded step 1 shows 133%. Each output must then travel 0.236 V. The slew rate is
+   ``io/cout`` with ``io`` half the 15 µA tail and ``cout`` 0.51 pF (``cl``,
+   ``ci`` in series with ``cs`` and the input, the core's own), 14.7 V/µs.
+   Slewing stops 72 mV short, where the input error ``io/gm`` (45 mV at
+   165 µS) over the feedback factor ``beta`` of 0.63 brings the pair back into
+   its linear range, so it takes 11 ns.
+#. While the output slews, one side's pair carries the whole tail, more than
+   its sink, so that side's cascode turns off and its booster drives the
+   cascode gate to the rail. Only the booster load pulls it back, 0.58 V at
+   1.24 µA into 97 fF (the MOS capacitor's 48 fF at 0.64 V, four cascode
+   gates of 6.4 fF and about 23 fF of extracted wiring), 45 ns.
+#. The linear part runs from 72 mV to 0.1% of the 0.1 V step with the time
+   constant ``1/(2*pi*beta*ft)``, 4.4 ns with ``ft`` of 58.0 MHz from the
+   ``ac`` bench, so ln(720) of them, 29 ns.
+
+The estimate is 88 ns for a step of ``vfs`` from the middle, against 79.2 ns
+and 89.6 ns for steps 1 and 2 from the bench at tt. The slewing and linear
+parts alone give 43 ns, about half, so the booster term is needed. At the
+previous booster current of 0.63 µA, with three cascode fingers and the 3 µm
+MOS capacitor (66 fF), the same estimate gives 142 ns against 124 and 139 ns
+for steps 1 and 2 (``signoff sim signoff/ota1.toml integrator --samples 0`` on
+the first form of the bench at the sizes before 5a65a00). ``tests/test_integrator.py`` checks the script
+itself against a single pole worked out on paper, with a case at 100.5 ns and
+one at 99.5 ns.
+
+Booster current for settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the sizes before 5a65a00, with 0.6 µA in each booster, the bench missed the
+``settle`` row at every corner, 134 to 144 ns on the extracted top cell. The
+recorded waveforms showed the booster output on the side whose cascode turned
+off collapse to 0.09 V and climb back at its load current, while the
+differential output overshot by 38% of the step. A script added parallel copies of the booster loads and boosters to
+the first extracted netlist, with no new extraction, and the bench gave these
+worst settling times.
+
+.. list-table:: Worst ``settle_ns`` with booster loads added to the first extracted netlist
+   :header-rows: 1
+
+   * - booster loads, booster fingers
+     - tt_1v20_27c
+     - ss_1v08_125c
+     - ff_1v32_m40c
+   * - 1, 1 (first sizes)
+     - 144
+     - 134
+     - 134
+   * - 2, 1
+     - 82
+     - 77
+     - 84
+   * - 3, 1
+     - 64
+     - 97
+     - 62
+   * - 2, 2
+     - 101
+     - 106
+     - 94
+   * - 3, 2
+     - 78
+     - 84
+     - 77
+
+A wider booster loads the folding node with its gate, and the third load
+lowers the output common mode at ss_1v08_125c to 0.537 V, where the
+range's ends run the low output's cascode out of ``vds``. So the design file
+now asks for 1.2 µA in each booster (two load fingers) at a ``gm/ID`` of 10,
+one finger. That raised the folding nodes by 44 mV at tt and left the low output's
+NMOS cascode 13 mV in the headroom check at ss_1v08_m40c, under its 15 mV
+margin, so the cascodes went from 3 to 4 fingers (``gm/ID`` 15.5 to 17), which
+gives 16 mV. A 3 µm booster instead, at one finger, kept 3 cascode fingers but
+lowered the folding nodes again and gave 104 ns at ss_1v08_125c. The MOS
+capacitor went from 3 µm to 2 µm, 66 to 45 fF in the sizes file, which took
+8 ns off the worst step. At 1.5 µm the worst step fell by 4 ns more while the phase
+margin with ``cl`` alone fell to 23.9° at ff_1v32_m40c, so 2 µm was kept
+(the attempts of ``signoff sim signoff/ota1.toml integrator --samples 0`` on
+the rebuilt layout, 2026-12-23). The block draws 2.2 µA more at tt (36.2 to
+38.5 µA in the integrator bench), 1.2 µA of it in the boosters and the rest in
+the sinks, whose current rises with the folding nodes.
+
+The change costs the output range at ss_1v08_125c. With the outputs 0.4 V
+apart the core's gain there fell from 47.8 to 29.2 dB (``core_swing``), because
+the output common mode at that corner fell by 20 mV and the higher folding
+nodes leave the low output's cascode less ``vds``. Those rows were already out
+of reach, and the ``settle`` row is the specification's.
+
+Open-loop response of the top cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``ac`` bench holds the inputs of ``ota1`` at ``vcmi`` with a DC servo that
+nulls each sample's offset and opens far below 1 Hz (second review, case 5),
+loads each output with ``cl`` and with ``ci`` in series with ``cs``, and reads
+``gain_db`` at 1 Hz, ``ft_mhz`` and ``pm_deg``. A second AC run with ``ci`` and
+``cs`` cut off by a series resistor that is set to 1 PΩ for the AC analysis
+alone reads ``pm_light_deg`` with ``cl`` alone. A resistor changed for the
+operating point too left the node between it and ``ci`` floating, and the
+operating point read -17 GV there.
+
+.. list-table:: ``ac`` on the extracted ``ota1`` (the sign-off run of ``.ci/run`` at e9e839e)
+   :header-rows: 1
+
+   * - corner
+     - ``gain_db``
+     - ``ft_mhz``
+     - ``pm_deg``
+     - ``pm_light_deg``
+     - ``out_cm_v``
+   * - tt_1v20_27c
+     - 73.1
+     - 58.0
+     - 64.5
+     - 29.7
+     - 0.633
+   * - ss_1v08_125c
+     - 68.1
+     - 39.2
+     - 68.2
+     - 34.5
+     - 0.576
+   * - ff_1v32_m40c
+     - 75.4
+     - 80.4
+     - 60.2
+     - 25.4
+     - 0.691
+
+Under mismatch (30 samples at tt) ``gain_db`` lies between 71.2 and 74.5 dB and
+``ft_mhz`` between 54.9 and 61.5 MHz. The stretch row ``gain_stretch`` (70 dB) is
+missed at ss_1v08_125c. The output common mode of ``ac`` lies within 0.8 mV
+of the integrator bench's at tt (DR7), and within 2 mV at the other two
+corners.
+
+The tail fault
+~~~~~~~~~~~~~~
+
+``tests/faults/tail_missized.patch`` leaves ``mptail`` 6 of its 25 fingers in
+``netlist/ota1_core.spice`` and ``layout/ota1_core.tcl``. On a patched copy at
+tt on the schematic (``signoff sim signoff/ota1.toml ac --schematic --corner
+tt_1v20_27c --samples 0`` and the same for ``integrator``) ``ft_mhz`` fell to
+17.1 MHz and the gain to 11.0 dB, because the sinks now take more than the
+pair and the PMOS sources can give, and the outputs sit at 0.13 V. The
+integrator stepped by 0.131 V of 0.2 V from the middle and settled in 303 ns,
+by 0.203 V of 0.4 V in the largest steps (233 ns), and by 0.070 V of 0.2 V
+in steps 3 and 4, less than half, which reads as the whole held phase,
+1000 ns in that form of the bench (held phases of 1 µs, at 5a65a00). On the
+extracted copy (``signoff sim signoff/ota1.toml integrator --samples 0``) the
+outputs sit at 0.06 to 0.08 V and no step reaches half its size, so
+``settle_ns`` reads the whole held phase at every corner. The two
+``[[fault]]`` entries, ``tail_missized`` on ``spec:ft`` and
+``tail_missized_settle`` on ``spec:settle``, were caught in the sign-off run
+of ``.ci/run`` at e9e839e.
 
 Simulation budget (DR6)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The wake bench simulates 48.7 µs in all (4 µs of reference, 32.2 µs cycled and
 five partial runs of 2.5 µs) with steps of at most 20 ns. On the extracted
-netlist at tt ngspice took 46.7 CPU seconds, about 0.96 CPU seconds per
-simulated µs. The sign-off run runs it at three corners, 20 mismatch samples
-and twice three corners for the fault entries. In ``.ci/run`` on a clean clone,
-pinned to two cores (``taskset -c 0,1``), at the sizer's sizes the spec rows
-took 290 s and the fault entries 71 s, and the whole run 535 s. With the first
-sizes, ``taskset -c 0,1 make signoff`` had taken 829 s, of which the spec rows
-669 s and the fault entries 160 s. The cause of the difference was not
-studied.
+netlist at tt at the first sizes ngspice took 46.7 CPU seconds, about 0.96 CPU
+seconds per simulated µs. The integrator bench simulates 8.55 µs a run (the
+clocked 2.25 µs and six held steps of 1.05 µs) with steps of at most 2 ns at
+``reltol`` of 1e-4. On the extracted netlist at tt ngspice took 72 CPU seconds
+(``/usr/bin/time`` on one core, on the deck of e9e839e), about 8.4 CPU seconds
+per simulated µs, of which 14 s went into a plain operating point that failed
+its gmin and source stepping and ended in ngspice's transient fallback. The
+deck now reads its times from a 1 ns transient that starts from the ``.ic``
+values, and takes 58 CPU seconds, 6.8 CPU seconds per µs, with the same
+figures. The first form, with 1 µs held phases and the default ``reltol``,
+took 69 CPU seconds for 11.9 µs. The ``ac`` bench takes 4.1
+CPU seconds a run. The sign-off run runs ``wake`` and ``integrator`` at three
+corners and 20 mismatch samples, ``ac`` at three corners and 30 samples, and
+each fault entry at the three corners.
+
+.. list-table:: Stages of ``.ci/run`` at e9e839e on a clean clone pinned to two cores (``taskset -c 0,1``)
+   :header-rows: 1
+
+   * - stage
+     - time (s)
+   * - apt and Python packages
+     - 24
+   * - gm/ID tables
+     - 108
+   * - unit tests
+     - 63
+   * - documents
+     - 0
+   * - sizes and views into ``build/gen``
+     - 15
+   * - ``make compare``
+     - 2
+   * - Magic layout and extra GDS layers
+     - 10
+   * - ``signoff run``: DRC, LVS, extraction and ``rebuilt``
+     - 19
+   * - ``signoff run``: the rows at three corners and mismatch
+     - 1372
+   * - ``signoff run``: four fault entries
+     - 242
+   * - ``easystart-sizer agreement``
+     - 0
+   * - whole run
+     - 1837
+
+The whole run took 1837 s, 30.6 minutes, within the 40 minutes that the
+project allows on two cores. At 5a65a00, with the integrator's first form, it took 1773 s,
+with 1277 s for the rows and 263 s for the fault entries. Before the top cell's
+``ac`` and ``integrator`` benches the whole run took 622 s (``.ci/run`` on a
+clean clone at 8ded4c5, 2026-12-23).
 
 Open items
 ----------
@@ -1052,7 +1449,7 @@ corner, so the slow-cold crossing (ss, 1.08 V, -40 °C) and the fast-hot one (ff
 1.08 V, 125 °C) are rows too. None of the eight is met, and each stands pending
 as out of reach with the records of three attempts (``study/swing/``).
 
-.. list-table:: ``core_swing`` on the RC-extracted core (``signoff run`` on 2026-12-23 at c88d66d with the new rows)
+.. list-table:: ``core_swing`` on the RC-extracted core (the sign-off run of ``.ci/run`` at 5a65a00)
    :header-rows: 1
 
    * - case
@@ -1060,48 +1457,70 @@ as out of reach with the records of three attempts (``study/swing/``).
      - gain, ``outp`` high (dB)
      - common mode less ``vcm`` (mV)
    * - tt_1v20_27c
-     - 48.9
-     - 49.4
-     - +107, +104
+     - 57.1
+     - 58.9
+     - +58, +48
    * - ss_1v08_125c
-     - 47.8
-     - 48.7
-     - +26, +22
+     - 29.2
+     - 29.1
+     - -41, -42
    * - ff_1v32_m40c
-     - 59.2
-     - 59.4
-     - +155, +153
+     - 61.4
+     - 61.6
+     - +142, +140
    * - ss, 1.08 V, -40 °C
+     - 33.5
      - 32.9
-     - 32.4
-     - -81, -83
+     - -78, -80
    * - ff, 1.08 V, 125 °C
-     - 36.3
-     - 36.7
-     - +109, +107
+     - 43.4
+     - 44.0
+     - +55, +51
 
-The cause was found device by device. The sizer's range check and
-``core_op`` agree that at ss_1v08_125c the PMOS cascode on the high output and
-the NMOS cascode on the low one leave saturation (table of the headroom check).
-At -40 °C the boosters hold the folding nodes at their own ``vgs``, 0.34 V, so
-the low output's NMOS cascode has almost no ``vds``, and each half of the
+Of the three corners only ff_1v32_m40c reaches 60 dB. Of the twelve crossing
+cases of each gain row, nine fall short, and eleven of the twelve of each
+common-mode row lie outside 15 mV. Before 5a65a00 the same bench gave 47.8 and
+48.7 dB and a common mode of +26 and +22 mV at ss_1v08_125c (``signoff run`` on
+2026-12-23 at c88d66d).
+
+The cause was found device by device on the core before 5a65a00, when the
+sizer's range check and ``core_op`` agreed that at ss_1v08_125c the PMOS
+cascode on the high output and the NMOS cascode on the low one leave
+saturation. At 5a65a00 the sizer finds no operating point at the ends of the
+range (table of the headroom check), and ``core_op`` on the schematic
+(``signoff sim signoff/ota1.toml core_op --schematic --samples 0`` at 5a65a00)
+puts ``mpcasp`` at -90 mV, ``mncasn`` at -307 mV and the booster load
+``mpboostn`` at -39 mV with ``outp`` at the top end at ss_1v08_125c. At -40 °C
+the boosters hold the folding nodes at their own ``vgs``, 0.38 V at ss and
+1.08 V in the ``core_op`` run at -40 °C, so the low output's NMOS cascode has
+almost no ``vds`` (-308 mV of margin at the top end), and each half of the
 differential-difference CMFB is fully steered with 0.2 V between an output and
-``vcm``. The common mode is then set by the current balance alone and moves by
-up to 159 mV.
+``vcm``. The common mode is then set by the current balance alone, and over the
+crossings it lies between 80 mV below and 142 mV above ``vcm``.
 
 Three attempts were made on the schematic at ss and 1.08 V (``make
-study-swing``). The first is the core as built. The second regulates each NMOS
-cascode with a common-gate device whose source is the folding node and whose
-gate is a line from a long diode, with its drain current mirrored onto the
-cascode gate. That holds the folding nodes at 0.12 V at -40 °C and 0.20 V at
-125 °C, but the common mode rises by 95 to 233 mV, because the share that the
-CMFB must steer now moves with temperature. The third widened the PMOS cascodes
-and moved the fixed and steered shares of the PMOS sources. One set of sizes
-gives 74.9 dB at -40 °C and 23.2 dB at 125 °C, another 57.9 dB at 125 °C and
-39.0 dB at -40 °C. With a behavioural common-mode loop in place of the CMFB
-(an analysis bound, never a design) the same output stage gives 74.9 dB and
-60.8 dB. So the output stage can hold the range at ss and 1.08 V, and what is
-missing is a CMFB whose sensor stays linear with 0.2 V between an output and
-``vcm`` and whose steering covers the temperature range. These attempts did not
-go through the sizer or the layout, and the signed-off core is still the one
-of the table above.
+study-swing``), on the core as it was before 5a65a00. The first is that core as
+built. The second regulates each NMOS cascode with a common-gate device whose
+source is the folding node and whose gate is a line from a long diode, with its
+drain current mirrored onto the cascode gate. That holds the folding nodes at
+0.12 V at -40 °C and 0.20 V at 125 °C, but the common mode rises by 95 to 233
+mV, because the share that the CMFB must steer now moves with temperature. The
+third widened the PMOS cascodes and moved the fixed and steered shares of the
+PMOS sources. One set of sizes gives 74.9 dB at -40 °C and 23.2 dB at 125 °C,
+another 57.9 dB at 125 °C and 39.0 dB at -40 °C. With a behavioural common-mode
+loop in place of the CMFB (an analysis bound, never a design) the same output
+stage gives 74.9 dB and 60.8 dB. So the output stage can hold the range at ss
+and 1.08 V, and what is missing is a CMFB whose sensor stays linear with 0.2 V
+between an output and ``vcm`` and whose steering covers the temperature range.
+These attempts did not go through the sizer or the layout, and the signed-off
+core is still the one of the table above.
+
+Two stretch rows of the specification are missed and carried in
+``signoff/pending`` as the project's own rows. ``gain_stretch`` (70 dB) reads
+68.1 dB at ss_1v08_125c. ``settle_fine`` (0.01%) reads 129.9 to 133.8 ns at the
+three corners against 100 ns. In a probe of step 1 at tt on the extracted
+netlist at 5a65a00, which also recorded the common mode, the output common
+mode rose by 104 mV during the slew and 100 ns after the step still sat
+28 mV above where it started, close to the 24 mV of the new output. Meanwhile
+the differential error stayed between 0.03% and 0.1% of the step from 70 to
+100 ns after the step.

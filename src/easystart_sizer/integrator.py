@@ -12,7 +12,7 @@ from . import recorded
 COLUMNS = ("vdiff", "phi1", "phi2", "target")
 STEP = "integrator_step_{}.txt"
 
-# averages over the last 50 ns of a half period, which is the final value each settling time aims at
+# a held phase's final value is its average over the last 50 ns
 FINAL_SPAN = 50e-9
 # a case must ask for a step of at least this much, and the output must cover this share of it
 SMALLEST_STEP = 1e-3

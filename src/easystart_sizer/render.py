@@ -264,7 +264,7 @@ def integrator_cases(range_v):
     from its greatest or least state.
     """
     span = 2 * range_v
-    cases = [
+    return [
         {"start": 0.0, "drive": 1, "about": "from the middle, up by vfs"},
         {"start": 0.0, "drive": -1, "about": "from the middle, down by vfs"},
         {"start": span, "drive": -1, "about": "from the top end, down by vfs"},
@@ -272,7 +272,6 @@ def integrator_cases(range_v):
         {"start": span, "drive": -2, "about": "from the top end, down by twice vfs, the loop's largest step"},
         {"start": -span, "drive": 2, "about": "from the bottom end, up by twice vfs"},
     ]
-    return cases
 
 
 def top_bench_data(design, source):

@@ -695,7 +695,7 @@ def size_switches(lookup, spec, entry, vcmi, predictions):
     # the largest step puts each sampled level vfs/2 from input_cm
     highest = input_cm + vfs / 2
     fingers, resistances = 1, {}
-    for name in entry["corners"]:
+    for name in corners:
         try:
             corner = spec.corner(name)
         except SpecError as error:

@@ -64,10 +64,12 @@ vtime_start time_start 0 {ta}
 * reltol 1e-4, but single steps by up to 16 ns, so the bench runs at reltol 1e-4.
 .options method=gear reltol=1e-4
 .control
-op
-let t_start = v(time_start)
+* A plain operating point leaves the summing nodes floating, so the times are read from a short transient,
+* whose starting point holds them by .ic.
+tran 1n 1n
+let t_start = v(time_start)[0]
 let t_cm = t_start - 50n
-let t_stop = t_start + {{ timing.periods }} * v(time_period)
+let t_stop = t_start + {{ timing.periods }} * v(time_period)[0]
 set t_start = "$&t_start"
 set t_cm = "$&t_cm"
 set t_stop = "$&t_stop"
