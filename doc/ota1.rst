@@ -1515,8 +1515,9 @@ between an output and ``vcm`` and whose steering covers the temperature range.
 These attempts did not go through the sizer or the layout, and the signed-off
 core is still the one of the table above.
 
-Two stretch rows of the specification are missed and carried in
-``signoff/pending`` as the project's own rows. ``gain_stretch`` (70 dB) reads
+Two stretch rows of the specification are missed. A stretch row gates
+nothing, and ``signoff/pending`` takes only the rows of its locked list, so
+they are written down here. ``gain_stretch`` (70 dB) reads
 68.1 dB at ss_1v08_125c. ``settle_fine`` (0.01%) reads 129.9 to 133.8 ns at the
 three corners against 100 ns. In a probe of step 1 at tt on the extracted
 netlist at 5a65a00, which also recorded the common mode, the output common
