@@ -59,3 +59,20 @@ def test_crossing_on_log_axes():
     assert folded.crossing(frequency, np.array([100.0, 10.0, 0.1]), 1.0) == pytest.approx(10 ** 1.5)
     assert folded.crossing(frequency, np.array([100.0, 10.0, 2.0]), 1.0) is None
     assert folded.crossing(frequency, np.array([0.5, 0.2, 0.1]), 1.0) is None
+
+
+def test_device_under_its_table_is_named_off(circuit):
+    model, sizer = circuit
+    corner = sizer.named_corner("ss_1v08_125c", "test")
+    # where the sizer stops at the top of the output range (sizes file, range_ends at ss_1v08_125c)
+    with pytest.raises(folded.SolveError) as caught:
+        model.at_vgs(model.device("mncmob"), corner, 0.019, 0.442, 0.215)
+    assert caught.value.off == "mncmob"
+
+
+def test_device_outside_its_table_otherwise_is_not_named_off(circuit):
+    model, sizer = circuit
+    corner = sizer.named_corner("ss_1v08_125c", "test")
+    with pytest.raises(folded.SolveError) as caught:
+        model.at_vgs(model.device("mncmob"), corner, 2.0, 0.3, 0.0)
+    assert caught.value.off is None

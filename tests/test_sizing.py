@@ -95,7 +95,7 @@ def test_range_end_names_the_device_that_is_off():
     assert "off" not in table["ss_1v08_m40c"]["outp_high"]
 
 
-def test_solve_under_the_gm_id_peak_names_the_device(design, design_tables):
+def test_lookup_under_the_gm_id_peak_says_so(design, design_tables):
     lookup = Lookup(design_tables)
     with pytest.raises(tables.BelowPeakError):
         lookup.at_vgs("sg13_lv_nmos", "tt_27c", 1.0, 0.3, 0.0, 0.0)

@@ -176,3 +176,8 @@ def test_integrator_bench_has_every_step_and_the_sized_switches(sizes):
     switches = [line for line in text.splitlines() if line.startswith("xs")]
     assert len(switches) == 8
     assert all(re.search(rf"\sng={sizes['integrator']['nf']}$", line) for line in switches)
+
+
+def test_integrator_bench_without_a_sizes_file_fails():
+    with pytest.raises(render.DesignError, match=r"needs the sizes file"):
+        render.render_top_bench("integrator", "nowhere")

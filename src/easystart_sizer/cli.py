@@ -98,7 +98,7 @@ def run_compare(arguments):
 def run_agreement(arguments):
     from . import compare
 
-    row = compare.bench_agreement(arguments.folder, arguments.corner)
+    row = compare.bench_agreement(arguments.folder, arguments.corner or compare.AGREEMENT_CORNER)
     print(compare.table([row], sides=("ac", "integrator")))
     if not row[-1]:
         print(f"agreement: the benches' output common modes differ by more than {row[5] * 1e3:g} mV", file=sys.stderr)
@@ -152,7 +152,7 @@ def main(argv=None):
         "agreement", help="hold the ac bench's output common mode against the integrator bench's in a sign-off run"
     )
     agreement_command.add_argument("folder", nargs="?", default="build/signoff/ota1", type=Path)
-    agreement_command.add_argument("--corner", default="tt_1v20_27c")
+    agreement_command.add_argument("--corner", help="corner whose runs are compared (default: the typical one)")
 
     tables_command = commands.add_parser("tables", help="sweep one finger of each device and store the gm/ID tables")
     tables_command.add_argument(

@@ -292,7 +292,11 @@ def top_bench_data(design, source):
 def render_top_bench(name, source="design file", design=None):
     # the bench's own reading of the wake time uses the same line band as the post script
     template = environment().get_template(f"benches/{name}.sp.j2")
-    data = top_bench_data(design, source) if name in ("ac", "integrator") else {}
+    data = {}
+    if name in ("ac", "integrator"):
+        if design is None:
+            raise DesignError(f"{source}: the {name} bench needs the sizes file")
+        data = top_bench_data(design, source)
     return template.render(
         header=header(source), ramps=RAMPS, slope_factor=wake.SLOPE_FACTOR,
         boltzmann_over_charge=wake.BOLTZMANN_OVER_CHARGE, **WAKE, **data,
