@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from easystart_sizer import compare, folded, kit
+from easystart_sizer import cli, compare, folded, kit
 from easystart_sizer.spec import load_spec
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ota1.limits.toml"
@@ -150,32 +150,95 @@ def test_unknown_cap_corner_fails():
         kit.cmim_constants("cap_nokit")
 
 
-def write_logs(folder, ac, integrator):
-    for bench, text in (("ac", ac), ("integrator", integrator)):
+def write_logs(folder, **logs):
+    for bench, text in logs.items():
         path = folder / "spec" / bench / "tt_1v20_27c" / "run.log"
         path.parent.mkdir(parents=True, exist_ok=True)
         if text is not None:
             path.write_text(text)
 
 
+def balanced_logs(folder, ac_cm=0.632, integrator_cm=0.632, ac_gain=73.1, swing_gain=73.1, swing_cm=0.632):
+    write_logs(
+        folder,
+        ac=f"out_cm_v = {ac_cm}\ngain_db             =  {ac_gain} at=  1.00000e+00\n",
+        integrator=f"out_cm_v            =  {integrator_cm} from=  4.5e-07 to=  5.0e-07\nout_cm_v = {integrator_cm}\n",
+        swing=(
+            f"out_cm_0_v = {swing_cm}\ngain_db = {swing_gain}\ngain_0_db = {swing_gain}\n"
+            f"out_cm_1_v = 0.7\ngain_db = 30.0\ngain_1_db = 30.0\n"
+        ),
+    )
+
+
+def agreement(folder, figure):
+    rows = {row[1]: row for row in compare.bench_agreement(folder)}
+    return rows[figure]
+
+
 @pytest.mark.parametrize("ac, integrator, met", [
     (0.6419, 0.6320, True), (0.6320, 0.6419, True), (0.6421, 0.6320, False), (0.6320, 0.6421, False),
 ])
 def test_common_modes_just_past_their_agreement(tmp_path, ac, integrator, met):
-    write_logs(tmp_path, f"out_cm_v = {ac}\n", f"out_cm_v            =  {integrator} from=  4.5e-07 to=  5.0e-07\nout_cm_v = {integrator}\n")
-    row = compare.bench_agreement(tmp_path)
+    balanced_logs(tmp_path, ac_cm=ac, integrator_cm=integrator, swing_cm=integrator)
+    row = agreement(tmp_path, "out_cm_v, ac against integrator")
     assert row[2:4] == (ac, integrator)
     assert row[-1] is met
 
 
-@pytest.mark.parametrize("ac, integrator, message", [
-    (None, "out_cm_v = 0.63\n", r"no such run log"),
-    ("gain_db = 73\n", "out_cm_v = 0.63\n", r"printed no out_cm_v"),
-    ("out_cm_v = high\n", "out_cm_v = 0.63\n", r"out_cm_v is not a number"),
-    ("out_cm_v = 0.63\n", "out_cm_v = 0.63\nout_cm_v = 0.61\n", r"printed as both"),
-    ("out_cm_v = nan\n", "out_cm_v = 0.63\n", r"not a number"),
+@pytest.mark.parametrize("swing, ac, met", [
+    (73.59, 73.1, True), (72.61, 73.1, True), (73.61, 73.1, False), (72.59, 73.1, False),
 ])
-def test_common_mode_agreement_with_a_missing_or_garbled_log_fails(tmp_path, ac, integrator, message):
-    write_logs(tmp_path, ac, integrator)
+def test_swing_gain_just_past_its_agreement_with_ac(tmp_path, swing, ac, met):
+    balanced_logs(tmp_path, ac_gain=ac, swing_gain=swing)
+    row = agreement(tmp_path, "gain_db, swing against ac")
+    assert row[2:4] == (swing, ac)
+    assert row[-1] is met
+
+
+@pytest.mark.parametrize("swing, integrator, met", [
+    (0.6419, 0.6320, True), (0.6221, 0.6320, True), (0.6421, 0.6320, False), (0.6219, 0.6320, False),
+])
+def test_swing_common_mode_just_past_its_agreement_with_the_integrator(tmp_path, swing, integrator, met):
+    balanced_logs(tmp_path, ac_cm=integrator, integrator_cm=integrator, swing_cm=swing)
+    row = agreement(tmp_path, "out_cm_v, swing against integrator")
+    assert row[2:4] == (swing, integrator)
+    assert row[-1] is met
+
+
+def test_swing_gain_is_read_with_balanced_outputs(tmp_path):
+    # the swing log prints gain_db once a side; only gain_0_db is the balanced one
+    balanced_logs(tmp_path, ac_gain=73.1, swing_gain=73.2)
+    assert agreement(tmp_path, "gain_db, swing against ac")[2] == 73.2
+
+
+@pytest.mark.parametrize("logs, message", [
+    ({"ac": None}, r"ac/tt_1v20_27c/run.log: no such run log"),
+    ({"swing": None}, r"swing/tt_1v20_27c/run.log: no such run log"),
+    ({"ac": "gain_db = 73\n"}, r"ac/tt_1v20_27c/run.log: printed no out_cm_v"),
+    ({"ac": "out_cm_v = 0.63\n"}, r"printed no gain_db"),
+    ({"swing": "out_cm_0_v = 0.63\ngain_db = 73\n"}, r"printed no gain_0_db"),
+    ({"swing": "gain_0_db = 73\n"}, r"printed no out_cm_0_v"),
+    ({"ac": "out_cm_v = high\ngain_db = 73\n"}, r"out_cm_v is not a number"),
+    ({"integrator": "out_cm_v = 0.63\nout_cm_v = 0.61\n"}, r"printed as both"),
+    ({"swing": "out_cm_0_v = 0.63\ngain_0_db = nan\n"}, r"not a number"),
+])
+def test_agreement_with_a_missing_or_garbled_log_fails(tmp_path, logs, message):
+    balanced_logs(tmp_path)
+    for bench, text in logs.items():
+        path = tmp_path / "spec" / bench / "tt_1v20_27c" / "run.log"
+        if text is None:
+            path.unlink()
+        else:
+            path.write_text(text)
     with pytest.raises(compare.CompareError, match=message):
         compare.bench_agreement(tmp_path)
+
+
+def test_agreement_command_fails_on_a_miss(tmp_path, capsys):
+    balanced_logs(tmp_path, swing_gain=74.0)
+    assert cli.main(["agreement", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "MISS" in captured.out
+    assert "1 of 3 figures" in captured.err
+    balanced_logs(tmp_path)
+    assert cli.main(["agreement", str(tmp_path)]) == 0

@@ -98,12 +98,13 @@ def run_compare(arguments):
 def run_agreement(arguments):
     from . import compare
 
-    row = compare.bench_agreement(arguments.folder, arguments.corner or compare.AGREEMENT_CORNER)
-    print(compare.table([row], sides=("ac", "integrator")))
-    if not row[-1]:
-        print(f"agreement: the benches' output common modes differ by more than {row[5] * 1e3:g} mV", file=sys.stderr)
+    rows = compare.bench_agreement(arguments.folder, arguments.corner or compare.AGREEMENT_CORNER)
+    print(compare.table(rows, sides=("bench", "against")))
+    missed = [row for row in rows if not row[-1]]
+    if missed:
+        print(f"agreement: {len(missed)} of {len(rows)} figures differ by more than their tolerance", file=sys.stderr)
         return 1
-    print("agreement: the ac bench's operating point is the integrator's")
+    print("agreement: the ac and swing benches share the integrator bench's operating point")
     return 0
 
 
@@ -149,7 +150,7 @@ def main(argv=None):
     compare_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
 
     agreement_command = commands.add_parser(
-        "agreement", help="hold the ac bench's output common mode against the integrator bench's in a sign-off run"
+        "agreement", help="hold the ac and swing benches' common mode and gain against each other and the integrator's in a sign-off run"
     )
     agreement_command.add_argument("folder", nargs="?", default="build/signoff/ota1", type=Path)
     agreement_command.add_argument("--corner", help="corner whose runs are compared (default: the typical one)")

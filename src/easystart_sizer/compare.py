@@ -189,9 +189,14 @@ def range_end_rows(ends, corners, printed, source, groups=None):
     return rows
 
 
-# DR7: the ac bench's operating point must be the integrator's
-COMMON_MODE_AGREEMENT_V = 0.010
+# DR7: the ac bench's operating point must be the integrator's, and the swing bench with balanced outputs is the
+# ac bench's circuit, so its gain and common mode must agree with theirs
 AGREEMENT_CORNER = "tt_1v20_27c"
+AGREEMENTS = (
+    ("out_cm_v", "ac", "out_cm_v", "integrator", "out_cm_v", 0.010),
+    ("gain_db", "swing", "gain_0_db", "ac", "gain_db", 0.5),
+    ("out_cm_v", "swing", "out_cm_0_v", "integrator", "out_cm_v", 0.010),
+)
 
 
 def printed_figure(path, name):
@@ -218,22 +223,25 @@ def printed_figure(path, name):
     return values[0]
 
 
-def bench_agreement(folder, corner=AGREEMENT_CORNER):
-    """Row for the output common mode of the ac bench against the integrator bench's in a sign-off run."""
+def bench_agreement(folder, corner=AGREEMENT_CORNER, agreements=AGREEMENTS):
+    """Rows for figures that two benches of one sign-off run must share, each within its tolerance."""
     folder = Path(folder)
-    ac = printed_figure(folder / "spec" / "ac" / corner / "run.log", "out_cm_v")
-    integrator = printed_figure(folder / "spec" / "integrator" / corner / "run.log", "out_cm_v")
-    error = ac - integrator
-    return (corner, "out_cm_v, ac against integrator", ac, integrator, error, COMMON_MODE_AGREEMENT_V, "",
-            abs(error) <= COMMON_MODE_AGREEMENT_V)
+    rows = []
+    for figure, bench, name, other, other_name, limit in agreements:
+        value = printed_figure(folder / "spec" / bench / corner / "run.log", name)
+        reference = printed_figure(folder / "spec" / other / corner / "run.log", other_name)
+        error = value - reference
+        rows.append((corner, f"{figure}, {bench} against {other}", value, reference, error, limit, "",
+                     abs(error) <= limit))
+    return rows
 
 
 def table(rows, sides=("sizer", "schematic")):
-    lines = [f"{'corner':14s} {'figure':28s} {sides[0]:>10s} {sides[1]:>10s} {'error':>9s} {'limit':>7s}"]
+    lines = [f"{'corner':14s} {'figure':36s} {sides[0]:>10s} {sides[1]:>10s} {'error':>10s} {'limit':>7s}"]
     for corner, figure, guess, value, error, limit, unit, met in rows:
         scale = 100 if unit == "%" else 1
         lines.append(
-            f"{corner:14s} {figure:28s} {guess:10.4g} {value:10.4g} {error * scale:+8.2f}{unit or ' '}"
+            f"{corner:14s} {figure:36s} {guess:10.4g} {value:10.4g} {error * scale:+9.3g}{unit or ' '}"
             f" {limit * scale:6.3g}{unit or ' '}{'' if met else '  MISS'}"
         )
     return "\n".join(lines)

@@ -275,7 +275,7 @@ def integrator_cases(range_v):
 
 
 def top_bench_data(design, source):
-    """Values that the ac and integrator benches take from the sizes file."""
+    """Values that the ac, swing and integrator benches take from the sizes file."""
     switches = design.get("integrator")
     if switches is None:
         raise DesignError(f"{source}: no integrator switches")
@@ -286,14 +286,17 @@ def top_bench_data(design, source):
     output_range = design.get("range_ends", {}).get(cell, {}).get("range_v")
     if output_range is None:
         raise DesignError(f"{source}: no output range of {cell!r} for the integrator")
-    return {"vcmi": bias["vcmi"], "switches": switches, "cases": integrator_cases(output_range), "timing": INTEGRATOR}
+    return {
+        "vcmi": bias["vcmi"], "switches": switches, "cases": integrator_cases(output_range), "timing": INTEGRATOR,
+        "output_range": output_range,
+    }
 
 
 def render_top_bench(name, source="design file", design=None):
     # the bench's own reading of the wake time uses the same line band as the post script
     template = environment().get_template(f"benches/{name}.sp.j2")
     data = {}
-    if name in ("ac", "integrator"):
+    if name in ("ac", "swing", "integrator"):
         if design is None:
             raise DesignError(f"{source}: the {name} bench needs the sizes file")
         data = top_bench_data(design, source)

@@ -4,9 +4,11 @@ easystart-sizer sizes duty-cycled analog blocks for the IHP SG13G2 process at 1.
 
 ## Setting up
 
-The machine needs Python 3.11, Magic, ngspice, KLayout and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Install the package with its test extra:
+The machine needs Python 3.11, Magic, ngspice, KLayout and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Install the package with its test extra, at the exact versions that CI installs (`constraints.txt`):
 
-    python3.11 -m pip install -e ".[test]"
+    python3.11 -m pip install -c constraints.txt -e ".[test]"
+
+`tests/test_pins.py` fails when an installed version differs from its pin, so a new release of numpy or spicelib cannot move a table or a figure unseen.
 
 Then
 
