@@ -213,14 +213,15 @@ shortest simulation that shows a case was run where its part exists.
    * - 4
      - Two integration steps of one sign leave the outputs 0.2 V from ``vcm`` a
        side, where the CMFB pair and the cascodes run out of range.
-     - Held, out of reach so far. The modulator model puts the first
+     - Held, unmet. The modulator model puts the first
        integrator's outputs 0.195 V from ``vcm`` a side (``make
-       study-modulator``). On the extracted core ``core_swing`` shows 47.8 dB at
-       ss_1v08_125c and 32.9 dB at ss, 1.08 V and -40 °C with the outputs 0.4 V
-       apart, and the common mode moves by up to 159 mV. Project rows
+       study-modulator``). On the extracted core ``core_swing`` shows 29.2 dB at
+       ss_1v08_125c and 33.5 dB at ss, 1.08 V and -40 °C with the outputs 0.4 V
+       apart, and the common mode lies between 80 mV below and 142 mV above
+       ``vcm`` (the sign-off run of ``make signoff`` at ac35d4c). Project rows
        ``core_gain_swing_*`` and ``core_cm_swing_*``, at the corners and at the
-       crossings, pending as out of reach after three recorded attempts
-       (``study/swing/``). An ideal common-mode loop on a common-gate-boosted
+       crossings, pending as unmet rows, with three schematic attempts
+       recorded in ``study/swing/``. An ideal common-mode loop on a common-gate-boosted
        stage reaches 60.8 dB at 125 °C, so the CMFB sensor is what is left to
        redesign.
    * - 5
@@ -233,3 +234,55 @@ shortest simulation that shows a case was run where its part exists.
        find each sample's offset with a servo in a first operating point and
        apply it as a fixed source. The integrator bench needs none, because
        ``ci`` closes the loop.
+
+Review of the output range and the printed list
+-----------------------------------------------
+
+A reading of main at d605055 found four cases in which the block could miss
+what the integrator needs while no printed row showed it. Two of them are
+cases of the plan's own review of the range and common-mode repairs (R7 and
+R8). Each now has a row, and every row that is not met stands on
+``signoff/pending`` with its figure.
+
+.. list-table:: Review at d605055
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - failing case
+     - state
+   * - 1 (R7)
+     - The swing rows ran on the core with ideal bias lines. On the extracted
+       ``ota1`` with its own bias generator the ``ac`` and ``integrator``
+       benches read the common mode 31 to 36 mV above ``vcm`` with balanced
+       outputs, and no row saw it.
+     - Held, unmet. The ``swing`` bench runs the ``ac`` bench's circuit with
+       the outputs balanced and 0.4 V apart either way. Project rows
+       ``cm_balanced``, ``gain_swing_*`` and ``cm_swing_*``, at the corners
+       and on the core's grid of crossings, in every ``signoff run``: the
+       common mode 31.3 to 35.9 mV above ``vcm`` when balanced, 102 to
+       170 mV above it and 34.4 to 58.1 dB with the outputs apart (the
+       sign-off run of ``make signoff`` at ac35d4c, design notes of ota1).
+       ``easystart-sizer agreement`` holds the balanced figures against the
+       ``ac`` and ``integrator`` benches at tt.
+   * - 2
+     - ``settle`` ran at the corners only. With a seed of the review's own,
+       five of 20 samples at tt took longer than 100 ns.
+     - Held, unmet. Project row ``settle_mismatch`` on the 20 samples that
+       ``i_active_mismatch`` runs: 60.3 to 125.2 ns, six samples over
+       100 ns (the same run). The review's seed is rerun in the design
+       notes of ota1 (Settling under mismatch).
+   * - 3 (R8)
+     - The missed stretch rows ``gain_stretch`` and ``settle_fine`` stood only
+       in the design notes, because a stretch row gates nothing.
+     - Held, unmet. Binding project rows ``gain_stretch_binding`` and
+       ``settle_fine_binding`` on the same figures and limits, listed on
+       ``signoff/pending``: 68.1 dB at ss_1v08_125c and 129.9 to 133.8 ns.
+   * - 4
+     - The core's eight swing rows stood out of reach, yet their three
+       attempts went through neither the sizer nor the layout, and the
+       attempts named the missing part, a CMFB that stays linear over the
+       range.
+     - The rows no longer carry ``out_of_reach``. They stand on
+       ``signoff/pending`` as unmet rows with their figures until the core
+       redesign has tried that CMFB through the sizer and the layout.

@@ -213,9 +213,9 @@ agreed within 0.15% in ``gm/ID``, ``id_w``, ``gm/gds`` and ``ft``, among them
 fingers of 2 µm agreed within 0.1%, and the drain capacitance of 1, 2, 3, 8 and
 11 fingers within 1.6%.
 
-One case is a listed miss. Its test is kept and marked as expected to fail.
-``signoff/pending`` holds only the locked list of open items, so the miss is
-listed here. A 10 µm PMOS at ss_m40c with
+One case is a listed miss. Its test is kept and marked as expected to fail. A
+unit test is no item of the sign-off run, so ``signoff/pending`` cannot hold
+it, and it is listed here. A 10 µm PMOS at ss_m40c with
 ``vgs`` of 0.305 V, ``vds`` of 1.025 V and ``vsb`` of 0.45 V read ``gm/gds`` 2.4%
 high. The lookup now refuses that point, because it lies below the ``gm/ID``
 peak (0.32 V at the 0.3 V ``vsb`` node), so the case fails with an error

@@ -1354,9 +1354,132 @@ operating point read -17 GV there.
 
 Under mismatch (30 samples at tt) ``gain_db`` lies between 71.2 and 74.5 dB and
 ``ft_mhz`` between 54.9 and 61.5 MHz. The stretch row ``gain_stretch`` (70 dB) is
-missed at ss_1v08_125c. The output common mode of ``ac`` lies within 0.8 mV
-of the integrator bench's at tt (DR7), and within 2 mV at the other two
-corners.
+missed at ss_1v08_125c, and the binding row ``gain_stretch_binding`` keeps it
+on ``signoff/pending`` (Open items). The output common mode of ``ac`` lies
+within 0.8 mV of the integrator bench's at tt (DR7), and within 2 mV at the
+other two corners.
+
+Output range of the top cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's swing rows run on ``ota1_core`` with its bias lines fed from ideal
+currents into kit diodes. The integrator uses ``ota1`` with its own bias
+generator, so the ``swing`` bench repeats the test on the top cell. It is the
+``ac`` bench's circuit (the same template part, ``_top_open_loop.j2``), with
+the DC servo set in turn to hold the outputs balanced (case 0), ``outn`` 0.4 V
+above ``outp`` (case 1) and ``outp`` 0.4 V above ``outn`` (case 2). At each it
+prints the gain at 1 Hz, ``ft`` and the output common mode less ``vcm``. The
+0.4 V is twice ``range_v`` of the design file, the first integrator's range
+from the modulator model.
+
+.. list-table:: ``swing`` on the extracted ``ota1`` (the sign-off run of ``make signoff`` at ac35d4c)
+   :header-rows: 1
+
+   * - case
+     - gain, balanced (dB)
+     - gain, ``outn`` high (dB)
+     - gain, ``outp`` high (dB)
+     - common mode less ``vcm``, balanced (mV)
+     - the same, ``outn`` high (mV)
+     - the same, ``outp`` high (mV)
+   * - tt_1v20_27c
+     - 73.1
+     - 44.5
+     - 44.8
+     - +32.8
+     - +149.0
+     - +147.2
+   * - ss_1v08_125c
+     - 68.1
+     - 36.8
+     - 37.1
+     - +35.9
+     - +110.9
+     - +109.0
+   * - ff_1v32_m40c
+     - 75.4
+     - 53.4
+     - 53.6
+     - +31.3
+     - +170.2
+     - +168.5
+   * - ss, 1.08 V, -40 °C
+     - 71.4
+     - 46.7
+     - 47.7
+     - +8.6
+     - +107.3
+     - +101.7
+   * - ff, 1.08 V, 125 °C
+     - 67.1
+     - 34.4
+     - 34.7
+     - +43.8
+     - +124.3
+     - +122.6
+
+The rows ``cm_balanced`` (the common mode within 15 mV of ``vcm`` with
+balanced outputs), ``gain_swing_high`` and ``gain_swing_low`` (60 dB) and
+``cm_swing_high`` and ``cm_swing_low`` (15 mV) hold the bench at the three
+corners. The ``_crossings`` copies run at -40 °C and 125 °C and at 1.08 V and
+1.32 V at every corner, the same grid as the core's. None of these is met. With
+balanced outputs the block's common mode sits 31 to 36 mV above ``vcm`` at the
+corners, and with the outputs 0.4 V apart it rises 102 to 170 mV above it in
+every case, while the gain falls to 34.4 to 58.1 dB. The core alone reads -80
+to +142 mV and 29.1 to 69.0 dB in the same cases. At ss_1v08_125c the core's
+common mode falls 41 mV below ``vcm`` at the range's ends while the block's
+rises 111 mV above it. The two benches differ only in where the bias lines come
+from, so once the CMFB leaves its linear range the bias generator's currents,
+and not the output stage alone, decide where the common mode goes. The core
+redesign must therefore be judged on the top cell, and these rows do so.
+
+Two second readings hold the bench to the others in every ``make test``.
+``easystart-sizer agreement`` reads the sign-off run at tt and fails when the
+balanced gain of ``swing`` lies more than 0.5 dB from ``gain_db`` of ``ac``, the
+same circuit, or its common mode more than 10 mV from ``out_cm_v`` of the
+``integrator`` bench. At ac35d4c they agreed within 4e-5 dB and 0.75 mV.
+``tests/test_compare.py`` holds a case just past each tolerance, in both
+directions, and fails on a missing log, a missing figure and a garbled one.
+
+Settling under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``settle`` row of the specification runs at the corners only. The project
+row ``settle_mismatch`` holds ``settle_ns`` to the same 100 ns over the 20
+mismatch samples that ``i_active_mismatch`` already runs, so it adds no run.
+It is not met. In the sign-off run of ``make signoff`` at ac35d4c the samples
+settle in 60.3 to 125.2 ns, and six of them take longer than 100 ns.
+
+.. list-table:: Samples over 100 ns (the sign-off run of ``make signoff`` at ac35d4c, fixed seeds of ``signoff``)
+   :header-rows: 1
+
+   * - sample
+     - ``settle_ns``
+   * - 3
+     - 107.3
+   * - 5
+     - 111.1
+   * - 6
+     - 106.5
+   * - 9
+     - 111.4
+   * - 14
+     - 125.2
+   * - 20
+     - 102.2
+
+The review of main at d605055 found the same with a seed of its own, and the
+run was repeated here at ac35d4c (``signoff sim signoff/ota1.toml integrator
+--corner tt_1v20_27c --samples 20 --seed 52817``, extracted). The samples
+settle in 59.8 to 126.1 ns, five of them over 100 ns (samples 7, 13, 14, 15
+and 16 of that seed at 100.5, 126.1, 108.5, 101.3 and 109.2 ns), and the
+output common mode of the clocked run lies between 0.595 and 0.674 V, as the
+review reported.
+
+The spread is wide for a block whose corners lie within 87 to 90 ns. At the
+corners the largest part of the settling time is the railed booster's return
+at its load current (Booster current for settling). Which device's mismatch
+moves it most has not been simulated.
 
 The tail fault
 ~~~~~~~~~~~~~~
@@ -1394,7 +1517,10 @@ deck now reads its times from a 1 ns transient that starts from the ``.ic``
 values, and takes 58 CPU seconds, 6.8 CPU seconds per µs, with the same
 figures. The first form, with 1 µs held phases and the default ``reltol``,
 took 69 CPU seconds for 11.9 µs. The ``ac`` bench takes 4.1
-CPU seconds a run. The sign-off run runs ``wake`` and ``integrator`` at three
+CPU seconds a run. The ``swing`` bench, three operating points and three AC
+runs, took 5.6 CPU seconds at tt (ngspice on one core on the deck of the
+sign-off run at ac35d4c, where ``ac`` took 3.6), and the sign-off run runs it
+15 times, at the three corners and the twelve crossing cases. The sign-off run runs ``wake`` and ``integrator`` at three
 corners and 20 mismatch samples, ``ac`` at three corners and 30 samples, and
 each fault entry at the three corners.
 
@@ -1446,8 +1572,12 @@ mode. The project rows ``core_gain_swing_high`` and ``core_gain_swing_low``
 headroom margin that the sizer keeps on every output device. A copy of each
 (``_crossings``) runs at -40 °C and 125 °C and at 1.08 V and 1.32 V at every
 corner, so the slow-cold crossing (ss, 1.08 V, -40 °C) and the fast-hot one (ff,
-1.08 V, 125 °C) are rows too. None of the eight is met, and each stands pending
-as out of reach with the records of three attempts (``study/swing/``).
+1.08 V, 125 °C) are rows too. None of the eight is met. They stand on
+``signoff/pending`` as plain unmet rows with their figures. They were marked out
+of reach after the three attempts below, but none of those went through the
+sizer or the layout, and the attempts themselves name what is missing, so the
+core redesign must try that first. The top cell's own swing rows (Output range
+of the top cell) are pending in the same way.
 
 .. list-table:: ``core_swing`` on the RC-extracted core (the sign-off run of ``.ci/run`` at 5a65a00)
    :header-rows: 1
@@ -1516,12 +1646,18 @@ These attempts did not go through the sizer or the layout, and the signed-off
 core is still the one of the table above.
 
 Two stretch rows of the specification are missed. A stretch row gates
-nothing, and ``signoff/pending`` takes only the rows of its locked list, so
-they are written down here. ``gain_stretch`` (70 dB) reads
-68.1 dB at ss_1v08_125c. ``settle_fine`` (0.01%) reads 129.9 to 133.8 ns at the
-three corners against 100 ns. In a probe of step 1 at tt on the extracted
+nothing, and ``signoff help project`` says that a pending row under which
+nothing fails must be removed, so a pending row cannot name one. Each therefore
+has a binding project row on the same figure with the same limit, and
+``signoff/pending`` lists those with their best figures. ``gain_stretch_binding``
+(70 dB) reads 68.1 dB at ss_1v08_125c, and ``settle_fine_binding`` (0.01%)
+reads 129.9 to 133.8 ns at the three corners against 100 ns (the sign-off run
+of ``make signoff`` at ac35d4c). In a probe of step 1 at tt on the extracted
 netlist at 5a65a00, which also recorded the common mode, the output common
 mode rose by 104 mV during the slew and 100 ns after the step still sat
 28 mV above where it started, close to the 24 mV of the new output. Meanwhile
 the differential error stayed between 0.03% and 0.1% of the step from 70 to
 100 ns after the step.
+
+The ``settle_mismatch`` row (Settling under mismatch) and the top cell's
+``cm_balanced`` row are pending as well, each with its worst figure and case.

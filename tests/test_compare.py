@@ -175,33 +175,24 @@ def agreement(folder, figure):
     return rows[figure]
 
 
-@pytest.mark.parametrize("ac, integrator, met", [
-    (0.6419, 0.6320, True), (0.6320, 0.6419, True), (0.6421, 0.6320, False), (0.6320, 0.6421, False),
+AC_CM = ("out_cm_v, ac against integrator", "ac_cm", "integrator_cm")
+SWING_GAIN = ("gain_db, swing against ac", "swing_gain", "ac_gain")
+SWING_CM = ("out_cm_v, swing against integrator", "swing_cm", "integrator_cm")
+
+
+@pytest.mark.parametrize("pair, value, reference, met", [
+    (AC_CM, 0.6419, 0.6320, True), (AC_CM, 0.6320, 0.6419, True),
+    (AC_CM, 0.6421, 0.6320, False), (AC_CM, 0.6320, 0.6421, False),
+    (SWING_GAIN, 73.59, 73.1, True), (SWING_GAIN, 72.61, 73.1, True),
+    (SWING_GAIN, 73.61, 73.1, False), (SWING_GAIN, 72.59, 73.1, False),
+    (SWING_CM, 0.6419, 0.6320, True), (SWING_CM, 0.6221, 0.6320, True),
+    (SWING_CM, 0.6421, 0.6320, False), (SWING_CM, 0.6219, 0.6320, False),
 ])
-def test_common_modes_just_past_their_agreement(tmp_path, ac, integrator, met):
-    balanced_logs(tmp_path, ac_cm=ac, integrator_cm=integrator, swing_cm=integrator)
-    row = agreement(tmp_path, "out_cm_v, ac against integrator")
-    assert row[2:4] == (ac, integrator)
-    assert row[-1] is met
-
-
-@pytest.mark.parametrize("swing, ac, met", [
-    (73.59, 73.1, True), (72.61, 73.1, True), (73.61, 73.1, False), (72.59, 73.1, False),
-])
-def test_swing_gain_just_past_its_agreement_with_ac(tmp_path, swing, ac, met):
-    balanced_logs(tmp_path, ac_gain=ac, swing_gain=swing)
-    row = agreement(tmp_path, "gain_db, swing against ac")
-    assert row[2:4] == (swing, ac)
-    assert row[-1] is met
-
-
-@pytest.mark.parametrize("swing, integrator, met", [
-    (0.6419, 0.6320, True), (0.6221, 0.6320, True), (0.6421, 0.6320, False), (0.6219, 0.6320, False),
-])
-def test_swing_common_mode_just_past_its_agreement_with_the_integrator(tmp_path, swing, integrator, met):
-    balanced_logs(tmp_path, ac_cm=integrator, integrator_cm=integrator, swing_cm=swing)
-    row = agreement(tmp_path, "out_cm_v, swing against integrator")
-    assert row[2:4] == (swing, integrator)
+def test_agreement_just_past_its_tolerance(tmp_path, pair, value, reference, met):
+    figure, value_key, reference_key = pair
+    balanced_logs(tmp_path, **{value_key: value, reference_key: reference})
+    row = agreement(tmp_path, figure)
+    assert row[2:4] == (value, reference)
     assert row[-1] is met
 
 
