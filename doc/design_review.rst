@@ -87,8 +87,9 @@ covers a fault is not built yet, the table names that part.
        RC-extracted netlist: about 3.0 CPU seconds per µs at 1 ns steps.
        ``wake`` on the extracted top cell with steps of up to 20 ns: 0.96 CPU
        seconds per µs at the first sizes. ``integrator``: 6.8 CPU seconds
-       per µs at steps of up to 2 ns, and ``ac`` 4.1 CPU seconds a run
-       (design notes of ota1).
+       per µs at steps of up to 2 ns, ``ac`` 4.1 CPU seconds a run, and
+       ``swing`` 103 CPU seconds for its 15 runs (design notes of ota1).
+       ``.ci/run`` on two cores took 1640 s at 325642e.
    * - DR7
      - medium
      - With a switched-capacitor CMFB, ``.op`` puts the outputs near ``vdd`` and

@@ -1428,9 +1428,10 @@ corners, and with the outputs 0.4 V apart it rises 102 to 170 mV above it in
 every case, while the gain falls to 34.4 to 58.1 dB. The core alone reads -80
 to +142 mV and 29.1 to 69.0 dB in the same cases. At ss_1v08_125c the core's
 common mode falls 41 mV below ``vcm`` at the range's ends while the block's
-rises 111 mV above it. The two benches differ only in where the bias lines come
-from, so once the CMFB leaves its linear range the bias generator's currents,
-and not the output stage alone, decide where the common mode goes. The core
+rises 111 mV above it. Apart from the wiring between the cells and the ``ac``
+load's 1 mΩ series resistors, the two benches differ only in where the bias
+lines come from, so once the CMFB leaves its linear range the bias generator's
+currents, and not the output stage alone, decide where the common mode goes. The core
 redesign must therefore be judged on the top cell, and these rows do so.
 
 Two second readings hold the bench to the others in every ``make test``.
@@ -1524,41 +1525,59 @@ sign-off run at ac35d4c, where ``ac`` took 3.6), and the sign-off run runs it
 corners and 20 mismatch samples, ``ac`` at three corners and 30 samples, and
 each fault entry at the three corners.
 
-.. list-table:: Stages of ``.ci/run`` at e9e839e on a clean clone pinned to two cores (``taskset -c 0,1``)
+.. list-table:: Stages of ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``), before and after the ``swing`` bench
    :header-rows: 1
 
    * - stage
-     - time (s)
+     - e9e839e (s)
+     - 325642e (s)
    * - apt and Python packages
      - 24
+     - 17
    * - gm/ID tables
      - 108
+     - 96
    * - unit tests
      - 63
+     - 52
    * - documents
+     - 0
      - 0
    * - sizes and views into ``build/gen``
      - 15
+     - 13
    * - ``make compare``
      - 2
+     - 1
    * - Magic layout and extra GDS layers
      - 10
+     - 9
    * - ``signoff run``: DRC, LVS, extraction and ``rebuilt``
      - 19
+     - 21
    * - ``signoff run``: the rows at three corners and mismatch
-     - 1372
+     - 1,372
+     - 1,216
    * - ``signoff run``: four fault entries
      - 242
+     - 235
    * - ``easystart-sizer agreement``
      - 0
+     - 0
    * - whole run
-     - 1837
+     - 1,837
+     - 1,640
 
-The whole run took 1837 s, 30.6 minutes, within the 40 minutes that the
-project allows on two cores. At 5a65a00, with the integrator's first form, it took 1773 s,
-with 1277 s for the rows and 263 s for the fault entries. Before the top cell's
-``ac`` and ``integrator`` benches the whole run took 622 s (``.ci/run`` on a
-clean clone at 8ded4c5, 2026-12-23).
+At 325642e, with the ``swing`` bench and its 15 runs, the whole run took
+1640 s, 27.3 minutes, within the 40 minutes that the project allows on two
+cores. The ``swing`` runs of that sign-off run took 103 CPU seconds in all when
+rerun one after another on one core, about 52 s on two cores, yet the rows
+stage took 156 s less than at e9e839e, so the stage times of two runs on this
+machine can differ by more than a new bench costs. At e9e839e the whole run took
+1837 s, and at 5a65a00, with the integrator's first form, 1773 s, with 1277 s
+for the rows and 263 s for the fault entries. Before the top cell's ``ac`` and
+``integrator`` benches the whole run took 622 s (``.ci/run`` on a clean clone
+at 8ded4c5, 2026-12-23).
 
 Open items
 ----------

@@ -1,4 +1,5 @@
 import copy
+import re
 from pathlib import Path
 
 import pytest
@@ -144,3 +145,21 @@ def test_capacitor_edges_pass(design):
     edge["bias_gen"]["cpbias"]["w"] = 30
     edge["bias_gen"]["cpbias"]["l"] = 2
     render.render_cell(edge, "bias_gen")
+
+
+def test_swing_bench_is_the_ac_circuit_held_at_the_range_ends(design):
+    ac = render.render_top_bench("ac", "sizes/ota1.toml", design)
+    swing = render.render_top_bench("swing", "sizes/ota1.toml", design)
+    circuit = ac.splitlines()[2:ac.splitlines().index(".control")]
+    assert swing.splitlines()[2:swing.splitlines().index(".control")] == circuit
+
+    span = 2 * design["range_ends"]["ota1_core"]["range_v"]
+    held = re.findall(r"^\s*alter vod dc = (\S+)$", swing, flags=re.MULTILINE)
+    assert [float(value) for value in held] == [span, -span]
+    printed = re.findall(r'^\s*echo "(\w+)_\{\$side\}_(\w+) = ', swing, flags=re.MULTILINE)
+    assert {"gain", "cm_shift", "out_cm"} <= {name for name, _ in printed}
+
+
+def test_swing_bench_without_a_sizes_file_fails():
+    with pytest.raises(render.DesignError, match=r"the swing bench needs the sizes file"):
+        render.render_top_bench("swing", "nowhere")
