@@ -163,3 +163,17 @@ def test_swing_bench_is_the_ac_circuit_held_at_the_range_ends(design):
 def test_swing_bench_without_a_sizes_file_fails():
     with pytest.raises(render.DesignError, match=r"the swing bench needs the sizes file"):
         render.render_top_bench("swing", "nowhere")
+
+
+def test_core_swing_bench_holds_the_same_range_ends(design):
+    text = render.render_bench("core_swing", design, "ota1_core", "sizes/ota1.toml")
+    span = 2 * design["range_ends"]["ota1_core"]["range_v"]
+    held = re.findall(r"^\s*alter vod dc = (\S+)$", text, flags=re.MULTILINE)
+    assert [float(value) for value in held] == [span, -span]
+
+
+def test_core_swing_bench_without_an_output_range_fails(design):
+    broken = copy.deepcopy(design)
+    del broken["range_ends"]["ota1_core"]["range_v"]
+    with pytest.raises(render.DesignError, match=r"no output range of 'ota1_core' for the core_swing bench"):
+        render.render_bench("core_swing", broken, "ota1_core", "sizes/ota1.toml")

@@ -235,6 +235,8 @@ def render_bench(name, design, cell, source="design file"):
     if bias is None:
         raise DesignError(f"{cell}: no bias lines for its benches in {source}")
     output_range = design.get("range_ends", {}).get(cell, {}).get("range_v")
+    if output_range is None and name == "core_swing":
+        raise DesignError(f"{source}: no output range of {cell!r} for the core_swing bench")
     return template.render(header=header(source), active=active, mirrors=mirrors, bias=bias, output_range=output_range)
 
 
