@@ -12,7 +12,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias study-modulator study-swing clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias study-modulator study-swing study-cmfb clean
 
 all: views layout signoff
 
@@ -79,7 +79,7 @@ CORNERS := tt:1.2:27 ss:1.08:125 ff:1.32:-40
 BIAS_CASES := tt:typ:1.2:27 tt:typ:1.2:-40 tt:typ:1.2:125 ss:wcs:1.08:125 ff:bcs:1.32:-40 \
     ss:bcs:1.08:125 ff:bcs:1.08:125 ss:wcs:1.08:-40 ff:wcs:1.08:-40
 
-study: study-fingers study-bias study-modulator study-swing
+study: study-fingers study-bias study-modulator study-swing study-cmfb
 
 study-fingers:
 	@mkdir -p build/study
@@ -123,6 +123,18 @@ study-swing:
 	    set -- --at temp=-40,125; for size in $$(echo $$sizes | tr , ' '); do set -- "$$@" --at $$size; done; \
 	    echo "== $$name"; signoff sim study/swing/$$netlist.toml swing --schematic --corner ss_1v08_125c "$$@" || exit 1; \
 	done
+
+# attempt 4 of the output-range study on the schematic (study/cmfb/attempt_4.txt); one bench at a time, since
+# each signoff sim of the same configuration and bench writes one run folder
+CMFB_GRID := --at temp=-40,125 --at vdd=1.08,1.32
+
+study-cmfb:
+	signoff sim study/cmfb/ota1.toml core_swing --schematic $(CMFB_GRID)
+	signoff sim study/cmfb/ota1.toml swing --schematic
+	signoff sim study/cmfb/ota1.toml swing --schematic $(CMFB_GRID)
+	signoff sim study/cmfb/ota1.toml ac --schematic
+	signoff sim study/cmfb/ota1.toml integrator --schematic
+	signoff sim study/cmfb/ota1.toml wake --schematic
 
 clean:
 	rm -rf build

@@ -1664,6 +1664,28 @@ between an output and ``vcm`` and whose steering covers the temperature range.
 These attempts did not go through the sizer or the layout, and the signed-off
 core is still the one of the table above.
 
+A fourth attempt (``make study-cmfb``, recorded in
+``study/cmfb/attempt_4.txt``) tried that CMFB on the schematic of the whole
+block, with its own bias generator. It keeps the common-gate boosters and
+steers every PMOS source from the CMFB, with no fixed share. The CMFB pair sees
+``outp``, ``outn`` and ``vcm`` lifted about 0.12 V by a ``pbias`` current
+through a poly resistor, so the low output stays high enough for an NMOS gate at
+ss, 1.08 V and -40 °C. Its mirror load makes its output a high-impedance node,
+compensated by a capacitor and a nulling resistor to each output. The study's
+``bias_gen`` draws the ``pcas`` diode 7.2 µm wide. In its last variant
+(``signoff sim study/cmfb/ota1.toml`` on the schematic, 2026-12-23 at 3b8719e),
+the gain with the outputs 0.4 V apart is at least 61.7 dB at every corner and
+crossing. The balanced common mode sits +1.6 to +2.3 mV from ``vcm``, ``ft`` is
+35.1 MHz at ss_1v08_125c, and the ``wake`` row is met. Two things are still
+missed. At the low end of the range, cold, the common mode falls 15 to 25 mV
+under ``vcm`` (3 of the top cell's 12 crossing cases and 5 of the core's). And
+``settle_ns`` reads 86.6 to 119.1 ns at the corners and up to 141.9 ns under
+mismatch, since the high-gain common-mode loop settles in hundreds of
+nanoseconds. The variants before it show the trade: with the full CMFB tail the
+common mode held -8.6 mV, but the loop oscillated under the integrator's load,
+and larger compensation capacitors cost ``ft``. This attempt did not go through
+the sizer or the layout either.
+
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
 nothing fails must be removed, so a pending row cannot name one. Each therefore
