@@ -1,5 +1,5 @@
 * core_swing for the output-range study, attempt 4: benches/core_swing.sp with the pcas diode 6 um wide, as the study's bias_gen draws it
-* copied from the generated bench by hand; the study core needs the wider pcas diode (study/cmfb/attempt_4.txt)
+* written from the generated bench, with only the pcas diode changed; the study core needs the wider diode (study/cmfb/attempt_4.txt)
 .param vcmi = 0.3
 .param ibn = 1.75u
 .param ibp = 0.75u

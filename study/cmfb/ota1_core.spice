@@ -1,7 +1,7 @@
 * ota1_core, attempt 4 of the output-range study: common-gate boosters, every PMOS source steered by a high-gain CMFB
 * whose pair sees the outputs and vcm lifted by a pbias current through a poly resistor (make study-cmfb, schematic only).
-* Drawn by hand from netlist/ota1_core.spice; not sized by easystart-sizer and not laid out. The sizes are those of the
-* last variant of the attempt (6 in study/cmfb/attempt_4.txt); the earlier variants differ as that file lists.
+* Written from netlist/ota1_core.spice for this study; not sized by easystart-sizer and not laid out. The sizes are those of the
+* last variant of the attempt (variant 5 in study/cmfb/attempt_4.txt); the earlier variants differ as that file lists.
 .subckt ota1_core vdd vss en inp inn outp outn vcm nbias pbias pcas
 xmpinv enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmninv1 enb en inv1 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
