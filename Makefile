@@ -124,11 +124,22 @@ study-swing:
 	    echo "== $$name"; signoff sim study/swing/$$netlist.toml swing --schematic --corner ss_1v08_125c "$$@" || exit 1; \
 	done
 
-# attempt 4 of the output-range study on the schematic (study/cmfb/attempt_4.txt); one bench at a time, since
-# each signoff sim of the same configuration and bench writes one run folder
+# attempt 4 of the output-range study on the schematic (study/cmfb/attempt_4.txt). Its bias_gen and core_swing are the
+# committed ones with the pcas diode widened, written into build/ here; each must differ from its source in one line.
+# One bench at a time, since each signoff sim of the same configuration and bench writes one run folder.
+CMFB_BUILD := build/study/cmfb
 CMFB_GRID := --at temp=-40,125 --at vdd=1.08,1.32
+# one_line_changed(source, copy): fails unless the copy differs from the source in exactly one line
+one_line_changed = test "$$(diff $(1) $(2) | grep -c '^>')" = 1 || { echo "study-cmfb: $(2) does not differ from $(1) in one line"; exit 1; }
 
 study-cmfb:
+	@mkdir -p $(CMFB_BUILD)
+	sed 's/^xmppc pcas pcas vddb vdd sg13_lv_pmos w=1.2u /xmppc pcas pcas vddb vdd sg13_lv_pmos w=7.2u /' \
+	    netlist/bias_gen.spice > $(CMFB_BUILD)/bias_gen.spice
+	@$(call one_line_changed,netlist/bias_gen.spice,$(CMFB_BUILD)/bias_gen.spice)
+	sed 's/^xdc pcas pcas vddb vddb sg13_lv_pmos w=1u /xdc pcas pcas vddb vddb sg13_lv_pmos w=6u /' \
+	    benches/core_swing.sp > $(CMFB_BUILD)/core_swing.sp
+	@$(call one_line_changed,benches/core_swing.sp,$(CMFB_BUILD)/core_swing.sp)
 	signoff sim study/cmfb/ota1.toml core_swing --schematic $(CMFB_GRID)
 	signoff sim study/cmfb/ota1.toml swing --schematic
 	signoff sim study/cmfb/ota1.toml swing --schematic $(CMFB_GRID)
