@@ -12,7 +12,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias study-modulator study-swing study-cmfb clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 clean
 
 all: views layout signoff
 
@@ -146,6 +146,26 @@ study-cmfb:
 	signoff sim study/cmfb/ota1.toml ac --schematic
 	signoff sim study/cmfb/ota1.toml integrator --schematic
 	signoff sim study/cmfb/ota1.toml wake --schematic
+
+# Attempt 5 (study/cmfb/attempt_5.txt): study/cmfb/design_5.toml through the sizer, the views and the layout into
+# build/study/cmfb5, then the layout checks and every bench of signoff/ota1.toml on its extraction. It takes about
+# half an hour on eight cores, mostly the integrator bench on the extracted core.
+CMFB5 := build/study/cmfb5
+
+study-cmfb5:
+	@rm -rf $(CMFB5) && mkdir -p $(CMFB5)/design $(CMFB5)/build/gds
+	cp study/cmfb/design_5.toml $(CMFB5)/design/ota1.toml
+	easystart-sizer size $(CMFB5)/design/ota1.toml --limits signoff/ota1.limits.toml --out $(CMFB5)
+	easystart-sizer views $(CMFB5)/sizes/ota1.toml --out $(CMFB5) > /dev/null
+	for cell in $(CELLS); do \
+	    mkdir -p $(CMFB5)/build/mag/$$cell && \
+	    (cd $(CMFB5)/build/mag/$$cell && CELL=$$cell ROOT=$(ROOT)/$(CMFB5) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        $(ROOT)/mk/gds.tcl > ../$$cell.log 2>&1) && grep "magic drc" $(CMFB5)/build/mag/$$cell.log && \
+	    klayout -b -r mk/extblock.py -rd gds=$(CMFB5)/build/gds/$$cell.gds || exit 1; \
+	done
+	sed -e '1i name = "ota1_cmfb5"' -e 's#"build/gds/#"$(CMFB5)/build/gds/#' -e 's#"netlist/#"$(CMFB5)/netlist/#' \
+	    -e 's#"benches/#"$(CMFB5)/benches/#' signoff/ota1.toml > $(CMFB5)/ota1.toml
+	signoff run $(CMFB5)/ota1.toml --only drc,lvs,pex,spec
 
 clean:
 	rm -rf build

@@ -287,3 +287,26 @@ R8). Each now has a row, and every row that is not met stands on
      - The rows no longer carry ``out_of_reach``. They stand on
        ``signoff/pending`` as unmet rows with their figures until the core
        redesign has tried that CMFB through the sizer and the layout.
+   * - 5
+     - At ss, 1.08 V and -40 °C each NMOS booster held its folding node at
+       its own ``vgs``, so the low output's cascode had no ``vds`` at the
+       range's ends, and no check of the sizer saw it.
+     - The sizer solves both range ends at both headroom corners and, with
+       ``range_check = "stop"``, stops on a device under the margin there.
+       ``tests/test_sizing.py`` holds a case just past the margin and both
+       ends in both orders. The signed-off core still runs with ``"report"``
+       and lists its shortfalls. Attempt 5 (``make study-cmfb5``,
+       ``study/cmfb/attempt_5.txt``) passes with ``"stop"``, and on its
+       schematic the crossing grid of ``core_swing`` reads 61.3 dB and
+       -4.8 to +0.6 mV at worst.
+   * - 6
+     - With all the PMOS current steered, the cascodes' share is a small
+       difference of the sinks' and the pair's currents, and a bias generator
+       a few percent off left some mismatch samples with almost none, so the
+       common mode ran to 0.41 V and steps took up to 330 ns.
+     - Attempt 5 gives each cascode about a quarter of the sink's current:
+       ``settle_mismatch`` reads 63.7 to 88.1 ns and the common mode 0.593 to
+       0.615 V over 20 samples on the schematic. On its extraction the
+       common-mode loop rings after the clock edges and the row reads up to
+       600 ns, so the signed-off core keeps the row pending
+       (``signoff/pending``).

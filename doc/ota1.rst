@@ -1686,6 +1686,37 @@ common mode held -8.6 mV, but the loop oscillated under the integrator's load,
 and larger compensation capacitors cost ``ft``. This attempt did not go through
 the sizer or the layout either.
 
+A fifth attempt (``make study-cmfb5``, recorded in
+``study/cmfb/attempt_5.txt``) is the first through the sizer and the layout.
+Its design file, ``study/cmfb/design_5.toml``, states the topology of attempt 4
+as ``booster = "common_gate"`` and ``cmfb = "shifted_mirror"``, and the sizer
+solves it with a model of its own (``src/easystart_sizer/common_gate.py``). Three
+changes came out of the sizer's range check. A resistor over the ``vbg`` diode
+sets the folding nodes, and the diode runs at the boosters' gm/ID and length, so
+both ``vgs`` track and the folding nodes sit at 0.15 V at -40 °C and 0.17 V at
+125 °C (ss, 1.08 V). The ``nbias`` line is two fingers wide, which lowers the
+sinks' ``vdsat``. And the sinks carry 21 µA against the tail's 22 µA, so that
+each cascode keeps about a quarter of the sink's current and a bias generator a
+few percent off still leaves it enough. The sizer then finds every device
+within 15 mV at both ends of the range at both headroom corners, with
+``range_check = "stop"``, and ``make compare`` on its views holds every figure
+within its tolerance, including the range ends' gain and common mode against
+``core_swing``.
+
+On the schematic of the whole block (``signoff sim`` on 2026-12-23) this core
+meets every binding row of the specification and every project row, the swing
+rows included: the gain with the outputs 0.4 V apart is at least 60.2 dB over
+the top cell's crossing grid, the common mode stays within -4.3 to +1.7 mV,
+``settle_ns`` reads 91.2 ns at ss_1v08_125c and at most 88.1 ns over 20
+mismatch samples. Its layout is clean in DRC, LVS and extraction. On the
+extracted block it is not: the first clock edges of the integrator bench kick
+the common mode to 1.12 V, and the common-mode loop rings for about 400 ns
+before it settles, so ``settle_ns`` reads 204.8 to 549.7 ns at the corners,
+``ft`` falls to 30.5 MHz at ss_1v08_125c and the wake takes 2.30 µs. It would
+turn met rows into misses, so the signed-off core is still the one described
+above. The study names the next step, a common-mode loop that recovers within
+a few tens of nanoseconds.
+
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
 nothing fails must be removed, so a pending row cannot name one. Each therefore

@@ -233,3 +233,51 @@ def test_agreement_command_fails_on_a_miss(tmp_path, capsys):
     assert "1 of 3 figures" in captured.err
     balanced_logs(tmp_path)
     assert cli.main(["agreement", str(tmp_path)]) == 0
+
+
+# range ends against core_swing: side 1 holds outp low, side 2 high
+SWING_ENDS = {
+    "outp_high": {"out_cm_v": 0.543, "gain_db": 62.0, "cm_shift_mv": 2.7, "margins_mv": {"mpcmp": 30.0}},
+    "outp_low": {"out_cm_v": 0.543, "gain_db": 61.0, "cm_shift_mv": 2.7, "margins_mv": {"mpcmn": 30.0}},
+}
+SWING_PRINTED = {
+    "out_diff_1_v": -0.4, "gain_1_db": 61.0, "cm_shift_1_mv": 0.6,
+    "out_diff_2_v": 0.4, "gain_2_db": 62.0, "cm_shift_2_mv": 0.6,
+}
+
+
+@pytest.mark.parametrize("gain, met", [(58.99, False), (59.01, True)])
+def test_range_end_gain_against_core_swing_just_past_its_limit(gain, met):
+    result = compare.swing_rows("ss_1v08_125c", SWING_ENDS, dict(SWING_PRINTED, gain_2_db=gain))
+    row = next(row for row in result if row[1] == "range end outp_high gain_db")
+    assert row[2:4] == (62.0, gain) and row[-1] is met
+    assert all(row[-1] for row in result if row[1] != "range end outp_high gain_db")
+
+
+@pytest.mark.parametrize("shift, met", [(-7.31, False), (-7.29, True)])
+def test_range_end_common_mode_against_core_swing_just_past_its_limit(shift, met):
+    result = compare.swing_rows("ss_1v08_125c", SWING_ENDS, dict(SWING_PRINTED, cm_shift_1_mv=shift))
+    row = next(row for row in result if row[1] == "range end outp_low cm_shift_mv")
+    assert row[-1] is met
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"out_diff_1_v": 0.4}, r"side 1 holds outp - outn at 0\.4 V, not at outp_low"),
+    ({"gain_2_db": None}, r"core_swing printed no gain_2_db"),
+    ({"out_diff_2_v": None}, r"core_swing printed no out_diff_2_v"),
+])
+def test_core_swing_sides_that_do_not_match_fail(change, message):
+    printed = {key: value for key, value in dict(SWING_PRINTED, **change).items() if value is not None}
+    with pytest.raises(compare.CompareError, match=message):
+        compare.swing_rows("ss_1v08_125c", SWING_ENDS, printed)
+
+
+def test_swing_corner_is_the_first_with_both_ends_solved():
+    ends = {"ss_1v08_m40c": {"outp_high": SWING_ENDS["outp_high"], "outp_low": OFF_END}, "ss_1v08_125c": SWING_ENDS}
+    assert compare.swing_corner(ends, ["ss_1v08_m40c", "ss_1v08_125c"]) == "ss_1v08_125c"
+
+
+def test_range_ends_that_never_solve_give_no_swing_rows():
+    ends = {"ss_1v08_m40c": {"outp_high": OFF_END, "outp_low": OFF_END}}
+    assert compare.swing_corner(ends, ["ss_1v08_m40c"]) is None
+    assert compare.swing_end_rows(ends, ["ss_1v08_m40c"], load_spec(LIMITS)) == []

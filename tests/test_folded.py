@@ -9,15 +9,16 @@ from easystart_sizer.lookup import Lookup
 from easystart_sizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
+CASE = Path(__file__).parent / "cases" / "ota1_nmos_booster.toml"
 
 
 @pytest.fixture(scope="module")
 def circuit(design_tables):
-    design = render.load_design(ROOT / "design" / "ota1.toml")
+    design = render.load_design(CASE)
     choices = sizing.CellChoices("ota1_core", design["ota1_core"])
     sizer = sizing.Sizer(Lookup(design_tables), load_spec(ROOT / "signoff" / "ota1.limits.toml"), choices)
-    fingers = render.load_design(ROOT / "sizes" / "ota1.toml")["ota1_core"]
-    return sizer.model({name: fingers[name]["nf"] for name in choices.owners}), sizer
+    fingers, _, _ = sizer.size()
+    return sizer.model(fingers), sizer
 
 
 def test_missing_size_is_named(circuit):

@@ -90,12 +90,25 @@ def test_garbled_toml_fails(tmp_path):
 
 def test_netlist_devices_read_back(design):
     text = render.render_cell(design, "ota1_core")
+    entries = design["ota1_core"]
     devices = {device["name"]: device for device in render.netlist_devices(text)}
-    assert set(devices) == set(design["ota1_core"])
+    assert set(devices) == {name for name, entry in entries.items() if entry["model"] in render.MODELS}
+    for name, device in devices.items():
+        assert (device["w"], device["l"], device["nf"]) == (entries[name]["w"], entries[name]["l"], entries[name]["nf"])
     tail = devices["mptail"]
-    assert (tail["w"], tail["l"], tail["nf"]) == (2.0, 1.0, 25)
+    assert (tail["w"], tail["l"]) == (2.0, 1.0)
     assert (tail["d"], tail["g"], tail["s"], tail["b"]) == ("tail", "pbias", "vddi", "vdd")
     assert render.subckt_ports(text, "ota1_core")[:2] == ["vdd", "vss"]
+
+    # resistors come back as their segments
+    expected = []
+    for name, entry in entries.items():
+        if entry["model"] == "rppd":
+            expected += [(f"{name}{index}", entry["w"], entry["l"]) for index in range(entry["segments"])]
+        elif entry["model"] == "cap_cmim":
+            expected.append((name, entry["w"], entry["l"]))
+    passives = render.netlist_passives(text)
+    assert sorted((item["name"], item["w"], item["l"]) for item in passives) == sorted(expected)
 
 
 
@@ -177,3 +190,13 @@ def test_core_swing_bench_without_an_output_range_fails(design):
     del broken["range_ends"]["ota1_core"]["range_v"]
     with pytest.raises(render.DesignError, match=r"no output range of 'ota1_core' for the core_swing bench"):
         render.render_bench("core_swing", broken, "ota1_core", "sizes/ota1.toml")
+
+
+@pytest.mark.parametrize("width, fingers", [(1, 1), (2, 1), (4, 2), (5, 2)])
+def test_bench_draws_a_wide_line_diode_in_table_fingers(design, width, fingers):
+    sized = copy.deepcopy(design)
+    lines = sized["bias"]["ota1_core"]
+    lines["nbias"]["w"] = lines["pcas"]["w"] = width
+    text = render.render_bench("core_swing", sized, "ota1_core", "sizes/ota1.toml")
+    assert re.search(rf"^xdn nbias nbias vss vss sg13_lv_nmos w={width}u l=\S+ ng={fingers}$", text, flags=re.MULTILINE)
+    assert re.search(rf"^xdc pcas pcas vddb vddb sg13_lv_pmos w={width}u l=\S+ ng={fingers}$", text, flags=re.MULTILINE)

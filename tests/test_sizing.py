@@ -261,3 +261,109 @@ def test_committed_design_holds_no_fingers(design):
     core = copy.deepcopy(design["ota1_core"])
     assert all("nf" not in group for group in core["groups"].values())
     assert all("nf" not in device for device in core["fixed"].values())
+
+
+# range_check: "stop" turns a range end under the margin into an error, "report" lists it
+RANGE_END_SHORT = {"ss_1v08_125c/outp_high": {"out_cm_v": 0.55, "margins": {"mpcmp": 0.0149, "mptail": 0.2}}}
+
+
+def test_range_end_just_past_the_margin_stops_under_stop():
+    with pytest.raises(
+        sizing.SizingError, match=r"range end ss_1v08_125c/outp_high: mpcmp has vds - vdsat of 14\.9 mV, under the 15 mV"
+    ):
+        sizing.judge_range(RANGE_END_SHORT, 0.015, "stop")
+
+
+def test_range_end_just_past_the_margin_is_reported_under_report():
+    assert sizing.judge_range(RANGE_END_SHORT, 0.015, "report") == {"ss_1v08_125c/outp_high": [("mpcmp", 0.0149)]}
+
+
+def test_range_end_just_inside_the_margin_passes_under_stop():
+    inside = {"ss_1v08_125c/outp_high": {"out_cm_v": 0.55, "margins": {"mpcmp": 0.0151}}}
+    assert sizing.judge_range(inside, 0.015, "stop") == {}
+
+
+def test_range_end_without_an_operating_point_stops_under_stop():
+    error = folded.SolveError("ota1_core.mncmob at ss_1v08_m40c: vgs below the gm/ID peak", off="mncmob")
+    cases = {"ss_1v08_m40c/outp_high": error, "ss_1v08_m40c/outp_low": {"out_cm_v": 0.54, "margins": {"mpcmp": 0.1}}}
+    with pytest.raises(sizing.SizingError, match=r"range end ss_1v08_m40c/outp_high: no operating point, mncmob off"):
+        sizing.judge_range(cases, 0.015, "stop")
+    assert list(sizing.judge_range(cases, 0.015, "report")) == ["ss_1v08_m40c/outp_high"]
+
+
+@pytest.mark.parametrize("high, low", [(-0.044, 0.005), (0.005, -0.044)])
+def test_high_and_low_range_ends_pick_the_same_worst_in_either_order(high, low):
+    cases = {
+        "ss_1v08_125c/outp_high": {"out_cm_v": 0.55, "margins": {"mncmtob": high, "mptail": 0.2}},
+        "ss_1v08_125c/outp_low": {"out_cm_v": 0.55, "margins": {"mncmtoa": low, "mptail": 0.2}},
+    }
+    case, device = ("outp_high", "mncmtob") if high < low else ("outp_low", "mncmtoa")
+    with pytest.raises(sizing.SizingError, match=rf"range end ss_1v08_125c/{case}: {device} has vds - vdsat of -44\.0 mV"):
+        sizing.judge_range(cases, 0.015, "stop")
+    reversed_cases = dict(reversed(list(cases.items())))
+    with pytest.raises(sizing.SizingError, match=rf"range end ss_1v08_125c/{case}: {device} has vds - vdsat of -44\.0 mV"):
+        sizing.judge_range(reversed_cases, 0.015, "stop")
+
+
+# booster and CMFB kinds, and the groups that they need
+COMMON_GATE = Path(__file__).parent / "cases" / "ota1_common_gate.toml"
+
+
+@pytest.fixture
+def common_gate_core():
+    return render.load_design(COMMON_GATE)["ota1_core"]
+
+
+def test_common_gate_case_is_accepted(common_gate_core):
+    choices = sizing.CellChoices("ota1_core", common_gate_core)
+    assert (choices.booster, choices.cmfb, choices.range_check) == ("common_gate", "shifted_mirror", "stop")
+    assert choices.common_gate
+
+
+@pytest.mark.parametrize("field", ["booster", "cmfb", "range_check"])
+def test_missing_kind_names_the_field(common_gate_core, design, field):
+    for entry in (common_gate_core, design["ota1_core"]):
+        broken = copy.deepcopy(entry)
+        del broken[field]
+        with pytest.raises(sizing.SizingError, match=rf"ota1_core: missing field {field}$"):
+            sizing.CellChoices("ota1_core", broken)
+
+
+@pytest.mark.parametrize("field, value", [("booster", "pmos_follower"), ("cmfb", "resistive"), ("range_check", "warn")])
+def test_unknown_kind_names_it(common_gate_core, field, value):
+    broken = dict(common_gate_core, **{field: value})
+    with pytest.raises(sizing.SizingError, match=rf"ota1_core\.{field}: unknown kind '{value}'"):
+        sizing.CellChoices("ota1_core", broken)
+
+
+def test_unmodelled_pair_of_kinds_names_both(common_gate_core):
+    with pytest.raises(sizing.SizingError, match=r"no model solves booster 'common_gate' with cmfb 'diode'"):
+        sizing.CellChoices("ota1_core", dict(common_gate_core, cmfb="diode"))
+
+
+@pytest.mark.parametrize("group, kind", [("booster_mirror", "booster 'common_gate'"), ("vbg_diode", "booster 'common_gate'"),
+                                         ("shift", "cmfb 'shifted_mirror'")])
+def test_group_that_the_kind_needs_is_named(common_gate_core, group, kind):
+    broken = copy.deepcopy(common_gate_core)
+    del broken["groups"][group]
+    with pytest.raises(sizing.SizingError, match=rf"{kind} needs group {group} "):
+        sizing.CellChoices("ota1_core", broken)
+
+
+def test_fixed_devices_that_the_kind_needs_are_named(common_gate_core):
+    broken = copy.deepcopy(common_gate_core)
+    del broken["fixed"]["mnbsp"]
+    with pytest.raises(sizing.SizingError, match=r"needs group booster_sink \(mnbsn, mnbsp\), and mnbsp is neither sized"):
+        sizing.CellChoices("ota1_core", broken)
+
+
+NMOS_BOOSTER = Path(__file__).parent / "cases" / "ota1_nmos_booster.toml"
+
+
+def test_nmos_booster_needs_its_fixed_sources():
+    broken = copy.deepcopy(render.load_design(NMOS_BOOSTER)["ota1_core"])
+    sizing.CellChoices("ota1_core", broken)
+    del broken["groups"]["source"]
+    broken["groups"]["steered"]["current_ua"] = "cascode"
+    with pytest.raises(sizing.SizingError, match=r"booster 'nmos' needs group source"):
+        sizing.CellChoices("ota1_core", broken)

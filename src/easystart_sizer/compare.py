@@ -26,6 +26,9 @@ TOLERANCES = {
     "fold_v": ("difference", 0.015),
 }
 MARGIN_TOLERANCE_MV = 20.0
+# core_swing's sides: 1 holds outp below outn, 2 above, each at the range's ends
+SWING_SIDES = {"outp_low": "1", "outp_high": "2"}
+SWING_TOLERANCES = {"gain_db": ("difference", 3.0), "cm_shift_mv": ("difference", 10.0)}
 # a device that the sizer finds under its table's gm/ID peak must carry under this share of its designed current
 OFF_SHARE = 0.1
 
@@ -172,6 +175,63 @@ def run(sizes_path, views=".", limits=None, folder="build/compare", parallel=2, 
     if ends is not None:
         groups = sizes.get("groups", {}).get(cell)
         rows += range_end_rows(ends, [corner.name for corner in headroom], printed, sizes_path, groups)
+        rows += swing_end_rows(ends, [corner.name for corner in headroom], spec, views, folder, parallel, cell)
+    return rows
+
+
+def swing_corner(ends, corners):
+    """The first headroom corner where the sizer solved both ends of the range with their gain, or None."""
+    for corner in corners:
+        cases = ends.get(corner)
+        if isinstance(cases, dict) and all(
+            isinstance(cases.get(case), dict) and "gain_db" in cases[case] for case in SWING_SIDES
+        ):
+            return corner
+    return None
+
+
+def swing_end_rows(ends, corners, spec, views=".", folder="build/compare", parallel=2, cell="ota1_core"):
+    """Gain and common mode at both ends of the range against core_swing, at one corner where both solved.
+
+    A design whose range ends never solve has no such corner and gives no rows.
+    """
+    corner = swing_corner(ends, corners)
+    if corner is None:
+        return []
+    netlist = Path(views) / "netlist" / f"{cell}.spice"
+    try:
+        bench = Path(views) / "benches" / "core_swing.sp"
+        job = simulate.Job(f"core_swing_{corner}", bench, (netlist,), spec.corner(corner))
+        printed = simulate.run_benches([job], folder, parallel=parallel)[0]
+    except SpecError as error:
+        raise CompareError(str(error)) from None
+    except simulate.SimulationError as error:
+        raise CompareError(str(error)) from None
+    return swing_rows(corner, ends[corner], printed)
+
+
+def swing_rows(corner, cases, simulated):
+    """Rows for the sizer's gain and common mode at each range end against core_swing's side at that end."""
+    rows = []
+    for case, side in SWING_SIDES.items():
+        predicted = cases.get(case)
+        if not isinstance(predicted, dict) or "gain_db" not in predicted or "cm_shift_mv" not in predicted:
+            raise CompareError(f"{corner}: the sizer's range end {case} has no gain or common mode")
+        held = f"out_diff_{side}_v"
+        if held not in simulated:
+            raise CompareError(f"{corner}: core_swing printed no {held}")
+        difference = number(f"{corner}: simulated {held}", simulated[held])
+        if (difference < 0) != (case == "outp_low"):
+            raise CompareError(f"{corner}: core_swing side {side} holds outp - outn at {difference:g} V, not at {case}")
+        printed = {}
+        for figure, name in (("gain_db", f"gain_{side}_db"), ("cm_shift_mv", f"cm_shift_{side}_mv")):
+            if name not in simulated:
+                raise CompareError(f"{corner}: core_swing printed no {name}")
+            printed[figure] = simulated[name]
+        rows += [
+            (corner, f"range end {case} {figure}", *rest)
+            for _, figure, *rest in compare(corner, predicted, printed, SWING_TOLERANCES)
+        ]
     return rows
 
 

@@ -66,13 +66,19 @@ class Device:
     vds: float = 0.0
     vsb: float = 0.0
     values: dict = field(default_factory=dict)
+    # drawn finger width (m); the tables hold one finger of FINGER
+    width: float = FINGER
+
+    @property
+    def scale(self):
+        return self.width / FINGER
 
     @property
     def current(self):
-        return self.values["id"] * self.nf
+        return self.values["id"] * self.nf * self.scale
 
     def total(self, name):
-        return self.values[name] * self.nf
+        return self.values[name] * self.nf * self.scale
 
     @property
     def margin(self):
@@ -86,6 +92,8 @@ class OperatingPoint:
     devices: dict
     # gate-source voltage of each line's diode
     lines: dict
+    # resistance (ohm) or capacitance (F) of each resistor and capacitor at the corner
+    passives: dict = field(default_factory=dict)
 
 
 class FoldedCascode:
@@ -104,8 +112,8 @@ class FoldedCascode:
         self.vcmi = vcmi
 
     def device(self, name):
-        model, length, fingers = self.sizes[name]
-        return Device(name, model, length, fingers)
+        model, length, fingers, *width = self.sizes[name]
+        return Device(name, model, length, fingers, width=width[0] * 1e-6 if width else FINGER)
 
     def at_vgs(self, device, corner, vgs, vds, vsb):
         device.vgs, device.vds, device.vsb = vgs, vds, vsb
@@ -116,7 +124,7 @@ class FoldedCascode:
         if current <= 0:
             raise SolveError(f"ota1_core.{device.name} at {corner.name}: its branch current is {current * 1e6:.3g} uA")
         device.vds, device.vsb = vds, vsb
-        device.values = self.query(device, corner, "at_id_w", current / device.nf / FINGER)
+        device.values = self.query(device, corner, "at_id_w", current / device.nf / device.width)
         device.vgs = device.values["vgs"]
         return device
 
@@ -313,6 +321,13 @@ class FoldedCascode:
         skip = {SINGLE["header"]} | {SIDES[side]["mos_cap"] for side in SIDES}
         return {name: device.margin for name, device in point.devices.items() if name not in skip}
 
+    def figures(self, point):
+        return predict(point)
+
+    def range_figures(self, point):
+        """What the sizes file predicts at an end of the output range, besides the margins."""
+        return {"gain_db": differential_gain(point)}
+
 
 # nodes of the differential half circuit
 FOLD, GATE, OUT, TOP, CMFB_TAIL = range(5)
@@ -333,7 +348,7 @@ def stamp(matrix, frequency, device, drain, gate, source):
             if column == GROUND:
                 continue
             key = f"c{row_name}{column_name}"
-            value = values[key] * device.nf
+            value = values[key] * device.nf * device.scale
             matrix[..., row, column] += omega * (value if row == column else -value)
 
     # channel current from drain to source: gm vgs + gmb vbs + gds vds
@@ -351,7 +366,7 @@ def stamp(matrix, frequency, device, drain, gate, source):
 def input_drive(frequency, device):
     """Current that the pair device, its gate driven by 1 V, forces out of its drain node."""
     omega = 2j * math.pi * frequency
-    return -(device.total("gm") - omega * device.values["cdg"] * device.nf)
+    return -(device.total("gm") - omega * device.values["cdg"] * device.nf * device.scale)
 
 
 def half_circuit(point, frequency, load, side="n", held_output=False):
@@ -398,12 +413,12 @@ def crossing(frequency, magnitude, level):
     return float(10 ** (x[0] + (math.log10(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
 
 
-def open_loop(point, load):
+def open_loop(point, load, half=half_circuit, out=OUT):
     """Differential gain, unity-gain frequency and phase margin into load (F a side)."""
-    matrix, drive = half_circuit(point, FREQUENCIES, load)
+    matrix, drive = half(point, FREQUENCIES, load)
     voltages = np.linalg.solve(matrix, drive[..., None])[..., 0]
     # outp - outn over inp - inn is minus the half circuit's output over its input
-    gain = -voltages[:, OUT]
+    gain = -voltages[:, out]
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * round(phase[0] / 360)
@@ -412,6 +427,20 @@ def open_loop(point, load):
         raise SolveError(f"ota1_core at {point.corner.name}: the gain does not cross 0 dB below 10 GHz")
     margin = 180 + float(np.interp(math.log10(unity), np.log10(FREQUENCIES), phase))
     return 20 * math.log10(magnitude[0]), unity, margin
+
+
+def differential_gain(point, half=half_circuit, out=OUT):
+    """Gain in dB at 1 Hz with the sides at their own operating points, as core_swing reads it.
+
+    Each side's pair is driven by half the input in antiphase, so the output difference is the mean of the two
+    half circuits' outputs.
+    """
+    frequency = FREQUENCIES[:1]
+    sides = []
+    for side in ("n", "p"):
+        matrix, drive = half(point, frequency, 0.0, side=side)
+        sides.append(np.linalg.solve(matrix, drive[..., None])[0, out, 0])
+    return 20 * math.log10(abs(sides[0] + sides[1]) / 2)
 
 
 def folding_pole(point):
@@ -464,12 +493,17 @@ def integrator_load(corner, kit=kits.KIT):
     return cl + ci * cs / (ci + cs), cl
 
 
-def predict(point, kit=kits.KIT):
-    """The figures that core_ac, core_fold and core_op print, from an operating point."""
+def predict(point, kit=kits.KIT, half=None, out=OUT, pole=None, capacitance=None):
+    """The figures that core_ac, core_fold and core_op print, from an operating point.
+
+    half, out, pole and capacitance are another topology's half circuit, output node, folding poles and output
+    capacitance, where it has its own.
+    """
+    half, pole, capacitance = half or half_circuit, pole or folding_pole, capacitance or output_capacitance
     full, light = integrator_load(point.corner, kit)
-    gain_db, unity, margin = open_loop(point, full)
-    _, unity_light, margin_light = open_loop(point, light)
-    node, path = folding_pole(point)
+    gain_db, unity, margin = open_loop(point, full, half, out)
+    _, unity_light, margin_light = open_loop(point, light, half, out)
+    node, path = pole(point)
     nodes = point.nodes
     pair = point.devices[SIDES["n"]["pair"]]
     return {
@@ -484,7 +518,7 @@ def predict(point, kit=kits.KIT):
         "out_cm_v": (nodes["outp"] + nodes["outn"]) / 2,
         "fold_v": nodes["fold"],
         "header_drop_mv": nodes["drop"] * 1e3,
-        "c_out_ff": output_capacitance(point) * 1e15,
+        "c_out_ff": capacitance(point) * 1e15,
         "gm_pair_us": pair.total("gm") * 1e6,
         "gm_id_pair": pair.values["gm_id"],
     }

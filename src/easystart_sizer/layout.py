@@ -26,6 +26,9 @@ TRACK_PITCH = 1.4
 CHANNEL_CLEAR = 1.0
 MIN_TRACK = 0.4         # a track with one via still meets the Metal3 area rule
 BRIDGE_PITCH = 0.8
+# Pads closer than the 0.21 um spacing rule leave a notch beside a narrow strap, so a strap shorter than this
+# is drawn as wide as its pads.
+SHORT_STRAP = PAD + 0.21
 
 # under this finger width the generator's contact Metal1 breaks the Metal1 area rule
 MIN_FINGER = 0.5
@@ -186,6 +189,10 @@ class Strap:
     side: str
     track: float
 
+    @property
+    def width(self):
+        return PAD if abs(self.track - self.y) < SHORT_STRAP else STRAP
+
 
 @dataclass
 class CellPlan:
@@ -209,7 +216,7 @@ class CellPlan:
         return ((self.lower, "lower"), (self.upper, "upper"))
 
     def track_xs(self, side, net):
-        xs = self.spans[(side, net)] + ([self.bridge_x[net]] if net in self.bridge_x else [])
+        xs = self.spans.get((side, net), []) + ([self.bridge_x[net]] if net in self.bridge_x else [])
         return xs + self.reach.get((side, net), [])
 
     def track_ends(self, side, net):
@@ -240,6 +247,8 @@ class CellPlan:
             xs += [device.bulk_via() + PAD / 2, device.x + device.half_width + WELL_BEYOND_GUARD]
         for channel, side in self.channels():
             for net in channel.nets:
+                if not self.track_xs(side, net):
+                    continue
                 left, right = self.track_ends(side, net)
                 xs += [left - PAD / 2, right + PAD / 2]
         for segment in self.segments:
@@ -354,6 +363,25 @@ def arrange(cell, placed, rows):
     return arranged
 
 
+def loose_nets(passives, device_nets, ports):
+    """Nets that only resistors and capacitors reach, and that need a track.
+
+    A joint of two resistor segments needs none. A lone resistor end or plate gets none either, so that its
+    strap fails on the missing track.
+    """
+    ends = Counter(net for item in passives if item["model"] in render.RESISTORS for net in (item["a"], item["b"]))
+    plates = Counter(item[key] for item in passives if item["model"] in render.CAPACITORS for key in ("top", "bottom"))
+    touches = ends + plates
+    loose = set()
+    for net, count in touches.items():
+        if net in device_nets:
+            continue
+        joint = ends[net] == 2 and count == 2
+        if net in ports or (count > 1 and not joint):
+            loose.add(net)
+    return loose
+
+
 def series_chains(cell, resistors, keep):
     """Series chains of resistor segments, each a list of (segment, first net, second net) from a free end.
 
@@ -383,9 +411,19 @@ def series_chains(cell, resistors, keep):
     return chains
 
 
+def meet(first, second):
+    """Whether two straps on one line come closer than the spacing rule allows."""
+    low = max(min(first.y, first.track), min(second.y, second.track))
+    high = min(max(first.y, first.track), max(second.y, second.track))
+    return low - high < SHORT_STRAP
+
+
 def nearest_track(plan, where, net, y):
     """Side and y of the net's track closest to y."""
-    choices = [(abs(track - y), side, track) for side, track, _, _ in plan.tracks(net)]
+    choices = [
+        (abs(channel.tracks[net] - y), side, channel.tracks[net])
+        for channel, side in plan.channels() if net in channel.tracks
+    ]
     if not choices:
         raise LayoutError(f"{where}: net {net} reaches no track")
     _, side, track = min(choices)
@@ -421,6 +459,9 @@ def plan_passives(plan, passives, substrate, rows_left, middle):
             y = segment.end(top)
             side, track = nearest_track(plan, f"{cell}.{segment.name}", net, y)
             plan.ends.append((segment, Strap(net, segment.x, y, side, track)))
+        if len(segments) == 1 and meet(*(strap for _, strap in plan.ends[-2:])):
+            where = f"{cell}.{last.name}"
+            raise LayoutError(f"{where}: the straps from both ends would meet; draw it in two or more segments")
         plan.segments += segments
         right = last.x - first["w"] / 2 - RES_MARGIN - PASSIVE_GAP
 
@@ -469,12 +510,14 @@ def plan_cell(cell, devices, ports, rows=None, passives=()):
 
     nmos_nets = {net for device in nmos for _, net in device.terminals()}
     pmos_nets = {net for device in pmos for _, net in device.terminals()}
+    loose = loose_nets(passives, nmos_nets | pmos_nets, ports)
     n_reach = max((device.half_height for device in nmos), default=0) + WELL_BEYOND_GUARD
     p_reach = max((device.half_height for device in pmos), default=0) + WELL_BEYOND_GUARD
 
     # The n side runs next to the NMOS row and the p side next to the PMOS row, so each side of a
-    # differential net has its long straps in one channel only and the two sides load alike.
-    lower = Channel(order_nets(nmos_nets, "n"), n_reach + CHANNEL_CLEAR, TRACK_PITCH)
+    # differential net has its long straps in one channel only and the two sides load alike. Nets that only
+    # passives reach go on top of the lower channel, nearest the middle of the passives.
+    lower = Channel(order_nets(nmos_nets, "n") + order_nets(loose, "n"), n_reach + CHANNEL_CLEAR, TRACK_PITCH)
     p_base = lower.base + len(lower.nets) * TRACK_PITCH + 2 * CHANNEL_CLEAR
     upper = Channel(order_nets(pmos_nets)[::-1], p_base, TRACK_PITCH)
     p_row = snap(p_base + (len(upper.nets) - 1) * TRACK_PITCH + CHANNEL_CLEAR + p_reach)
@@ -551,7 +594,7 @@ def cell_tcl(plan, header):
         for segment, strap in plan.ends:
             tcl.rect("metal1", segment.x - segment.head, strap.y - PAD / 2, segment.x + segment.head, strap.y + PAD / 2)
             tcl.via("via1", "metal1", "metal2", strap.x, strap.y)
-            tcl.rect("metal2", strap.x - STRAP / 2, strap.y, strap.x + STRAP / 2, strap.track)
+            tcl.rect("metal2", strap.x - strap.width / 2, strap.y, strap.x + strap.width / 2, strap.track)
             tcl.via("via2", "metal2", "metal3", strap.x, strap.track)
 
     if plan.plates:
@@ -566,7 +609,7 @@ def cell_tcl(plan, header):
             tcl.rect("metal5", edge, plate.tab_y - TAB / 2, plate.bottom_lead + TAB / 2, plate.tab_y + TAB / 2)
             tcl.via("via4", "metal4", "metal5", plate.bottom_lead, plate.tab_y)
         for strap in plan.leads:
-            tcl.rect("metal4", strap.x - STRAP / 2, strap.y, strap.x + STRAP / 2, strap.track)
+            tcl.rect("metal4", strap.x - strap.width / 2, strap.y, strap.x + strap.width / 2, strap.track)
             tcl.via("via3", "metal3", "metal4", strap.x, strap.track)
 
     tcl.add()

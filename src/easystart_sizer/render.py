@@ -17,7 +17,8 @@ RESISTOR_KEYS = {"model", "w", "l", "segments"}
 CAPACITOR_KEYS = {"model", "w", "l", "plate"}
 ROLES = ("active", "switch", "cap", "reference")
 RANGES = {"w": (0.15, 10.0), "l": (0.13, 10.0)}
-RESISTOR_RANGES = {"w": (0.5, 10.0), "l": (0.5, 100.0)}
+# ota1_core's CMFB shift, degeneration and nulling resistors are drawn as one segment of up to 400 um
+RESISTOR_RANGES = {"w": (0.5, 10.0), "l": (0.5, 400.0)}
 # the kit's Magic generator draws cap_cmim sides of 2 to 30 um
 CAPACITOR_RANGES = {"w": (2.0, 30.0), "l": (2.0, 30.0)}
 RAILS = ("vdd", "vss")
@@ -50,11 +51,11 @@ def check_number(where, field, value, limits):
     return float(value)
 
 
-def check_passive(where, entry, keys, ranges):
+def check_passive(where, entry, keys, ranges, optional=()):
     unknown = sorted(set(entry) - keys)
     if unknown:
         raise DesignError(f"{where}: unknown key {unknown[0]}")
-    missing = sorted(keys - set(entry))
+    missing = sorted(keys - set(entry) - set(optional))
     if missing:
         raise DesignError(f"{where}: missing field {missing[0]}")
     device = {"model": entry["model"], "role": entry["model"]}
@@ -73,10 +74,12 @@ def check_resistor(where, entry):
 
 
 def check_capacitor(where, entry):
-    device = check_passive(where, entry, CAPACITOR_KEYS, CAPACITOR_RANGES)
-    if entry["plate"] not in RAILS:
-        raise DesignError(f"{where}.plate: {entry['plate']!r} is no rail, expected one of {', '.join(RAILS)}")
-    device["plate"] = entry["plate"]
+    """A capacitor with a plate has its bottom plate on that rail; one without has both nets set by the template."""
+    device = check_passive(where, entry, CAPACITOR_KEYS, CAPACITOR_RANGES, optional=("plate",))
+    if "plate" in entry:
+        if entry["plate"] not in RAILS:
+            raise DesignError(f"{where}.plate: {entry['plate']!r} is no rail, expected one of {', '.join(RAILS)}")
+        device["plate"] = entry["plate"]
     return device
 
 
@@ -111,6 +114,17 @@ def check_device(cell, name, entry):
     return device
 
 
+class Fields(dict):
+    """One device's fields, naming a field that the template asks for and the device lacks."""
+
+    def __init__(self, where, entry):
+        super().__init__(entry)
+        self.where = where
+
+    def __missing__(self, key):
+        raise DesignError(f"{self.where}: missing field {key}")
+
+
 class Devices(dict):
     """Device table that remembers what the template asked for."""
 
@@ -123,7 +137,7 @@ class Devices(dict):
         if name not in self:
             raise DesignError(f"{self.cell}.{name}: missing device in the design file")
         self.used.add(name)
-        return super().__getitem__(name)
+        return Fields(f"{self.cell}.{name}", super().__getitem__(name))
 
 
 def environment():

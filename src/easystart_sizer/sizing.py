@@ -5,7 +5,7 @@ import math
 import operator
 from pathlib import Path
 
-from . import folded, render
+from . import common_gate, folded, render
 from . import kit as kits
 from .lookup import Lookup
 from .spec import SpecError, block_spec
@@ -24,13 +24,44 @@ KINDS = {
 GROUP_KEYS = {"devices", "model", "l", "current_ua"} | set(KINDS)
 CELL_KEYS = {
     "topology", "sizing_corner", "predict", "headroom", "margin_mv", "swing_v", "range_v", "vcmi", "lines", "groups",
-    "fixed",
+    "fixed", "booster", "cmfb", "range_check",
 }
 LINE_KEYS = {"model", "w", "l", "current_ua"}
 TOPOLOGIES = ("folded_cascode",)
+BOOSTERS = ("nmos", "common_gate")
+CMFBS = ("diode", "shifted_mirror")
+# the booster and CMFB pairs that a model solves
+MODELS = {("nmos", "diode"): "folded", ("common_gate", "shifted_mirror"): "common_gate"}
+RANGE_CHECKS = ("report", "stop")
+# devices that each kind needs, by group; a group may be left out where every one of its devices is fixed
+CORE_GROUPS = {
+    "header": ["mphdr"], "tail": ["mptail"], "pair": ["mpinp", "mpinn"], "sink": ["mnsinkn", "mnsinkp"],
+    "cascode": ["mncasn", "mncasp"], "mos_cap": ["mncompn", "mncompp"], "steered": ["mpcmn", "mpcmp"],
+    "pcascode": ["mpcasn", "mpcasp"],
+}
+NEEDS = {
+    ("booster", "nmos"): {
+        "booster": ["mnboostn", "mnboostp"], "booster_load": ["mpboostn", "mpboostp"], "source": ["mpsrcn", "mpsrcp"],
+    },
+    ("booster", "common_gate"): {
+        "booster": ["mncgn", "mncgp"], "booster_diode": ["mpbdn", "mpbdp"], "booster_mirror": ["mpbmn", "mpbmp"],
+        "booster_sink": ["mnbsn", "mnbsp"], "vbg_source": ["mpvbg"], "vbg_diode": ["mnvbg"],
+    },
+    ("cmfb", "diode"): {
+        "cmfb_tail": ["mncmtaila", "mncmtailb"], "cmfb_pair": ["mncmoa", "mncmra", "mncmob", "mncmrb"],
+        "cmfb_load": ["mpcmdiode", "mpcmx"],
+    },
+    ("cmfb", "shifted_mirror"): {
+        "shift": ["mpshp", "mpshn", "mpshr"], "shift_resistor": ["rshp", "rshn", "rshr"],
+        "bypass": ["cbp", "cbn", "cbr"], "cmfb_tail": ["mncmtoa", "mncmtra", "mncmtob", "mncmtrb"],
+        "degeneration": ["rdega", "rdegb"], "cmfb_pair": ["mncmoa", "mncmra", "mncmob", "mncmrb"],
+        "cmfb_load": ["mpcmx", "mpcmm"], "compensation": ["ccp", "ccn"],
+    },
+}
 # the figures whose least value must fall at the sizing corner
 SIZED_FIGURES = ("gain_db", "ft_mhz")
 PASSES = 8
+PASSIVE_MODELS = render.RESISTORS + render.CAPACITORS
 
 
 class SizingError(ValueError):
@@ -151,6 +182,14 @@ class CellChoices:
         if topology not in TOPOLOGIES:
             raise SizingError(f"{cell}.topology: unknown topology {topology!r} ({', '.join(TOPOLOGIES)})")
         self.topology = topology
+        self.booster = self.kind(entry, "booster", BOOSTERS)
+        self.cmfb = self.kind(entry, "cmfb", CMFBS)
+        if (self.booster, self.cmfb) not in MODELS:
+            pairs = ", ".join(f"{booster} with {cmfb}" for booster, cmfb in MODELS)
+            raise SizingError(
+                f"{cell}: no model solves booster {self.booster!r} with cmfb {self.cmfb!r} (only {pairs})"
+            )
+        self.range_check = self.kind(entry, "range_check", RANGE_CHECKS)
         self.sizing_corner = require(cell, entry, "sizing_corner")
         self.predict = list(require(cell, entry, "predict"))
         self.headroom = list(require(cell, entry, "headroom"))
@@ -169,9 +208,11 @@ class CellChoices:
         self.lines = {name: check_line(cell, name, line) for name, line in require(cell, entry, "lines").items()}
         groups = require(cell, entry, "groups")
         self.groups = {name: check_group(cell, name, group, self.lines) for name, group in groups.items()}
-        self.currents = branch_currents(cell, groups)
         # a fixed device is one drawn finger unless it says otherwise
-        self.raw_fixed = {name: dict({"nf": 1}, **device) for name, device in entry.get("fixed", {}).items()}
+        self.raw_fixed = {}
+        for name, device in entry.get("fixed", {}).items():
+            passive = isinstance(device, dict) and device.get("model") in PASSIVE_MODELS
+            self.raw_fixed[name] = device if passive else dict({"nf": 1}, **device)
         try:
             self.fixed = {
                 name: render.check_device(f"{cell}.fixed", name, device) for name, device in self.raw_fixed.items()
@@ -192,6 +233,31 @@ class CellChoices:
                     raise SizingError(f"{cell}.groups.{name}.mirror: no diode group named {target!r}")
                 group["model"], group["l"] = self.groups[target]["model"], self.groups[target]["l"]
         self.owners = owners
+        self.check_needs()
+        self.currents = branch_currents(cell, groups)
+
+    def kind(self, entry, field, known):
+        value = require(self.cell, entry, field)
+        if value not in known:
+            raise SizingError(f"{self.cell}.{field}: unknown kind {value!r} ({', '.join(known)})")
+        return value
+
+    def check_needs(self):
+        """Every group that the booster and CMFB kinds need must be sized or have all its devices fixed."""
+        needs = [("topology", self.topology, CORE_GROUPS)]
+        needs += [(field, getattr(self, field), NEEDS[(field, getattr(self, field))]) for field in ("booster", "cmfb")]
+        for field, value, groups in needs:
+            for group, devices in groups.items():
+                missing = [device for device in devices if device not in self.owners and device not in self.fixed]
+                if missing:
+                    raise SizingError(
+                        f"{self.cell}.groups: {field} {value!r} needs group {group} ({', '.join(devices)}), and"
+                        f" {', '.join(missing)} is neither sized nor fixed"
+                    )
+
+    @property
+    def common_gate(self):
+        return MODELS[(self.booster, self.cmfb)] == "common_gate"
 
     def corners(self):
         return [self.sizing_corner] + self.predict + self.headroom
@@ -335,7 +401,15 @@ class Sizer:
         }
         lines = {name: (line["model"], line["w"], line["l"], line["current"]) for name, line in self.choices.lines.items()}
         try:
-            return folded.FoldedCascode(self.lookup, sizes, lines, self.choices.vcmi)
+            if not self.choices.common_gate:
+                return folded.FoldedCascode(self.lookup, sizes, lines, self.choices.vcmi)
+            passives = {}
+            for name, device in self.choices.fixed.items():
+                if device["model"] in PASSIVE_MODELS:
+                    passives[name] = device
+                elif name in common_gate.DEVICES or name in common_gate.SOURCES.values():
+                    sizes[name] = (device["model"], device["l"], device["nf"], device["w"])
+            return common_gate.CommonGateCascode(self.lookup, sizes, lines, self.choices.vcmi, passives)
         except folded.SolveError as error:
             raise SizingError(str(error)) from None
 
@@ -433,14 +507,54 @@ RANGE_ENDS = {"outp_high": 1.0, "outp_low": -1.0}
 
 
 def range_cases(sizer, circuit, step=None):
-    """Each headroom corner with the outputs at the range's ends: common mode and device margins, or the error."""
+    """Each headroom corner with the outputs at the range's ends: common mode, gain and device margins, or the error."""
     cases = solve_cases(sizer, circuit, RANGE_ENDS, sizer.choices.range, step)
-    return {
-        case: point if isinstance(point, Exception) else {
-            "out_cm_v": (point.nodes["outp"] + point.nodes["outn"]) / 2, "margins": circuit.margins(point),
+    ends = {}
+    for case, point in cases.items():
+        if isinstance(point, Exception):
+            ends[case] = point
+            continue
+        common_mode = (point.nodes["outp"] + point.nodes["outn"]) / 2
+        try:
+            figures = circuit.range_figures(point)
+        except folded.SolveError as error:
+            ends[case] = error
+            continue
+        ends[case] = {
+            "out_cm_v": common_mode, "cm_shift_mv": (common_mode - point.corner.vdd / 2) * 1e3,
+            "gain_db": figures["gain_db"], "margins": circuit.margins(point),
         }
-        for case, point in cases.items()
-    }
+    return ends
+
+
+def judge_range(cases, margin, mode):
+    """The range ends' shortfalls; with mode "stop" any of them is an error, with "report" they are returned."""
+    if mode not in RANGE_CHECKS:
+        raise SizingError(f"range_check: unknown kind {mode!r} ({', '.join(RANGE_CHECKS)})")
+    if mode == "stop":
+        check_range(cases, margin)
+    return range_shortfalls(cases, margin)
+
+
+def check_range(cases, margin):
+    """With range_check = "stop": a range end that failed to solve, or the least margin under margin, is an error."""
+    short = range_shortfalls(cases, margin)
+    failed = sorted(case for case, result in short.items() if isinstance(result, str))
+    if failed:
+        case = failed[0]
+        off = getattr(cases[case], "off", None)
+        device = f", {off} off" if off else ""
+        raise SizingError(f"range end {case}: no operating point{device} ({short[case]})")
+    worst = None
+    for case, under in short.items():
+        for device, value in under:
+            if worst is None or value < worst[2]:
+                worst = (case, device, value)
+    if worst is not None:
+        case, device, value = worst
+        raise SizingError(
+            f"range end {case}: {device} has vds - vdsat of {value * 1e3:.1f} mV, under the {margin * 1e3:g} mV margin"
+        )
 
 
 def range_shortfalls(cases, margin):
@@ -486,7 +600,7 @@ def size_cell(lookup, spec, choices, progress=None):
         corner = sizer.named_corner(name, f"{choices.cell}.predict")
         operating = point if name == choices.sizing_corner else sizer.solve(circuit, corner)
         try:
-            predictions[name] = folded.predict(operating)
+            predictions[name] = circuit.figures(operating)
         except folded.SolveError as error:
             raise SizingError(str(error)) from None
         step()
@@ -494,6 +608,8 @@ def size_cell(lookup, spec, choices, progress=None):
     cases = headroom_cases(sizer, circuit, step)
     check_headroom(cases, choices.margin)
     ends = range_cases(sizer, circuit, step) if choices.range else {}
+    if ends:
+        judge_range(ends, choices.margin, choices.range_check)
     return {
         "fingers": fingers, "point": point, "predictions": predictions, "headroom": cases, "sizer": sizer,
         "range": ends,
@@ -610,7 +726,10 @@ def range_table(cases, choices):
                 entry["off"] = result.off
         else:
             ordered = sorted(result["margins"].items(), key=lambda item: item[1])
-            entry = {"out_cm_v": result["out_cm_v"], "margins_mv": {device: value * 1e3 for device, value in ordered}}
+            entry = {"out_cm_v": result["out_cm_v"]}
+            if "gain_db" in result:
+                entry.update(gain_db=result["gain_db"], cm_shift_mv=result["cm_shift_mv"])
+            entry["margins_mv"] = {device: value * 1e3 for device, value in ordered}
             entry["short"] = [device for device, _ in short.get(case, [])]
         table.setdefault(corner, {})[name] = entry
     return table
@@ -784,9 +903,13 @@ def report(cell, document, result):
             where = f"  {case} ({ranges['range_v']:g} V) at {corner}:"
             if "error" in entry:
                 lines.append(f"{where} no operating point, {entry['error']}")
-            elif entry["short"]:
+                continue
+            where += f" common mode {entry['out_cm_v']:.3f} V"
+            if "gain_db" in entry:
+                where += f" ({entry['cm_shift_mv']:+.1f} mV from vcm), gain {entry['gain_db']:.1f} dB"
+            if entry["short"]:
                 shown = ", ".join(f"{device} {entry['margins_mv'][device]:.0f} mV" for device in entry["short"])
-                lines.append(f"{where} common mode {entry['out_cm_v']:.3f} V, under the margin: {shown}")
+                lines.append(f"{where}, under the margin: {shown}")
             else:
-                lines.append(f"{where} common mode {entry['out_cm_v']:.3f} V, every device within the margin")
+                lines.append(f"{where}, every device within the margin")
     return "\n".join(lines)

@@ -2,16 +2,23 @@
 * {{ header }}
 {% include "benches/_core_supply.j2" %}
 
-* outputs held at vdd/2, so each cascode's drain current is the current through its holding source
-xdutn vdd vss vdd cmi cmi outpn outnn vcm nbias pbias pcas ota1_core
-vholdpn outpn 0 {vdd/2}
-vholdnn outnn 0 {vdd/2}
-iinjn 0 xdutn.foldn dc 0 ac 1
+* Each output is held by a large capacitor, whose zero-volt source reads the cascode's drain current. At DC the
+* outputs are free, so the CMFB sets their common mode and steers the top current as in use, and a servo that
+* opens above a nanohertz keeps them balanced.
+{%- for side in ("n", "p") %}
 
-xdutp vdd vss vdd cmi cmi outpp outnp vcm nbias pbias pcas ota1_core
-vholdpp outpp 0 {vdd/2}
-vholdnp outnp 0 {vdd/2}
-iinjp 0 xdutp.foldp dc 0 ac 1
+xdut{{ side }} vdd vss vdd inp{{ side }} inn{{ side }} outp{{ side }} outn{{ side }} vcm nbias pbias pcas ota1_core
+vholdp{{ side }} outp{{ side }} heldp{{ side }} 0
+choldp{{ side }} heldp{{ side }} 0 1
+vholdn{{ side }} outn{{ side }} heldn{{ side }} 0
+choldn{{ side }} heldn{{ side }} 0 1
+eerr{{ side }} err{{ side }} 0 outp{{ side }} outn{{ side }} 1
+rlp{{ side }} err{{ side }} lp{{ side }} 1g
+clp{{ side }} lp{{ side }} 0 1
+einp{{ side }} inp{{ side }} cmi lp{{ side }} 0 -0.5
+einn{{ side }} inn{{ side }} cmi lp{{ side }} 0 0.5
+iinj{{ side }} 0 xdut{{ side }}.fold{{ side }} dc 0 ac 1
+{%- endfor %}
 
 .control
 op
