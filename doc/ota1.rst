@@ -329,8 +329,13 @@ file also states the integrator's range, 0.2 V a side (``range_v``, from the
 modulator model below). The sizer solves the same corners with the outputs at
 its ends and writes into the sizes file each case's output common mode and the
 devices under the margin, or the device that leaves it without an operating
-point. It does not stop there, because the core does not hold that range yet
-(open items).
+point. The design file chooses what happens then. With ``range_check =
+"report"``, as for this core, which does not hold that range yet (open items),
+the sizer only reports the shortfalls. With ``"stop"`` it fails on the device
+and case with the least margin, as a headroom miss at ``swing_v`` does. A core
+whose model solves the range's ends also gets its gain and output common mode
+there in the sizes file, and ``make compare`` holds both against ``core_swing``
+at the first headroom corner where both ends solve (within 3 dB and 10 mV).
 
 .. list-table:: Ends of the output range, ``outp`` 0.2 V from ``vcm`` and ``outn`` opposite (``sizes/ota1.toml`` at 5a65a00)
    :header-rows: 1
@@ -578,12 +583,19 @@ capacitance of one sink finger at 0.3 V with its gate held. At tt ``cdd`` plus
 ``cgdol`` gives 1.94 fF, with the same agreement at the other two corners.
 ``core_op`` now adds the overlaps and ``gmb``.
 
-``core_fold`` reads the pole directly. It holds both outputs at ``vdd/2`` and
-injects a small AC current at ``foldn`` (and, in a second instance, at
-``foldp``). It prints two frequencies for each side. The node pole is where the
-phase of the node voltage per injected ampere reaches -45°. The signal-path
-figure is where the cascode's share of the injected current, read in the
-output's holding source, falls 3 dB below its value at 1 kHz.
+``core_fold`` reads the pole directly. It holds each output at AC with a large
+capacitor and injects a small AC current at ``foldn`` (and, in a second
+instance, at ``foldp``). At DC the outputs are free, so the CMFB sets their
+common mode and a servo keeps them balanced. It prints two frequencies for each
+side. The node pole is where the phase of the node voltage per injected ampere
+reaches -45°. The signal-path figure is where the cascode's share of the
+injected current, read in a zero-volt source in series with the output's
+capacitor, falls 3 dB below its value at 1 kHz. Before 4ec9cbe the bench held
+both outputs at ``vdd/2`` with voltage sources. On the signed-off core both forms
+read the same poles within 1 MHz (277.3 and 203.0 MHz at tt in ``make compare``
+at 4ec9cbe, against the table below). On the all-steered core of attempt 5 the
+old form left the CMFB nothing to regulate, and the steered sources carried
+15.3 µA instead of 6.1 µA.
 
 .. list-table:: Folding-node pole of ``foldn`` on the schematic (``signoff sim signoff/ota1.toml core_op --schematic --samples 0`` and ``core_fold --schematic --samples 0`` at 5a65a00)
    :header-rows: 1
@@ -1716,6 +1728,50 @@ before it settles, so ``settle_ns`` reads 204.8 to 549.7 ns at the corners,
 turn met rows into misses, so the signed-off core is still the one described
 above. The study names the next step, a common-mode loop that recovers within
 a few tens of nanoseconds.
+
+.. list-table:: The signed-off core against attempt 5, worst case of each row (signed-off core: the sign-off run of ``.ci/run`` at 4ec9cbe; attempt 5 on the schematic: ``signoff sim`` on 2026-12-23; attempt 5 extracted: ``make study-cmfb5`` at 4ec9cbe, integrator, ac and wake benches, and the swing rows from an earlier extraction of the same views that was stopped by hand)
+   :header-rows: 1
+
+   * - row (limit)
+     - signed-off core, extracted
+     - attempt 5, schematic
+     - attempt 5, extracted
+   * - ``i_active``, ``i_active_mismatch`` (60 µA)
+     - 41.1, 42.1 µA
+     - 52.9, 57.6 µA
+     - 48.2, 50.7 µA
+   * - ``ft``, ``ft_mismatch`` (30 MHz)
+     - 39.2, 54.9 MHz
+     - 36.0, 48.5 MHz
+     - 30.5, 40.3 MHz
+   * - ``gain`` (60 dB), ``gain_stretch`` (70 dB)
+     - 68.1 dB
+     - 63.5 dB
+     - 63.8 dB
+   * - ``settle`` (100 ns)
+     - 89.6 ns
+     - 91.2 ns
+     - 549.7 ns
+   * - ``settle_mismatch`` (100 ns)
+     - 125.2 ns
+     - 88.1 ns
+     - 600 ns (the bench's ceiling)
+   * - ``wake`` (2 µs)
+     - 1.11 µs
+     - 1.80 µs
+     - 2.30 µs
+   * - ``core_gain_swing_*`` (60 dB)
+     - 29.1 dB
+     - 61.3 dB
+     - 61.3 dB at ss_1v08_125c
+   * - ``gain_swing_*_crossings`` (60 dB)
+     - 34.4 dB
+     - 60.2 dB
+     - not run
+   * - ``cm_balanced`` (15 mV)
+     - 35.9 mV
+     - 3.0 mV
+     - not run
 
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which

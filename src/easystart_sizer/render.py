@@ -17,7 +17,7 @@ RESISTOR_KEYS = {"model", "w", "l", "segments"}
 CAPACITOR_KEYS = {"model", "w", "l", "plate"}
 ROLES = ("active", "switch", "cap", "reference")
 RANGES = {"w": (0.15, 10.0), "l": (0.13, 10.0)}
-# ota1_core's CMFB shift, degeneration and nulling resistors are drawn as one segment of up to 400 um
+# A resistor segment may be up to 400 um long. A long resistor is drawn in several segments to keep the cell square.
 RESISTOR_RANGES = {"w": (0.5, 10.0), "l": (0.5, 400.0)}
 # the kit's Magic generator draws cap_cmim sides of 2 to 30 um
 CAPACITOR_RANGES = {"w": (2.0, 30.0), "l": (2.0, 30.0)}
