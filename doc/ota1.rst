@@ -1724,12 +1724,14 @@ mismatch samples. Its layout is clean in DRC, LVS and extraction. On the
 extracted block it is not: the first clock edges of the integrator bench kick
 the common mode to 1.12 V, and the common-mode loop rings for about 400 ns
 before it settles, so ``settle_ns`` reads 204.8 to 549.7 ns at the corners,
-``ft`` falls to 30.5 MHz at ss_1v08_125c and the wake takes 2.30 µs. It would
+``ft`` falls to 30.5 MHz at ss_1v08_125c and the wake takes 2.30 µs. The top
+cell's swing rows hold on the extraction, but the core alone puts its common
+mode 142.6 mV under ``vcm`` at one end of the range at ff_1v32_m40c. It would
 turn met rows into misses, so the signed-off core is still the one described
 above. The study names the next step, a common-mode loop that recovers within
 a few tens of nanoseconds.
 
-.. list-table:: The signed-off core against attempt 5, worst case of each row (signed-off core: the sign-off run of ``.ci/run`` at 4ec9cbe; attempt 5 on the schematic: ``signoff sim`` on 2026-12-23; attempt 5 extracted: ``make study-cmfb5`` at 4ec9cbe, integrator, ac and wake benches, and the swing rows from an earlier extraction of the same views that was stopped by hand)
+.. list-table:: The signed-off core against attempt 5, worst case of each row (signed-off core: the sign-off run of ``.ci/run`` at 4ec9cbe; attempt 5 on the schematic: ``signoff sim`` on 2026-12-23; attempt 5 extracted: ``make study-cmfb5`` at 4ec9cbe)
    :header-rows: 1
 
    * - row (limit)
@@ -1763,15 +1765,23 @@ a few tens of nanoseconds.
    * - ``core_gain_swing_*`` (60 dB)
      - 29.1 dB
      - 61.3 dB
-     - 61.3 dB at ss_1v08_125c
+     - 61.3 dB
+   * - ``core_cm_swing_*`` (15 mV)
+     - +142 mV at ff_1v32_m40c
+     - -4.8 mV
+     - -142.6 mV at ff_1v32_m40c
    * - ``gain_swing_*_crossings`` (60 dB)
      - 34.4 dB
      - 60.2 dB
-     - not run
+     - 60.3 dB
+   * - ``cm_swing_*_crossings`` (15 mV)
+     - 170 mV
+     - -4.3 mV
+     - 11.6 mV
    * - ``cm_balanced`` (15 mV)
      - 35.9 mV
      - 3.0 mV
-     - not run
+     - 7.7 mV
 
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
