@@ -273,7 +273,7 @@ def run_decks(decks, jobs, finish, failure, progress=None):
     """Run (folder, name, text) decks through spicelib's SimRunner, each in its own folder.
 
     finish(index, task) reads a finished run and raises failure when it cannot. After the first failure no
-    new run starts; the started ones end, and the earliest failure in deck order is raised.
+    new run starts; the started ones end and are read too, and the earliest failure in deck order is raised.
     """
     from spicelib import SimRunner
 
@@ -295,9 +295,10 @@ def run_decks(decks, jobs, finish, failure, progress=None):
         for task in list(runner.completed_tasks):
             runner.completed_tasks.remove(task)
             index = submitted.pop(task)
+            # every finished run is read, so that an earlier deck that fails after a later one is still the one
+            # reported
             try:
-                if not failures:
-                    finish(index, task)
+                finish(index, task)
             except failure as error:
                 failures.append((index, error))
             done += 1
@@ -372,5 +373,11 @@ def build(grid, corners, out, jobs=2, progress=None):
             written.append(path)
 
     texts = [(runs / deck.name, deck.name, deck_text(grid, deck, library)) for deck in decks]
-    run_decks(texts, jobs, finish, TableError, progress)
+    try:
+        run_decks(texts, jobs, finish, TableError, progress)
+    except TableError:
+        # a table finished after the first failure must not stay behind
+        for path in written:
+            path.unlink(missing_ok=True)
+        raise
     return written
