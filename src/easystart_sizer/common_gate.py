@@ -292,11 +292,7 @@ class CommonGateCascode(folded.FoldedCascode):
                     f"ota1_core at {corner.name}: the pair and the boosters take {-steered * 1e6:.3g} uA more than"
                     " the sinks carry after the shift currents, so the steered sources have nothing left"
                 )
-            gates = [
-                self.at_current(d[names["steered"]], corner, steered / 2, vddi - nodes[f"top{side}"], drop).vgs
-                for side, names in SIDES.items()
-            ]
-            nodes["cmc"] = vddi - sum(gates) / 2
+            nodes["cmc"] = self.steered_gate(d, corner, steered, nodes, SIDES, vddi, drop)
             pair_gates = []
             for side, names in SIDES.items():
                 top = nodes[f"top{side}"]

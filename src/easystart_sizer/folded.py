@@ -198,6 +198,14 @@ class FoldedCascode:
             lambda cascode: cascode.total("gm") + cascode.total("gmb") + cascode.total("gds"),
         )
 
+    def steered_gate(self, devices, corner, steered, nodes, sides, vddi, drop):
+        """cmc where the steered sources of both sides share the current steered, each at its own top node."""
+        gates = [
+            self.at_current(devices[names["steered"]], corner, steered / 2, vddi - nodes[f"top{side}"], drop).vgs
+            for side, names in sides.items()
+        ]
+        return vddi - sum(gates) / 2
+
     def cascode_gate(self, device, corner, current, source, drain, gate):
         """Gate of the NMOS cascode that carries current, also where a swing pushes it into triode."""
         return self.newton(
@@ -246,11 +254,7 @@ class FoldedCascode:
                     f"ota1_core at {corner.name}: the fixed PMOS sources carry {-steered * 1e6:.3g} uA more than"
                     " the sinks leave after the pair, so the CMFB cannot balance the outputs"
                 )
-            gates = [
-                self.at_current(d[names["steered"]], corner, steered / 2, vddi - nodes[f"top{side}"], drop).vgs
-                for side, names in SIDES.items()
-            ]
-            nodes["cmc"] = vddi - sum(gates) / 2
+            nodes["cmc"] = self.steered_gate(d, corner, steered, nodes, SIDES, vddi, drop)
             pair_gates = []
             for side, names in SIDES.items():
                 out = outs[side]
