@@ -12,7 +12,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all sizes views gen compare docs tables charts layout signoff test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff solver test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 study-hot clean
 
 all: views layout signoff
 
@@ -65,10 +65,14 @@ signoff: gen layout
 	$(call timed,signoff,signoff run signoff/ota1.toml)
 	$(call timed,agreement,easystart-sizer agreement build/signoff/ota1)
 
+# the sign-off run's integrator bench again with ngspice's default solver, against its run with KLU
+solver:
+	$(call timed,solver,easystart-sizer solver build/signoff/ota1)
+
 unit:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q)
 
-test: tables unit docs compare signoff
+test: tables unit docs compare signoff solver
 
 # single-finger operating points behind the first sizes, at the three corners
 MOS_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
@@ -166,6 +170,17 @@ study-cmfb5:
 	sed -e '1i name = "ota1_cmfb5"' -e 's#"build/gds/#"$(CMFB5)/build/gds/#' -e 's#"netlist/#"$(CMFB5)/netlist/#' \
 	    -e 's#"benches/#"$(CMFB5)/benches/#' signoff/ota1.toml > $(CMFB5)/ota1.toml
 	signoff run $(CMFB5)/ota1.toml --only drc,lvs,pex,spec
+
+# the integrator bench on the extracted top at ss with best-case resistors and capacitors, 1.08 V and 125 C, where
+# the bias generator draws most; the corner is the study's own and stays out of the sign-off configuration
+HOT := build/study/hot
+
+study-hot:
+	@rm -rf $(HOT) && mkdir -p $(HOT)
+	sed -e '1i name = "ota1_hot"' signoff/ota1.toml > $(HOT)/ota1.toml
+	cat study/hot/corner.toml >> $(HOT)/ota1.toml
+	signoff sim $(HOT)/ota1.toml integrator --corner ss_bcs_1v08_125c --samples 0 --out $(HOT)/corner
+	signoff sim $(HOT)/ota1.toml integrator --corner ss_bcs_1v08_125c --samples 20 --out $(HOT)/mismatch
 
 clean:
 	rm -rf build

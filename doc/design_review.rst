@@ -307,6 +307,81 @@ R8). Each now has a row, and every row that is not met stands on
      - Attempt 5 gives each cascode about a quarter of the sink's current:
        ``settle_mismatch`` reads 63.7 to 88.1 ns and the common mode 0.593 to
        0.615 V over 20 samples on the schematic. On its extraction the
-       common-mode loop rings after the clock edges and the row reads up to
-       600 ns, so the signed-off core keeps the row pending
-       (``signoff/pending``).
+       common-mode loop rings for about 400 ns after the integrator bench lets
+       go of its starting hold, and the row reads up to 600 ns, so the
+       signed-off core keeps the row pending (``signoff/pending``).
+
+Review of the common-mode loop requirements
+-------------------------------------------
+
+After attempt 5 the plan's section on the common-mode loop was rewritten, and
+its own reading of that change found five cases (R11 to R15), three of them in
+the benches rather than the circuit.
+
+.. list-table:: Review of the common-mode loop requirements
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - failing case
+     - state
+   * - R11
+     - The ``integrator`` bench lets go of its ``.ic`` hold at t = 0 and
+       steps at 250 ns without checking that the common mode has settled.
+       On attempt 5's extraction it rose to 1.12 V after the release and was
+       still ringing at 0.75 V when the step started, and nothing measured
+       how fast the loop pulls the common mode back.
+     - Held. A step whose common mode moves by more than 1 mV in the 50 ns
+       before it gives no settling figure, and the project rows
+       ``integrator_start`` and ``integrator_start_mismatch`` hold that
+       change at the three corners and over 20 samples (``tests/test_integrator.py``
+       reads a recorded run that still moves and one just inside). The
+       signed-off block failed it at 250 ns, so the idle is now 0.4 µs. The
+       ``recovery`` bench pushes both outputs by about 0.1 V and the rows
+       ``cm_recovery`` and ``cm_recovery_mismatch`` hold the return to
+       68 ns. The signed-off block misses them (71.1 to 102.5 ns at the
+       corners, up to 156.7 ns over the samples) and they stand on
+       ``signoff/pending``. Design notes of ota1, Start of the held steps and
+       Common-mode recovery.
+   * - R12
+     - The requirements left out wake. Attempt 5's extraction woke in
+       2.12 µs at tt, 2.30 µs at ss_1v08_125c and up to 2.38 µs under
+       mismatch, and ``startup_ramp`` gave no value at ff_1v32_m40c.
+     - Covered by rows that already run on every candidate's extraction:
+       ``wake``, ``wake_mismatch``, ``wake_partial`` and ``startup_ramp``,
+       each of which fails on a missing value. Attempt 5 failed ``wake`` and
+       ``wake_mismatch`` there and gave no ``startup_ramp`` value at
+       ff_1v32_m40c (``make study-cmfb5`` at 4ec9cbe).
+   * - R13
+     - Attempt 5's extracted ``integrator`` bench took about 66 CPU s per
+       simulated µs against 8.4 for the signed-off block, which would put
+       CI near two hours on two cores.
+     - Partly held. The sign-off configuration sets KLU for every bench.
+       ``make solver`` reruns the ``integrator`` deck at tt with the default
+       solver in every ``make test`` and holds each figure and waveform
+       within the precision the notes print them at (``tests/test_solver.py``
+       holds a case just past each tolerance). On the signed-off block KLU
+       took 43.7 CPU s on that deck against 79.5 s. The ``wake``, ``ramp``
+       and ``swing`` decks stall under KLU on the extracted top and keep
+       Sparse 1.3 on their own ``.options`` line, so they do not run with KLU.
+       The stage times are in the design notes (Simulation budget).
+   * - R14
+     - The requirements bound only the top cell, while the core's swing rows
+       stay binding. Attempt 5's extraction met the top cell's swing rows,
+       read -142.6 mV on ``core_cm_swing_low`` at ff_1v32_m40c and gave no
+       value at ss, 1.32 V, -40 °C.
+     - Covered by the ``core_swing`` rows that already run on every
+       candidate's extraction, at the corners and on the crossing grid, each
+       failing on a missing value. The core benches draw their line diodes in
+       the design file's fingers since 4ec9cbe.
+   * - R15
+     - The bias generator draws 1.24 times its typical current at ss with
+       best-case resistors, 1.08 V and 125 °C, so attempt 5's currents
+       would come to 58 to 66 µA there, and no run read ``i_active`` at that
+       crossing.
+     - Held. ``make study-hot`` runs the ``integrator`` bench on the
+       extracted top there, at the corner and over 20 samples: 47.6 µA and at
+       most 50.9 µA on the signed-off block, 1.238 times its typical
+       current. The design notes (Current at the hot crossing) turn that
+       into a bound of 44.8 µA on a redesign's extracted typical total, and
+       ``i_active_mismatch`` holds the spread at tt.

@@ -1494,6 +1494,151 @@ corners the largest part of the settling time is the railed booster's return
 at its load current (Booster current for settling). Which device's mismatch
 moves it most has not been simulated.
 
+Start of the held steps
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``integrator`` bench starts each held step from ``.ic`` values on the
+outputs and summing nodes and lets go at t = 0. Nothing else moves until
+``phi1`` falls at the end of the idle, so the block should have settled by
+then, and a step that starts from a common mode still on its way carries that
+motion into its settling. Each step now also records the output common mode,
+and the post script takes its peak-to-peak change over the 50 ns before
+``phi1`` falls (``start_drift_N_mv``). Above 1 mV the step gives no settling
+figure, and neither does the worst step, so ``settle`` and
+``settle_mismatch`` read no value and fail rather than take a figure from an
+unsettled start. The 1 mV is the band of the recovery row below, 1% of a
+0.1 V disturbance of the common mode. The project rows ``integrator_start``
+and ``integrator_start_mismatch`` hold ``start_drift_mv`` to it at the three
+corners and over the 20 samples that the bench runs anyway.
+
+With the idle of 0.25 µs the signed-off block failed the check. In a sign-off
+run of ``make signoff`` with the check and that idle (KLU, 2026-12-24), the four
+steps that start from the range's ends read 1.2 to 1.8 mV at tt, at
+ss_1v08_125c and in 18 of the 20 samples. The release lifts the common mode to
+744 mV by 100 ns, where the block sits with its outputs 0.4 V apart (Output
+range of the top cell), and it then creeps down. A run of step 3 at tt with an
+idle of 4 µs gives the change over 50 ns as 2.05 mV at 0.2 µs, 1.52 mV at
+0.25 µs, 0.85 mV at 0.3 µs, 0.15 mV at 0.4 µs and 0.006 mV at 0.5 µs. The idle
+is now 0.4 µs, the first of these that passes everywhere. It adds 0.15 µs to
+each of the bench's seven transient runs, 1.05 µs to the 8.55 µs that a run
+simulated before (12%). With it, the sign-off run of ``make signoff`` with
+this bench (KLU, 2026-12-24) reads at most 0.62 mV at the corners and 0.73 mV
+over the samples, and every step gives its figure.
+
+Common-mode recovery
+~~~~~~~~~~~~~~~~~~~~
+
+The ``recovery`` bench disturbs the common mode of the extracted ``ota1``, with
+its own bias generator, and reads how fast the loop takes it back. The block
+sits in the integration phase without switches: ``ci`` from each output to
+the opposite input, ``cs`` from each input to a fixed level, and ``cl`` on each
+output, as in the ``integrator`` bench. A resistor of 1 GΩ across each ``ci``
+and another from each input to a level of 2·``vcmi`` - ``vdd``/2 set the DC
+operating point with the outputs at twice the offset. Their corner lies near
+150 Hz, far below the loop. From that settled state a 2 ns current pulse into
+each output pushes both together, with the charge that lifts ``cl`` plus
+``ci`` in series with ``cs`` by 0.1 V. The block's own output capacitance takes
+part of it, so the push reads 78 to 93 mV over the corners. One run pushes up
+and one down.
+
+The post script reads the time from the start of the push until the common
+mode stays within 1% of the push of its final value (the average over the
+last 50 ns of the 500 ns after the push), and the overshoot past the final
+value as a share of the push. A push that never comes back, or one from a
+common mode that moved by more than 1 mV in the 50 ns before it, gives no
+value. ``tests/test_recovery.py`` holds a case just past the limit, both
+directions, the worst push and overshoot in either order, a recorded run that
+never recovers and one that does, and missing and garbled records.
+
+The limit comes from the ``settle`` row. A step slews first, and the common
+mode rises while it slews (104 mV during step 1 at tt, Stretch rows). On the
+signed-off block at tt the largest step, step 5, reaches 90% of its size
+31.9 ns after the half period starts (the default-solver run at tt below). If
+the differential settling is not to wait for the common mode, the loop must
+bring it back within the band before the row's 100 ns, so it has
+100 - 32 = 68 ns from the end of the slew. The bench's push is over within
+2 ns, so the project rows ``cm_recovery`` (three corners) and
+``cm_recovery_mismatch`` (20 samples at tt) hold its worst push to 68 ns.
+The band of 1% of the push, about 1 mV, takes in the loop's own ring, while the
+tail of 0.1 to 0.3 mV that the bias lines leave for a few hundred ns stays
+out of it.
+
+The bench also reads the loop's unity-gain frequency. With 1 A of AC current
+into each output the common-mode impedance is flat below the loop's unity gain
+and falls above it, so the frequency where it is 3 dB under its value at
+10 kHz is the unity-gain frequency (``cm_loop_mhz``). A loop of one pole at
+that frequency brings the common mode back within 1% in
+ln(100)/(2π·``cm_loop_mhz``), which the bench prints as
+``recovery_estimate_ns``. At tt the loop reads 13.2 MHz, a time constant of
+12.0 ns, close to the 12.8 ns of the hand estimate above (Common mode after
+power-up), and the estimate is 55.4 ns. The push down returns in 55.3 ns. The
+push up reads 81.3 ns, because it ends on an undershoot of 1.2% that hangs just
+outside the band. ``easystart-sizer agreement`` holds the push down within
+30% of the estimate in every ``make test``.
+
+.. list-table:: ``recovery`` on the extracted ``ota1`` (the sign-off run of ``make signoff`` with this bench, KLU, 2026-12-24)
+   :header-rows: 1
+
+   * - corner
+     - push up (mV)
+     - up (ns)
+     - down (ns)
+     - overshoot (%)
+     - ``cm_loop_mhz``
+     - estimate (ns)
+   * - tt_1v20_27c
+     - 85.2
+     - 81.3
+     - 55.3
+     - 1.2
+     - 13.2
+     - 55.4
+   * - ss_1v08_125c
+     - 78.4
+     - 99.4
+     - 102.5
+     - 0.2
+     - 7.7
+     - 95.3
+   * - ff_1v32_m40c
+     - 93.0
+     - 71.1
+     - 59.0
+     - 3.8
+     - 21.0
+     - 34.9
+
+Neither row is met. The block's loop is slowest at ss_1v08_125c, where it
+follows the one-pole estimate, and at ff_1v32_m40c its faster loop rings
+(3.8% overshoot) and comes back later than the estimate. Over the 20 samples at
+tt the worst push takes 53.0 to 156.7 ns, 11 of them over 68 ns. The six
+samples over 100 ns (3, 5, 6, 9, 14 and 20) are exactly the six that miss
+``settle_mismatch`` in the same run, and they are among those whose common
+mode sits highest in the bench (0.646 to 0.687 V against 0.632 V at tt). The
+rows stay on ``signoff/pending`` until the core redesign.
+
+Current at the hot crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias generator draws most at ss with best-case resistors and capacitors,
+1.08 V and 125 °C (doc/bias_gen.rst), a crossing that no corner of the
+specification holds. ``make study-hot`` runs the ``integrator`` bench on the
+extracted top there, as a corner of the study's own that stays out of the
+sign-off configuration, once at the corner and over 20 samples. In ``make
+study-hot`` on 2026-12-24 with the 0.4 µs idle the signed-off block draws
+47.6 µA there, 1.238
+times its 38.5 µA at tt, and 43.6 to 50.9 µA over the samples, all under the
+60 µA of ``i_active``. Settling reads 53.1 ns, and 49.7 to 115.4 ns over the
+samples, two of them over 100 ns.
+
+The same factor sets a bound on a redesign's current. Its extracted typical
+total times 1.238, plus the spread that mismatch adds at tt (42.1 - 38.5 =
+3.7 µA on the signed-off block), must stay under 60 µA, so the typical total
+may be at most 60/1.238 - 3.7 = 44.8 µA, unless ``make study-hot`` on that
+redesign reads under 60 µA. Attempt 5 drew 47.0 to 52.9 µA at the three
+corners on its schematic, above that bound, so it would have had to show the
+crossing.
+
 The tail fault
 ~~~~~~~~~~~~~~
 
@@ -1536,6 +1681,30 @@ sign-off run at ac35d4c, where ``ac`` took 3.6), and the sign-off run runs it
 15 times, at the three corners and the twelve crossing cases. The sign-off run runs ``wake`` and ``integrator`` at three
 corners and 20 mismatch samples, ``ac`` at three corners and 30 samples, and
 each fault entry at the three corners.
+
+Every bench now runs with ngspice's KLU solver, which the sign-off
+configuration sets (``[spice] options = "klu"``). On the extracted top at tt
+the ``integrator`` deck took 43.7 CPU seconds with KLU against 79.5 s with the
+default solver (ngspice on one core, the deck with the 0.4 µs idle), and
+``make solver`` holds every figure that the deck prints, and its step
+waveforms, equal within the precision these notes print them at: 0.05 ns,
+0.05 µA and 0.05 mV, and 0.05 mV at every point of a waveform.
+``tests/test_solver.py`` holds a case just past each tolerance, a missing run,
+a missing or garbled figure and a deck without KLU. Three decks do not run
+under KLU. On the extracted top the ``wake`` deck at tt had not finished after
+400 CPU seconds against 24 s with Sparse 1.3, ``ramp`` ran past 3 CPU minutes
+against about 15 s, and one ``swing`` case fell through gmin and source
+stepping into a transient operating point. These decks keep Sparse 1.3 on
+their own ``.options`` line, so the plan's KLU for every bench is not met for
+them. The ``ramp`` deck also runs at ``reltol`` 1e-4. At the default the fast
+ramp at tt on the extraction of ``.ci/run`` at 852c805 ended in a time step
+too small and read stuck, so ``startup_ramp`` gave no value and that run
+failed, while ``reltol`` 1e-4, or steps of at most 20 ns, read it starting at
+all three corners of that extraction.
+
+The ``recovery`` bench simulates two runs of 600 ns after an operating point
+and an AC run. It takes 11.8 CPU seconds a run at tt with KLU and runs 23
+times (three corners and 20 samples), about 270 CPU seconds in all.
 
 .. list-table:: Stages of ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``), before and after the ``swing`` bench
    :header-rows: 1
@@ -1721,9 +1890,9 @@ rows included: the gain with the outputs 0.4 V apart is at least 60.2 dB over
 the top cell's crossing grid, the common mode stays within -4.3 to +1.7 mV,
 ``settle_ns`` reads 91.2 ns at ss_1v08_125c and at most 88.1 ns over 20
 mismatch samples. Its layout is clean in DRC, LVS and extraction. On the
-extracted block it is not: the first clock edges of the integrator bench kick
-the common mode to 1.12 V, and the common-mode loop rings for about 400 ns
-before it settles, so ``settle_ns`` reads 204.8 to 549.7 ns at the corners,
+extracted block it is not: when the integrator bench lets go of its starting
+hold the common mode rises to 1.12 V, and the common-mode loop rings for about
+400 ns, past the first step, so ``settle_ns`` reads 204.8 to 549.7 ns at the corners,
 ``ft`` falls to 30.5 MHz at ss_1v08_125c and the wake takes 2.30 µs. The top
 cell's swing rows hold on the extraction, but the core alone puts its common
 mode 142.6 mV under ``vcm`` at one end of the range at ff_1v32_m40c. It would
@@ -1798,4 +1967,11 @@ the differential error stayed between 0.03% and 0.1% of the step from 70 to
 100 ns after the step.
 
 The ``settle_mismatch`` row (Settling under mismatch) and the top cell's
-``cm_balanced`` row are pending as well, each with its worst figure and case.
+``cm_balanced`` row are pending as well, each with its worst figure and case,
+and so are the recovery rows ``cm_recovery`` and ``cm_recovery_mismatch``
+(Common-mode recovery), which the signed-off block misses at every corner and
+in 11 of the 20 samples. The core redesign is judged by them and by the
+integrator bench's start check. Two more things are not done as the plan
+asks. The ``wake``, ``ramp`` and ``swing`` decks do not run under KLU
+(Simulation budget), and nothing checks those three decks against the default
+solver, because they run with it.

@@ -158,7 +158,8 @@ def write_logs(folder, **logs):
             path.write_text(text)
 
 
-def balanced_logs(folder, ac_cm=0.632, integrator_cm=0.632, ac_gain=73.1, swing_gain=73.1, swing_cm=0.632):
+def balanced_logs(folder, ac_cm=0.632, integrator_cm=0.632, ac_gain=73.1, swing_gain=73.1, swing_cm=0.632,
+                  recovery=55.0, estimate=55.0):
     write_logs(
         folder,
         ac=f"out_cm_v = {ac_cm}\ngain_db             =  {ac_gain} at=  1.00000e+00\n",
@@ -167,6 +168,11 @@ def balanced_logs(folder, ac_cm=0.632, integrator_cm=0.632, ac_gain=73.1, swing_
             f"out_cm_0_v = {swing_cm}\ngain_db = {swing_gain}\ngain_0_db = {swing_gain}\n"
             f"out_cm_1_v = 0.7\ngain_db = 30.0\ngain_1_db = 30.0\n"
         ),
+        recovery=f"cm_loop_mhz = 13.3\nrecovery_estimate_ns = {estimate}\n",
+    )
+    # the recovery times come from the bench's post script
+    (folder / "spec" / "recovery" / "tt_1v20_27c" / "post.log").write_text(
+        f"recovery_ns = 80.0\nrecovery_1_ns = 80.0\nrecovery_2_ns = {recovery}\n"
     )
 
 
@@ -178,6 +184,7 @@ def agreement(folder, figure):
 AC_CM = ("out_cm_v, ac against integrator", "ac_cm", "integrator_cm")
 SWING_GAIN = ("gain_db, swing against ac", "swing_gain", "ac_gain")
 SWING_CM = ("out_cm_v, swing against integrator", "swing_cm", "integrator_cm")
+RECOVERY = ("recovery: recovery_2_ns against recovery_estimate_ns", "recovery", "estimate")
 
 
 @pytest.mark.parametrize("pair, value, reference, met", [
@@ -187,6 +194,8 @@ SWING_CM = ("out_cm_v, swing against integrator", "swing_cm", "integrator_cm")
     (SWING_GAIN, 73.61, 73.1, False), (SWING_GAIN, 72.59, 73.1, False),
     (SWING_CM, 0.6419, 0.6320, True), (SWING_CM, 0.6221, 0.6320, True),
     (SWING_CM, 0.6421, 0.6320, False), (SWING_CM, 0.6219, 0.6320, False),
+    (RECOVERY, 64.9, 50.0, True), (RECOVERY, 35.1, 50.0, True),
+    (RECOVERY, 65.1, 50.0, False), (RECOVERY, 34.9, 50.0, False),
 ])
 def test_agreement_just_past_its_tolerance(tmp_path, pair, value, reference, met):
     figure, value_key, reference_key = pair
@@ -212,11 +221,16 @@ def test_swing_gain_is_read_with_balanced_outputs(tmp_path):
     ({"ac": "out_cm_v = high\ngain_db = 73\n"}, r"out_cm_v is not a number"),
     ({"integrator": "out_cm_v = 0.63\nout_cm_v = 0.61\n"}, r"printed as both"),
     ({"swing": "out_cm_0_v = 0.63\ngain_0_db = nan\n"}, r"not a number"),
+    ({"recovery": "cm_loop_mhz = 13.3\n"}, r"printed no recovery_estimate_ns"),
+    ({"recovery": "recovery_estimate_ns = -5\n"}, r"recovery_estimate_ns of -5 is not positive"),
+    ({"recovery post": "recovery_ns = 80\n"}, r"printed no recovery_2_ns"),
+    ({"recovery post": None}, r"printed no recovery_2_ns"),
 ])
 def test_agreement_with_a_missing_or_garbled_log_fails(tmp_path, logs, message):
     balanced_logs(tmp_path)
     for bench, text in logs.items():
-        path = tmp_path / "spec" / bench / "tt_1v20_27c" / "run.log"
+        bench, _, post = bench.partition(" ")
+        path = tmp_path / "spec" / bench / "tt_1v20_27c" / ("post.log" if post else "run.log")
         if text is None:
             path.unlink()
         else:
@@ -230,7 +244,7 @@ def test_agreement_command_fails_on_a_miss(tmp_path, capsys):
     assert cli.main(["agreement", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert "MISS" in captured.out
-    assert "1 of 3 figures" in captured.err
+    assert "1 of 4 figures" in captured.err
     balanced_logs(tmp_path)
     assert cli.main(["agreement", str(tmp_path)]) == 0
 

@@ -19,8 +19,11 @@ BAND = 1e-3
 FINE_BAND = 1e-4
 
 
-def run_with(step=0.2, tau=10e-9, light_kick=0.2, light_tau=5e-9, sample=0.5e-9, time=None):
-    """A step case whose vdiff rises as a single pole from DELAY after phi1 falls, then takes a kick when phi2 falls."""
+def run_with(step=0.2, tau=10e-9, light_kick=0.2, light_tau=5e-9, sample=0.5e-9, time=None, drift=0.0):
+    """A step case whose vdiff rises as a single pole from DELAY after phi1 falls, then takes a kick when phi2 falls.
+
+    The common mode falls by drift over the START_SPAN before phi1 falls and stays level from there.
+    """
     t_light = T_INT + HOLD
     end = t_light + LIGHT
     if time is None:
@@ -41,7 +44,8 @@ def run_with(step=0.2, tau=10e-9, light_kick=0.2, light_tau=5e-9, sample=0.5e-9,
     # The kick starts just after the edge, so a sample landing on t_light still belongs to the integration.
     light = time > t_light + 1e-12
     vdiff[light] = START + step - light_kick * step * np.exp(-(time[light] - t_light) / light_tau)
-    return {"time": time, "vdiff": vdiff, "phi1": phi1, "phi2": phi2, "target": np.full_like(time, step)}
+    cm = SUPPLY / 2 + drift * np.clip((T_INT - time) / integrator.START_SPAN, 0, None)
+    return {"time": time, "vdiff": vdiff, "phi1": phi1, "phi2": phi2, "target": np.full_like(time, step), "cm": cm}
 
 
 def single_pole(settle, band=BAND):
@@ -159,15 +163,42 @@ def test_missing_edge_fails(clock, message):
         results(run)
 
 
+@pytest.mark.parametrize("drift", [1.05e-3, -1.05e-3, 0.95e-3])
+def test_step_from_a_moving_common_mode_has_no_settling(drift):
+    found = results(run_with(drift=drift), run_with())
+    moving = abs(drift) > integrator.START_DRIFT
+    assert found["start_drift_mv"] == pytest.approx(abs(drift) * 1e3, rel=1e-6)
+    assert found["start_drift_worst_step"] == 1
+    assert found["moving_starts"] == int(moving)
+    for name in ("settle_ns", "settle_fine_ns", "settle_light_ns", "settle_worst_step", "step_1_v", "settle_1_ns"):
+        assert (name in found) != moving
+    assert "settle_2_ns" in found
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, 0.6e-3), (0.6e-3, 0.3e-3)])
+def test_largest_start_drift_in_either_order(first, second):
+    found = results(run_with(drift=first), run_with(drift=second))
+    assert found["start_drift_mv"] == pytest.approx(0.6, rel=1e-6)
+    assert found["start_drift_worst_step"] == (1 if first > second else 2)
+    assert found["moving_starts"] == 0
+
+
+def test_start_without_data_before_it_fails():
+    run = run_with()
+    kept = run["time"] >= T_INT - 30e-9
+    with pytest.raises(integrator.IntegratorError, match="cm: no data from"):
+        results({name: values[kept] for name, values in run.items()})
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(integrator.IntegratorError, match="no such recorded run"):
         integrator.read_run(tmp_path / integrator.STEP.format(1))
 
 
 @pytest.mark.parametrize("rows, message", [
-    ([[0, 1] * 4, [1e-9, 1] * 4, [2e-9, "x"] + [1] * 6], "not a row of numbers"),
-    ([[0, 1] * 4, [1e-9, 1] * 3, [2e-9, 1] * 4], "6 values, expected 8"),
-    ([[0, 1] * 4, [2e-9, 1] * 4, [1e-9, 1] * 4], "time does not rise"),
+    ([[0, 1] * 5, [1e-9, 1] * 5, [2e-9, "x"] + [1] * 8], "not a row of numbers"),
+    ([[0, 1] * 5, [1e-9, 1] * 4, [2e-9, 1] * 5], "8 values, expected 10"),
+    ([[0, 1] * 5, [2e-9, 1] * 5, [1e-9, 1] * 5], "time does not rise"),
 ])
 def test_garbled_run_fails(tmp_path, rows, message):
     path = tmp_path / integrator.STEP.format(1)
@@ -226,27 +257,54 @@ def test_command_fails_without_runs(tmp_path, monkeypatch, capsys):
     assert "integrator_step_1.txt missing" in capsys.readouterr().err
 
 
-def two_steps_files():
-    """Text of the recorded case two_steps: fine samples around each edge, 25 ns apart elsewhere."""
+def recorded_files(cases, about):
+    """Text of a recorded case: fine samples around each edge, 25 ns apart elsewhere."""
     end = T_INT + HOLD + LIGHT
     grid = np.concatenate([
-        np.arange(0, end, 25e-9), np.arange(T_INT - 5e-9, T_INT + 200e-9, 0.5e-9),
+        np.arange(0, end, 25e-9), np.arange(T_INT - 60e-9, T_INT, 5e-9), np.arange(T_INT - 5e-9, T_INT + 200e-9, 0.5e-9),
         np.arange(T_INT + HOLD - 5e-9, T_INT + HOLD + 100e-9, 0.5e-9), [end],
     ])
     grid = np.unique(np.round(grid / 1e-13).astype(np.int64)) * 1e-13
     texts = {}
-    for number, (step, tau) in enumerate([(0.2, 9e-9), (-0.3, 13e-9)], start=1):
-        run = run_with(step=step, tau=tau, time=grid)
+    for number, (step, tau, drift) in enumerate(cases, start=1):
+        run = run_with(step=step, tau=tau, time=grid, drift=drift)
         rows = [
             " ".join(f"{run['time'][index]:.8e} {run[name][index]:.8e}" for name in integrator.COLUMNS)
             for index in range(len(grid))
         ]
-        note = (f"# synthetic step case in wrdata layout (vdiff phi1 phi2 target), written by tests/test_integrator.py:"
-                f" a single pole of tau = {tau * 1e9:.0f} ns and step {step:+.1f} V from 3 ns after phi1 falls")
+        note = (f"# synthetic step case in wrdata layout (vdiff phi1 phi2 target cm), written by tests/test_integrator.py:"
+                f" a single pole of tau = {tau * 1e9:.0f} ns and step {step:+.1f} V from 3 ns after phi1 falls, {about}")
         texts[integrator.STEP.format(number)] = "\n".join([note] + rows) + "\n"
     return texts
 
 
-def test_recorded_case_matches_its_generator():
-    for name, text in two_steps_files().items():
-        assert (CASES / "two_steps" / name).read_text() == text
+RECORDED = {
+    "two_steps": ([(0.2, 9e-9, 0.0), (-0.3, 13e-9, 0.0)], "common mode level"),
+    "moving_start": ([(0.2, 9e-9, 0.0), (-0.3, 13e-9, 1.2e-3)],
+                     "the second with its common mode falling 1.2 mV over the 50 ns before phi1 falls"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(RECORDED))
+def test_recorded_case_matches_its_generator(name):
+    for file_name, text in recorded_files(*RECORDED[name]).items():
+        assert (CASES / name / file_name).read_text() == text
+
+
+def test_recorded_moving_start_gives_no_settling(monkeypatch, capsys):
+    bands(monkeypatch, CASES / "moving_start")
+    assert integrator.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["moving_starts"] == "1"
+    assert printed["start_drift_worst_step"] == "2"
+    assert float(printed["start_drift_mv"]) == pytest.approx(1.2, rel=1e-3)
+    assert "settle_ns" not in printed and "settle_2_ns" not in printed
+    assert float(printed["settle_1_ns"]) == pytest.approx(3 + 9 * math.log(1 / BAND), rel=0.005)
+
+
+def test_recorded_run_without_common_mode_fails(tmp_path):
+    path = tmp_path / integrator.STEP.format(1)
+    rows = (CASES / "two_steps" / integrator.STEP.format(1)).read_text().splitlines()[1:4]
+    path.write_text("\n".join(" ".join(row.split()[:8]) for row in rows) + "\n")
+    with pytest.raises(integrator.IntegratorError, match="8 values, expected 10"):
+        integrator.read_run(path)

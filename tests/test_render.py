@@ -163,8 +163,12 @@ def test_capacitor_edges_pass(design):
 def test_swing_bench_is_the_ac_circuit_held_at_the_range_ends(design):
     ac = render.render_top_bench("ac", "sizes/ota1.toml", design)
     swing = render.render_top_bench("swing", "sizes/ota1.toml", design)
-    circuit = ac.splitlines()[2:ac.splitlines().index(".control")]
-    assert swing.splitlines()[2:swing.splitlines().index(".control")] == circuit
+    # the swing deck also picks its solver, which is not part of the circuit
+    def circuit(deck):
+        lines = deck.splitlines()[2:deck.splitlines().index(".control")]
+        return [line for line in lines if line.strip() and not line.startswith(("*", ".options"))]
+
+    assert circuit(swing) == circuit(ac)
 
     span = 2 * design["range_ends"]["ota1_core"]["range_v"]
     held = re.findall(r"^\s*alter vod dc = (\S+)$", swing, flags=re.MULTILINE)
@@ -200,3 +204,19 @@ def test_bench_draws_a_wide_line_diode_in_table_fingers(design, width, fingers):
     text = render.render_bench("core_swing", sized, "ota1_core", "sizes/ota1.toml")
     assert re.search(rf"^xdn nbias nbias vss vss sg13_lv_nmos w={width}u l=\S+ ng={fingers}$", text, flags=re.MULTILINE)
     assert re.search(rf"^xdc pcas pcas vddb vddb sg13_lv_pmos w={width}u l=\S+ ng={fingers}$", text, flags=re.MULTILINE)
+
+
+def test_recovery_bench_loads_the_outputs_as_the_integrator_does(design):
+    integrator = render.render_top_bench("integrator", "sizes/ota1.toml", design)
+    recovery = render.render_top_bench("recovery", "sizes/ota1.toml", design)
+    for name in ("xclp", "xcln", "xcip", "xcin"):
+        line = re.search(rf"^{name} .*$", integrator, flags=re.MULTILINE)[0]
+        assert line in recovery.splitlines()
+    assert re.search(r"^xdut .* sump sumn outp outn vcm cmi ota1$", recovery, flags=re.MULTILINE)
+
+    # both outputs take the same push, up in the first run and down in the second
+    pushes = re.findall(r"^ipush[pn] 0 out[pn] dc 0 ac 1 pulse\((.*)\)$", recovery, flags=re.MULTILINE)
+    assert len(pushes) == 2 and pushes[0] == pushes[1]
+    assert re.findall(r"^alterparam push_sign = (\S+)$", recovery, flags=re.MULTILINE) == ["-1"]
+    assert re.findall(r"^wrdata (recovery_\d\.txt) cm v\(push\) vdiff$", recovery, flags=re.MULTILINE) == [
+        "recovery_1.txt", "recovery_2.txt"]

@@ -104,7 +104,29 @@ def run_agreement(arguments):
     if missed:
         print(f"agreement: {len(missed)} of {len(rows)} figures differ by more than their tolerance", file=sys.stderr)
         return 1
-    print("agreement: the ac and swing benches share the integrator bench's operating point")
+    print("agreement: the ac and swing benches share the integrator bench's operating point, and the common mode"
+          " recovers as its loop's unity gain predicts")
+    return 0
+
+
+def run_solver(arguments):
+    from . import solver
+
+    try:
+        figures, waveforms, seconds = solver.run(arguments.folder, arguments.out, arguments.corner or solver.CORNER)
+    except solver.SolverError as error:
+        print(f"solver: {error}", file=sys.stderr)
+        return 1
+    rows = figures + waveforms
+    print(solver.table(rows))
+    for line in solver.closing(figures, waveforms, seconds):
+        print(line)
+    missed = [row for row in rows if not row[-1]]
+    if missed:
+        print(f"solver: {len(missed)} of {len(rows)} figures and waveforms differ from the KLU run's by more than"
+              " their tolerance", file=sys.stderr)
+        return 1
+    print(f"solver: all {len(figures)} figures and {len(waveforms)} waveforms agree with the KLU run's")
     return 0
 
 
@@ -155,6 +177,13 @@ def main(argv=None):
     agreement_command.add_argument("folder", nargs="?", default="build/signoff/ota1", type=Path)
     agreement_command.add_argument("--corner", help="corner whose runs are compared (default: the typical one)")
 
+    solver_command = commands.add_parser(
+        "solver", help="rerun the integrator bench of a sign-off run with ngspice's default solver and hold it against KLU"
+    )
+    solver_command.add_argument("folder", nargs="?", default="build/signoff/ota1", type=Path)
+    solver_command.add_argument("--out", default="build/solver", type=Path, help="rerun folder, emptied first")
+    solver_command.add_argument("--corner", help="corner whose run is repeated (default: the typical one)")
+
     tables_command = commands.add_parser("tables", help="sweep one finger of each device and store the gm/ID tables")
     tables_command.add_argument(
         "--corners", nargs="+", help="corner names or sets of the grid file (default: default, unless --design is given)"
@@ -191,6 +220,8 @@ def main(argv=None):
             return run_compare(arguments)
         elif arguments.command == "agreement":
             return run_agreement(arguments)
+        elif arguments.command == "solver":
+            return run_solver(arguments)
         elif arguments.command == "modulator":
             run_modulator(arguments)
         else:

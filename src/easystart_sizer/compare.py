@@ -252,20 +252,27 @@ def range_end_rows(ends, corners, printed, source, groups=None):
 # DR7: the ac bench's operating point must be the integrator's, and the swing bench with balanced outputs is the
 # ac bench's circuit, so its gain and common mode must agree with theirs
 AGREEMENT_CORNER = "tt_1v20_27c"
+# A limit with a unit of % holds the ratio of the two figures, any other their difference. The recovery bench's
+# push down is held against its own estimate from the common-mode loop's unity gain, since the push up rides on
+# an undershoot that a loop of one pole does not have.
 AGREEMENTS = (
-    ("out_cm_v", "ac", "out_cm_v", "integrator", "out_cm_v", 0.010),
-    ("gain_db", "swing", "gain_0_db", "ac", "gain_db", 0.5),
-    ("out_cm_v", "swing", "out_cm_0_v", "integrator", "out_cm_v", 0.010),
+    ("out_cm_v", "ac", "out_cm_v", "integrator", "out_cm_v", 0.010, ""),
+    ("gain_db", "swing", "gain_0_db", "ac", "gain_db", 0.5, ""),
+    ("out_cm_v", "swing", "out_cm_0_v", "integrator", "out_cm_v", 0.010, ""),
+    ("recovery_ns", "recovery", "recovery_2_ns", "recovery", "recovery_estimate_ns", 0.3, "%"),
 )
 
 
 def printed_figure(path, name):
-    """A figure that a sign-off run printed as 'name = value', the same wherever it was printed."""
+    """A figure that a sign-off run printed as 'name = value' in its log or its post script's, the same wherever it was printed."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise CompareError(f"{path}: no such run log") from None
+    post = path.with_name("post.log")
+    if post.is_file():
+        text += "\n" + post.read_text()
     values = []
     for line in text.splitlines():
         words = line.split()
@@ -287,12 +294,17 @@ def bench_agreement(folder, corner=AGREEMENT_CORNER, agreements=AGREEMENTS):
     """Rows for figures that two benches of one sign-off run must share, each within its tolerance."""
     folder = Path(folder)
     rows = []
-    for figure, bench, name, other, other_name, limit in agreements:
+    for figure, bench, name, other, other_name, limit, unit in agreements:
         value = printed_figure(folder / "spec" / bench / corner / "run.log", name)
         reference = printed_figure(folder / "spec" / other / corner / "run.log", other_name)
-        error = value - reference
-        rows.append((corner, f"{figure}, {bench} against {other}", value, reference, error, limit, "",
-                     abs(error) <= limit))
+        if unit == "%":
+            if reference <= 0:
+                raise CompareError(f"{other} at {corner}: {other_name} of {reference:g} is not positive")
+            error = value / reference - 1
+        else:
+            error = value - reference
+        label = f"{figure}, {bench} against {other}" if bench != other else f"{bench}: {name} against {other_name}"
+        rows.append((corner, label, value, reference, error, limit, unit, abs(error) <= limit))
     return rows
 
 

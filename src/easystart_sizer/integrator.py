@@ -9,11 +9,15 @@ import numpy as np
 
 from . import recorded
 
-COLUMNS = ("vdiff", "phi1", "phi2", "target")
+COLUMNS = ("vdiff", "phi1", "phi2", "target", "cm")
 STEP = "integrator_step_{}.txt"
 
 # a held phase's final value is its average over the last 50 ns
 FINAL_SPAN = 50e-9
+# A held step whose output common mode moves by more than START_DRIFT over the START_SPAN before phi1 falls
+# starts from a loop that has not settled, so it gives no settling figure.
+START_SPAN = 50e-9
+START_DRIFT = 1e-3
 # a case must ask for a step of at least this much, and the output must cover this share of it
 SMALLEST_STEP = 1e-3
 STEPPED_SHARE = 0.5
@@ -50,24 +54,36 @@ def falling_edge(run, name, after=None):
     raise IntegratorError(f"{name} has no falling edge{where}")
 
 
-def settle_time(run, start, end, final, band):
-    """Time from start until vdiff stays within band of final, and whether it got there before the final span.
+def start_drift(run, name, start):
+    """Peak-to-peak change of a column over the START_SPAN before start."""
+    time = run["time"]
+    if time[0] > start - START_SPAN:
+        raise IntegratorError(
+            f"{name}: no data from {(start - START_SPAN) * 1e9:.3f} ns, {START_SPAN * 1e9:.0f} ns before the start"
+        )
+    span = np.concatenate(([start - START_SPAN], time[(time > start - START_SPAN) & (time < start)], [start]))
+    values = np.interp(span, time, run[name])
+    return float(np.max(values) - np.min(values))
+
+
+def settle_time(run, start, end, final, band, name="vdiff"):
+    """Time from start until a column stays within band of final, and whether it got there before the final span.
 
     A case still out of band in the span that gives its final value reads as the whole window.
     """
     time = run["time"]
-    vdiff = run["vdiff"]
+    values = run[name]
     inside = np.nonzero((time >= start) & (time <= end))[0]
-    out = inside[np.abs(vdiff[inside] - final) > band]
+    out = inside[np.abs(values[inside] - final) > band]
     if not len(out):
         return 0.0, True
     last = int(out[-1])
     if time[last] >= end - FINAL_SPAN or last == inside[-1]:
         return end - start, False
 
-    # The next sample is in band, so vdiff enters the band on the side of the last out sample.
-    edge = final + math.copysign(band, vdiff[last] - final)
-    fraction = (vdiff[last] - edge) / (vdiff[last] - vdiff[last + 1])
+    # The next sample is in band, so the column enters the band on the side of the last out sample.
+    edge = final + math.copysign(band, values[last] - final)
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start), True
 
 
@@ -83,6 +99,9 @@ def case_figures(run, settle_band, settle_fine_band):
     target = float(np.median(run["target"]))
     if abs(target) < SMALLEST_STEP:
         raise IntegratorError(f"asks for a step of {target * 1e3:.3g} mV, under {SMALLEST_STEP * 1e3:.0f} mV")
+    drift = start_drift(run, "cm", t_int)
+    if drift > START_DRIFT:
+        return {"step": None, "start_drift": drift, "moving_start": True, "settled": False}
     v_start = float(np.interp(t_int, run["time"], run["vdiff"]))
     final_int = average(run, "vdiff", t_light - FINAL_SPAN, t_light)
     step = final_int - v_start
@@ -92,14 +111,14 @@ def case_figures(run, settle_band, settle_fine_band):
     if step / target < STEPPED_SHARE:
         return {
             "step": step, "settle": t_light - t_int, "settle_fine": t_light - t_int,
-            "settle_light": t_end - t_light, "settled": False,
+            "settle_light": t_end - t_light, "settled": False, "start_drift": drift, "moving_start": False,
         }
     settle, settled = settle_time(run, t_int, t_light, final_int, settle_band * abs(step))
     settle_fine, settled_fine = settle_time(run, t_int, t_light, final_int, settle_fine_band * abs(step))
     settle_light, settled_light = settle_time(run, t_light, t_end, final_light, settle_band * abs(step))
     return {
         "step": step, "settle": settle, "settle_fine": settle_fine, "settle_light": settle_light,
-        "settled": settled and settled_fine and settled_light,
+        "settled": settled and settled_fine and settled_light, "start_drift": drift, "moving_start": False,
     }
 
 
@@ -116,15 +135,28 @@ def figures(runs, settle_band, settle_fine_band):
         except IntegratorError as error:
             raise IntegratorError(f"step {number}: {error}") from None
 
-    results = {"steps": len(cases), "unsettled_steps": sum(not case["settled"] for case in cases)}
+    results = {
+        "steps": len(cases), "unsettled_steps": sum(not case["settled"] for case in cases),
+        "moving_starts": sum(case["moving_start"] for case in cases),
+    }
+    drifts = [case["start_drift"] for case in cases]
+    worst = max(range(len(cases)), key=lambda index: drifts[index])
+    results["start_drift_mv"] = drifts[worst] * 1e3
+    results["start_drift_worst_step"] = worst + 1
+
+    # A step from a moving start has no settling figure, so neither has the worst of them.
+    measured = [index for index, case in enumerate(cases) if not case["moving_start"]]
     for figure, worst_name in (("settle", "settle_worst_step"), ("settle_fine", "settle_fine_worst_step"),
                                ("settle_light", "settle_light_worst_step")):
-        worst = max(range(len(cases)), key=lambda index: cases[index][figure])
-        results[f"{figure}_ns"] = cases[worst][figure] * 1e9
-        results[worst_name] = worst + 1
+        if len(measured) == len(cases):
+            worst = max(measured, key=lambda index: cases[index][figure])
+            results[f"{figure}_ns"] = cases[worst][figure] * 1e9
+            results[worst_name] = worst + 1
     for number, case in enumerate(cases, start=1):
-        results[f"step_{number}_v"] = case["step"]
-        results[f"settle_{number}_ns"] = case["settle"] * 1e9
+        results[f"start_drift_{number}_mv"] = case["start_drift"] * 1e3
+        if not case["moving_start"]:
+            results[f"step_{number}_v"] = case["step"]
+            results[f"settle_{number}_ns"] = case["settle"] * 1e9
     return results
 
 
@@ -147,10 +179,13 @@ def main():
         print(f"integrator: {error}", file=sys.stderr)
         return 1
     names = ["settle_ns", "settle_worst_step", "settle_fine_ns", "settle_fine_worst_step",
-             "settle_light_ns", "settle_light_worst_step", "steps", "unsettled_steps"]
+             "settle_light_ns", "settle_light_worst_step", "steps", "unsettled_steps",
+             "start_drift_mv", "start_drift_worst_step", "moving_starts"]
     for number in range(1, results["steps"] + 1):
-        names += [f"step_{number}_v", f"settle_{number}_ns"]
+        names += [f"step_{number}_v", f"settle_{number}_ns", f"start_drift_{number}_mv"]
     for name in names:
+        if name not in results:
+            continue
         value = results[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

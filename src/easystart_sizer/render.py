@@ -1,12 +1,13 @@
 """Netlists from the design file and the cell templates."""
 
+import math
 import re
 import tomllib
 from pathlib import Path
 
 import jinja2
 
-from . import wake
+from . import recovery, wake
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd",)
@@ -265,10 +266,19 @@ WAKE = {
 RAMPS = (0.01, 100.0)
 
 
-# CI form of the integrator bench: clock edges, gaps and the held steps' schedule (s, us for the run lengths)
+# CI form of the integrator bench: clock edges, gaps and the held steps' schedule (s, us for the run lengths).
+# After the .ic release a start at the range's end took until 0.3 us for its common mode to move less than
+# integrator.START_DRIFT in 50 ns, so the idle is 0.4 us.
 INTEGRATOR = {
     "edge": 0.5e-9, "delay": 1e-9, "gap": 3e-9, "step": 2e-9,
-    "idle": 0.25, "hold": 0.6, "light": 0.2, "periods": 10,
+    "idle": 0.4, "hold": 0.6, "light": 0.2, "periods": 10,
+}
+
+
+# common-mode push of the recovery bench (V, s), and the band of its post script for the bench's own estimate
+RECOVERY = {
+    "push_v": 0.1, "push_at": 100e-9, "push_width": 2e-9, "length": 600e-9, "step": 0.5e-9,
+    "log_band": math.log(1 / recovery.BAND),
 }
 
 
@@ -304,7 +314,7 @@ def top_bench_data(design, source):
         raise DesignError(f"{source}: no output range of {cell!r} for the integrator")
     return {
         "vcmi": bias["vcmi"], "switches": switches, "cases": integrator_cases(output_range), "timing": INTEGRATOR,
-        "output_range": output_range,
+        "output_range": output_range, "recovery": RECOVERY,
     }
 
 
@@ -312,7 +322,7 @@ def render_top_bench(name, source="design file", design=None):
     # the bench's own reading of the wake time uses the same line band as the post script
     template = environment().get_template(f"benches/{name}.sp.j2")
     data = {}
-    if name in ("ac", "swing", "integrator"):
+    if name in ("ac", "swing", "integrator", "recovery"):
         if design is None:
             raise DesignError(f"{source}: the {name} bench needs the sizes file")
         data = top_bench_data(design, source)

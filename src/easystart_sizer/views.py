@@ -8,7 +8,7 @@ CELLS = {"ota1": ["ota1_core", "bias_gen"]}
 TOPS = {"ota1": "ota1"}
 BENCHES = {
     "ota1_core": ["core_ac", "core_op", "core_power", "core_off", "core_swing", "core_fold"],
-    "ota1": ["wake", "off", "ramp", "ac", "swing", "integrator"],
+    "ota1": ["wake", "off", "ramp", "ac", "swing", "integrator", "recovery"],
 }
 
 

@@ -98,7 +98,8 @@ alterparam drive_ref = {{ '%g' % case.drive }}
 reset
 tran 1n {{ '%g' % (timing.idle + timing.hold + timing.light) }}u 0 {{ '%g' % (timing.step * 1e9) }}n
 let vdiff = v(outp) - v(outn)
-wrdata integrator_step_{{ loop.index }}.txt vdiff v(phi1) v(phi2) v(target)
+let cm = (v(outp) + v(outn)) / 2
+wrdata integrator_step_{{ loop.index }}.txt vdiff v(phi1) v(phi2) v(target) cm
 {%- endfor %}
 .endc
 .end
