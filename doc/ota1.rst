@@ -1521,9 +1521,15 @@ idle of 4 µs gives the change over 50 ns as 2.05 mV at 0.2 µs, 1.52 mV at
 0.25 µs, 0.85 mV at 0.3 µs, 0.15 mV at 0.4 µs and 0.006 mV at 0.5 µs. The idle
 is now 0.4 µs, the first of these that passes everywhere. It adds 0.15 µs to
 each of the bench's seven transient runs, 1.05 µs to the 8.55 µs that a run
-simulated before (12%). With it, the sign-off run of ``make signoff`` with
-this bench (KLU, 2026-12-24) reads at most 0.62 mV at the corners and 0.73 mV
-over the samples, and every step gives its figure.
+simulated before. On an otherwise idle core the deck at tt took 67.4 CPU
+seconds with the default solver against 63.0 s with the old idle, and with KLU
+29.1 against 30.9 s, so with KLU the added time is within the spread of two
+runs. The post script's figure for step 3 at tt in that sign-off run,
+0.158 mV, agrees with the 0.15 mV that the separate run with the 4 µs idle
+gives at 0.4 µs. With it, the sign-off run of ``make signoff`` with
+this bench (KLU, 2026-12-24) and that of ``.ci/run`` at 433ce27 read at most
+0.62 mV at the corners and 0.73 mV over the samples, and every step gives its
+figure.
 
 Common-mode recovery
 ~~~~~~~~~~~~~~~~~~~~
@@ -1576,7 +1582,7 @@ push up reads 81.3 ns, because it ends on an undershoot of 1.2% that hangs just
 outside the band. ``easystart-sizer agreement`` holds the push down within
 30% of the estimate in every ``make test``.
 
-.. list-table:: ``recovery`` on the extracted ``ota1`` (the sign-off run of ``make signoff`` with this bench, KLU, 2026-12-24)
+.. list-table:: ``recovery`` on the extracted ``ota1`` (the sign-off run of ``make signoff`` with this bench, KLU, 2026-12-24, and of ``.ci/run`` at 433ce27 to the figures shown)
    :header-rows: 1
 
    * - corner
@@ -1684,8 +1690,9 @@ each fault entry at the three corners.
 
 Every bench now runs with ngspice's KLU solver, which the sign-off
 configuration sets (``[spice] options = "klu"``). On the extracted top at tt
-the ``integrator`` deck took 43.7 CPU seconds with KLU against 79.5 s with the
-default solver (ngspice on one core, the deck with the 0.4 µs idle), and
+the ``integrator`` deck took 29.1 CPU seconds with KLU against 67.4 s with the
+default solver (ngspice on an otherwise idle core, the deck of the sign-off run
+of ``make signoff`` on 2026-12-24), and
 ``make solver`` holds every figure that the deck prints, and its step
 waveforms, equal within the precision these notes print them at: 0.05 ns,
 0.05 µA and 0.05 mV, and 0.05 mV at every point of a waveform.
@@ -1703,51 +1710,92 @@ failed, while ``reltol`` 1e-4, or steps of at most 20 ns, read it starting at
 all three corners of that extraction.
 
 The ``recovery`` bench simulates two runs of 600 ns after an operating point
-and an AC run. It takes 11.8 CPU seconds a run at tt with KLU and runs 23
-times (three corners and 20 samples), about 270 CPU seconds in all.
+and an AC run. It takes 7.7 CPU seconds a run at tt with KLU (ngspice on an
+otherwise idle core) and runs 23 times (three corners and 20 samples), about
+180 CPU seconds in all, 90 s on two cores.
 
-.. list-table:: Stages of ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``), before and after the ``swing`` bench
+.. list-table:: Stages of ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``), before and after the ``swing`` bench, and before and after KLU with the ``recovery`` bench
    :header-rows: 1
 
    * - stage
      - e9e839e (s)
      - 325642e (s)
+     - 852c805 (s)
+     - 433ce27 (s)
    * - apt and Python packages
      - 24
      - 17
+     - 22
+     - 22
    * - gm/ID tables
      - 108
      - 96
+     - 110
+     - 118
    * - unit tests
      - 63
      - 52
+     - 70
+     - 75
    * - documents
      - 0
+     - 0
+     - 1
      - 0
    * - sizes and views into ``build/gen``
      - 15
      - 13
+     - 15
+     - 23
    * - ``make compare``
      - 2
      - 1
+     - 2
+     - 4
    * - Magic layout and extra GDS layers
      - 10
      - 9
+     - 14
+     - 13
    * - ``signoff run``: DRC, LVS, extraction and ``rebuilt``
      - 19
      - 21
+     - 23
+     - 24
    * - ``signoff run``: the rows at three corners and mismatch
      - 1,372
      - 1,216
+     - 1,395
+     - 925
    * - ``signoff run``: four fault entries
      - 242
      - 235
+     - 318
+     - 151
    * - ``easystart-sizer agreement``
      - 0
      - 0
+     - not run
+     - 1
+   * - ``make solver``
+     - not run
+     - not run
+     - not run
+     - 62
    * - whole run
      - 1,837
      - 1,640
+     - not printed
+     - not printed
+
+KLU took the rows stage from 1,395 s at 852c805 to 925 s at 433ce27 and the
+fault entries from 318 s to 151 s, 637 s less on two cores, although 433ce27
+also runs the ``recovery`` bench (about 90 s on two cores) and the longer
+idle. Neither run printed a total. At 852c805 the ``ramp`` deck at tt ended in a
+time step too small, so ``startup_ramp`` had no value and the sign-off run
+failed. At 433ce27 ``make solver`` failed, because steps 3 and 5 start from the
+same state and the two solvers named different ones as the step with the
+largest start drift. The post script no longer names that step.
 
 At 325642e, with the ``swing`` bench and its 15 runs, the whole run took
 1640 s, 27.3 minutes, within the 40 minutes that the project allows on two

@@ -168,7 +168,7 @@ def test_step_from_a_moving_common_mode_has_no_settling(drift):
     found = results(run_with(drift=drift), run_with())
     moving = abs(drift) > integrator.START_DRIFT
     assert found["start_drift_mv"] == pytest.approx(abs(drift) * 1e3, rel=1e-6)
-    assert found["start_drift_worst_step"] == 1
+    assert found["start_drift_1_mv"] == found["start_drift_mv"]
     assert found["moving_starts"] == int(moving)
     for name in ("settle_ns", "settle_fine_ns", "settle_light_ns", "settle_worst_step", "step_1_v", "settle_1_ns"):
         assert (name in found) != moving
@@ -179,7 +179,7 @@ def test_step_from_a_moving_common_mode_has_no_settling(drift):
 def test_largest_start_drift_in_either_order(first, second):
     found = results(run_with(drift=first), run_with(drift=second))
     assert found["start_drift_mv"] == pytest.approx(0.6, rel=1e-6)
-    assert found["start_drift_worst_step"] == (1 if first > second else 2)
+    assert found[f"start_drift_{1 if first > second else 2}_mv"] == found["start_drift_mv"]
     assert found["moving_starts"] == 0
 
 
@@ -296,7 +296,7 @@ def test_recorded_moving_start_gives_no_settling(monkeypatch, capsys):
     assert integrator.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["moving_starts"] == "1"
-    assert printed["start_drift_worst_step"] == "2"
+    assert printed["start_drift_2_mv"] == printed["start_drift_mv"]
     assert float(printed["start_drift_mv"]) == pytest.approx(1.2, rel=1e-3)
     assert "settle_ns" not in printed and "settle_2_ns" not in printed
     assert float(printed["settle_1_ns"]) == pytest.approx(3 + 9 * math.log(1 / BAND), rel=0.005)

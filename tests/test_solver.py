@@ -248,5 +248,5 @@ def test_rc_deck_rerun_without_klu_agrees(tmp_path):
     figures, waveforms, seconds = solver.run(folder, tmp_path / "out")
     assert "Using SPARSE" in (tmp_path / "out" / "run.log").read_text()
     assert [row[0] for row in figures][:2] == ["run.log out_v", "run.log i_load_ua"]
-    assert len(figures) == 19 and len(waveforms) == 2 and seconds >= 0
+    assert len(figures) == 18 and len(waveforms) == 2 and seconds >= 0
     assert all(row[-1] for row in figures + waveforms)

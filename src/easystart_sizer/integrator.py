@@ -139,10 +139,8 @@ def figures(runs, settle_band, settle_fine_band):
         "steps": len(cases), "unsettled_steps": sum(not case["settled"] for case in cases),
         "moving_starts": sum(case["moving_start"] for case in cases),
     }
-    drifts = [case["start_drift"] for case in cases]
-    worst = max(range(len(cases)), key=lambda index: drifts[index])
-    results["start_drift_mv"] = drifts[worst] * 1e3
-    results["start_drift_worst_step"] = worst + 1
+    # Steps from the same start share their drift to within the solver's noise, so no worst step is named.
+    results["start_drift_mv"] = max(case["start_drift"] for case in cases) * 1e3
 
     # A step from a moving start has no settling figure, so neither has the worst of them.
     measured = [index for index, case in enumerate(cases) if not case["moving_start"]]
@@ -180,7 +178,7 @@ def main():
         return 1
     names = ["settle_ns", "settle_worst_step", "settle_fine_ns", "settle_fine_worst_step",
              "settle_light_ns", "settle_light_worst_step", "steps", "unsettled_steps",
-             "start_drift_mv", "start_drift_worst_step", "moving_starts"]
+             "start_drift_mv", "moving_starts"]
     for number in range(1, results["steps"] + 1):
         names += [f"step_{number}_v", f"settle_{number}_ns", f"start_drift_{number}_mv"]
     for name in names:
