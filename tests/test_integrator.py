@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from easystart_sizer import integrator
+from easystart_sizer import integrator, recorded
 
 CASES = Path(__file__).parent / "cases" / "integrator"
 SUPPLY = 1.2
@@ -44,7 +44,7 @@ def run_with(step=0.2, tau=10e-9, light_kick=0.2, light_tau=5e-9, sample=0.5e-9,
     # The kick starts just after the edge, so a sample landing on t_light still belongs to the integration.
     light = time > t_light + 1e-12
     vdiff[light] = START + step - light_kick * step * np.exp(-(time[light] - t_light) / light_tau)
-    cm = SUPPLY / 2 + drift * np.clip((T_INT - time) / integrator.START_SPAN, 0, None)
+    cm = SUPPLY / 2 + drift * np.clip((T_INT - time) / recorded.START_SPAN, 0, None)
     return {"time": time, "vdiff": vdiff, "phi1": phi1, "phi2": phi2, "target": np.full_like(time, step), "cm": cm}
 
 
@@ -166,7 +166,7 @@ def test_missing_edge_fails(clock, message):
 @pytest.mark.parametrize("drift", [1.05e-3, -1.05e-3, 0.95e-3])
 def test_step_from_a_moving_common_mode_has_no_settling(drift):
     found = results(run_with(drift=drift), run_with())
-    moving = abs(drift) > integrator.START_DRIFT
+    moving = abs(drift) > recorded.START_DRIFT
     assert found["start_drift_mv"] == pytest.approx(abs(drift) * 1e3, rel=1e-6)
     assert found["start_drift_1_mv"] == found["start_drift_mv"]
     assert found["moving_starts"] == int(moving)

@@ -1,6 +1,5 @@
 """Step settling of the switched-capacitor integrator bench, read from its recorded step cases."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -14,10 +13,6 @@ STEP = "integrator_step_{}.txt"
 
 # a held phase's final value is its average over the last 50 ns
 FINAL_SPAN = 50e-9
-# A held step whose output common mode moves by more than START_DRIFT over the START_SPAN before phi1 falls
-# starts from a loop that has not settled, so it gives no settling figure.
-START_SPAN = 50e-9
-START_DRIFT = 1e-3
 # a case must ask for a step of at least this much, and the output must cover this share of it
 SMALLEST_STEP = 1e-3
 STEPPED_SHARE = 0.5
@@ -54,37 +49,9 @@ def falling_edge(run, name, after=None):
     raise IntegratorError(f"{name} has no falling edge{where}")
 
 
-def start_drift(run, name, start):
-    """Peak-to-peak change of a column over the START_SPAN before start."""
-    time = run["time"]
-    if time[0] > start - START_SPAN:
-        raise IntegratorError(
-            f"{name}: no data from {(start - START_SPAN) * 1e9:.3f} ns, {START_SPAN * 1e9:.0f} ns before the start"
-        )
-    span = np.concatenate(([start - START_SPAN], time[(time > start - START_SPAN) & (time < start)], [start]))
-    values = np.interp(span, time, run[name])
-    return float(np.max(values) - np.min(values))
-
-
-def settle_time(run, start, end, final, band, name="vdiff"):
-    """Time from start until a column stays within band of final, and whether it got there before the final span.
-
-    A case still out of band in the span that gives its final value reads as the whole window.
-    """
-    time = run["time"]
-    values = run[name]
-    inside = np.nonzero((time >= start) & (time <= end))[0]
-    out = inside[np.abs(values[inside] - final) > band]
-    if not len(out):
-        return 0.0, True
-    last = int(out[-1])
-    if time[last] >= end - FINAL_SPAN or last == inside[-1]:
-        return end - start, False
-
-    # The next sample is in band, so the column enters the band on the side of the last out sample.
-    edge = final + math.copysign(band, values[last] - final)
-    fraction = (values[last] - edge) / (values[last] - values[last + 1])
-    return float(time[last] + fraction * (time[last + 1] - time[last]) - start), True
+def settle_time(run, start, end, final, band):
+    """Time from start until vdiff stays within band of final, and whether it got there before the final span."""
+    return recorded.settle_time(run, "vdiff", start, end, final, band, FINAL_SPAN)
 
 
 def case_figures(run, settle_band, settle_fine_band):
@@ -99,8 +66,9 @@ def case_figures(run, settle_band, settle_fine_band):
     target = float(np.median(run["target"]))
     if abs(target) < SMALLEST_STEP:
         raise IntegratorError(f"asks for a step of {target * 1e3:.3g} mV, under {SMALLEST_STEP * 1e3:.0f} mV")
-    drift = start_drift(run, "cm", t_int)
-    if drift > START_DRIFT:
+    # a step from a common mode still moving gives no settling figure
+    drift = recorded.start_drift(run, "cm", t_int, IntegratorError)
+    if drift > recorded.START_DRIFT:
         return {"step": None, "start_drift": drift, "moving_start": True, "settled": False}
     v_start = float(np.interp(t_int, run["time"], run["vdiff"]))
     final_int = average(run, "vdiff", t_light - FINAL_SPAN, t_light)

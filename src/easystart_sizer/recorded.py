@@ -51,6 +51,45 @@ def average(run, name, start, end, error, scale=1e6, unit="us"):
     return float(area / (end - start))
 
 
+# A run whose watched column moves by more than START_DRIFT over the START_SPAN before its stimulus starts from
+# a loop that has not settled, so it gives no settling figure.
+START_SPAN = 50e-9
+START_DRIFT = 1e-3
+
+
+def start_drift(run, name, start, error):
+    """Peak-to-peak change of a column over the START_SPAN before start."""
+    time = run["time"]
+    if time[0] > start - START_SPAN:
+        raise error(
+            f"{name}: no data from {(start - START_SPAN) * 1e9:.3f} ns, {START_SPAN * 1e9:.0f} ns before the start"
+        )
+    span = np.concatenate(([start - START_SPAN], time[(time > start - START_SPAN) & (time < start)], [start]))
+    values = np.interp(span, time, run[name])
+    return float(np.max(values) - np.min(values))
+
+
+def settle_time(run, name, start, end, final, band, final_span):
+    """Time from start until a column stays within band of final, and whether it got there before the final span.
+
+    A column still out of band in the span that gives its final value reads as the whole window.
+    """
+    time = run["time"]
+    values = run[name]
+    inside = np.nonzero((time >= start) & (time <= end))[0]
+    out = inside[np.abs(values[inside] - final) > band]
+    if not len(out):
+        return 0.0, True
+    last = int(out[-1])
+    if time[last] >= end - final_span or last == inside[-1]:
+        return end - start, False
+
+    # The next sample is in band, so the column enters the band on the side of the last out sample.
+    edge = final + math.copysign(band, values[last] - final)
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start), True
+
+
 def numbered_files(folder, pattern):
     """Files pattern.format(1), pattern.format(2) and on, up to the first one missing."""
     paths = []

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import integrator, recorded
+from . import recorded
 
 COLUMNS = ("cm", "push", "vdiff")
 PUSH = "recovery_{}.txt"
@@ -53,25 +53,24 @@ def case_figures(run):
     t_end = float(time[-1])
     if t_end - t_push <= 2 * FINAL_SPAN:
         raise RecoveryError(f"run ends {(t_end - t_push) * 1e9:.3f} ns after the push, too soon")
-    try:
-        drift = integrator.start_drift(run, "cm", t_push)
-    except integrator.IntegratorError as error:
-        raise RecoveryError(str(error)) from None
+    drift = recorded.start_drift(run, "cm", t_push, RecoveryError)
 
-    initial = average(run, "cm", t_push - integrator.START_SPAN, t_push)
+    initial = average(run, "cm", t_push - recorded.START_SPAN, t_push)
     final = average(run, "cm", t_end - FINAL_SPAN, t_end)
     after = time >= t_push
     push = sign * float(np.max(sign * (run["cm"][after] - initial)))
     if sign * push < SMALLEST_PUSH:
-        raise RecoveryError(f"the push moves the common mode by {push * 1e3:+.3g} mV, under {SMALLEST_PUSH * 1e3:.0f} mV")
+        raise RecoveryError(
+            f"the push moves the common mode by {push * 1e3:+.3g} mV, under {SMALLEST_PUSH * 1e3:.0f} mV"
+        )
     beyond = float(np.max(-sign * (run["cm"][after] - final)))
     case = {
         "push": push, "start_drift": drift, "overshoot": max(beyond, 0.0) / abs(push),
-        "moving_start": drift > integrator.START_DRIFT, "recovery": None,
+        "moving_start": drift > recorded.START_DRIFT, "recovery": None,
     }
 
     # A common mode still out of band in the span that gives its final value never recovered.
-    recovery, recovered = integrator.settle_time(run, t_push, t_end, final, BAND * abs(push), name="cm")
+    recovery, recovered = recorded.settle_time(run, "cm", t_push, t_end, final, BAND * abs(push), FINAL_SPAN)
     if recovered and not case["moving_start"]:
         case["recovery"] = recovery
     return case
@@ -91,16 +90,14 @@ def figures(runs):
         "pushes": len(cases), "moving_starts": sum(case["moving_start"] for case in cases),
         "unrecovered_pushes": sum(case["recovery"] is None and not case["moving_start"] for case in cases),
     }
-    worst = max(range(len(cases)), key=lambda index: cases[index]["start_drift"])
-    results["start_drift_mv"] = cases[worst]["start_drift"] * 1e3
+    results["start_drift_mv"] = max(case["start_drift"] for case in cases) * 1e3
 
     # A push from a moving start or one that never recovers has no figure, so neither has the worst of them.
     if all(case["recovery"] is not None for case in cases):
         worst = max(range(len(cases)), key=lambda index: cases[index]["recovery"])
         results["recovery_ns"] = cases[worst]["recovery"] * 1e9
         results["recovery_worst_push"] = worst + 1
-        worst = max(range(len(cases)), key=lambda index: cases[index]["overshoot"])
-        results["overshoot_pct"] = cases[worst]["overshoot"] * 100
+        results["overshoot_pct"] = max(case["overshoot"] for case in cases) * 100
     for number, case in enumerate(cases, start=1):
         results[f"push_{number}_mv"] = case["push"] * 1e3
         if case["recovery"] is not None:

@@ -9,9 +9,7 @@ xdut vdd vss vdd inp inn outp outn vcm cmi ota1
 
 * integration-phase load; for the sampling phase the series resistors take ci and cs out at ac alone,
 * since a node left floating at DC upsets the operating point
-.param side_cl = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*cl)) / 3e-15 * 1e-6}
-.param side_cs = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*cs)) / 3e-15 * 1e-6}
-.param side_ci = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*ci)) / 3e-15 * 1e-6}
+{% include "benches/_cap_sides.j2" %}
 xclp outp vss cap_cmim l={side_cl} w={side_cl}
 xcln outn vss cap_cmim l={side_cl} w={side_cl}
 rcip outp cip 1m

@@ -17,9 +17,7 @@ xdut vdd vss en inp inn outp outn vcm vcmi ota1
 
 {% include "benches/_top_inputs.j2" %}
 
-* Under ngspice's KLU solver, which the sign-off configuration sets for every bench, runs of this deck on the
-* extracted top stall for many minutes (operating points that fall through gmin and source stepping, or a
-* transient that makes no progress), where Sparse 1.3 takes seconds to a minute, so the deck keeps Sparse 1.3.
+{% include "benches/_keeps_sparse.j2" %}
 * At the default reltol the fast ramp at tt on one extraction read stuck, once after a time step too small,
 * while reltol 1e-4 or steps of at most 20 ns read it starting at every corner, so the deck runs at reltol 1e-4.
 .options method=gear reltol=1e-4 sparse

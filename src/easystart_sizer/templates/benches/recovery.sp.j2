@@ -11,9 +11,7 @@ xdut vdd vss vdd sump sumn outp outn vcm cmi ota1
 
 * integration-phase load: ci from each output to the opposite summing node, cs from each summing node to a
 * fixed level, cl on each output
-.param side_cl = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*cl)) / 3e-15 * 1e-6}
-.param side_cs = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*cs)) / 3e-15 * 1e-6}
-.param side_ci = {(-1.6e-16 + sqrt(2.56e-32 + 6e-15*ci)) / 3e-15 * 1e-6}
+{% include "benches/_cap_sides.j2" %}
 xclp outp vss cap_cmim l={side_cl} w={side_cl}
 xcln outn vss cap_cmim l={side_cl} w={side_cl}
 xcip outp sumn cap_cmim l={side_ci} w={side_ci}

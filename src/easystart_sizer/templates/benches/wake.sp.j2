@@ -44,9 +44,7 @@ xdut vdd vss en inp inn outp outn vcm vcmi ota1
 * noopiter: the preset operating point of a partial run goes straight to gmin stepping. On one extraction
 * the direct Newton start failed at ff_1v32_m40c with the start-up device removed, and a raised gmin, which
 * cured that, left another extraction's partial run settled 0.3 mV off its lines.
-* Under ngspice's KLU solver, which the sign-off configuration sets for every bench, runs of this deck on the
-* extracted top stall for many minutes (operating points that fall through gmin and source stepping, or a
-* transient that makes no progress), where Sparse 1.3 takes seconds to a minute, so the deck keeps Sparse 1.3.
+{% include "benches/_keeps_sparse.j2" %}
 .options method=gear noopiter sparse
 .control
 * offset of this sample with the servo closed
