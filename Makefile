@@ -12,7 +12,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all sizes views gen compare docs tables charts layout signoff solver test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 study-hot clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff solver test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 study-cmloop study-hot clean
 
 all: views layout signoff
 
@@ -170,6 +170,37 @@ study-cmfb5:
 	sed -e '1i name = "ota1_cmfb5"' -e 's#"build/gds/#"$(CMFB5)/build/gds/#' -e 's#"netlist/#"$(CMFB5)/netlist/#' \
 	    -e 's#"benches/#"$(CMFB5)/benches/#' signoff/ota1.toml > $(CMFB5)/ota1.toml
 	signoff run $(CMFB5)/ota1.toml --only drc,lvs,pex,spec
+
+# Attempt 6 (study/cmfb/attempt_6.txt): hand variants of attempt 5's common-mode loop on the schematic. Each line
+# of study/cmfb/cmloop.txt is a sed script for the core netlist that the sizer and views write from
+# study/cmfb/design_5.toml; every variant runs the recovery bench at the three corners, the integrator at tt and
+# the ac bench at ss, $(JOBS) runs at a time. signoff sim exits non-zero on a missed row, so a run counts as done
+# when its log holds the bench's figures; a run without them, or a variant whose script changes nothing, stops
+# the target.
+CMLOOP := build/study/cmloop
+CMLOOP_RUNS := recovery:tt_1v20_27c recovery:ss_1v08_125c recovery:ff_1v32_m40c integrator:tt_1v20_27c ac:ss_1v08_125c
+
+study-cmloop:
+	@rm -rf $(CMLOOP) && mkdir -p $(CMLOOP)/base/design
+	cp study/cmfb/design_5.toml $(CMLOOP)/base/design/ota1.toml
+	easystart-sizer size $(CMLOOP)/base/design/ota1.toml --limits signoff/ota1.limits.toml --out $(CMLOOP)/base > /dev/null
+	easystart-sizer views $(CMLOOP)/base/sizes/ota1.toml --out $(CMLOOP)/base > /dev/null
+	grep -v '^#' study/cmfb/cmloop.txt | while IFS='	' read -r name script; do \
+	    dir=$(CMLOOP)/$$name && mkdir -p $$dir/netlist && \
+	    cp $(CMLOOP)/base/netlist/bias_gen.spice $(CMLOOP)/base/netlist/ota1.spice $$dir/netlist/ && \
+	    sed -e "$$script" $(CMLOOP)/base/netlist/ota1_core.spice > $$dir/netlist/ota1_core.spice || exit 1; \
+	    if [ -n "$$script" ] && cmp -s $(CMLOOP)/base/netlist/ota1_core.spice $$dir/netlist/ota1_core.spice; then \
+	        echo "variant $$name: its script changes nothing"; exit 1; fi; \
+	    sed -e "1i name = \"cmloop_$$name\"" -e "s#\"netlist/#\"$$dir/netlist/#" \
+	        -e "s#\"benches/#\"$(CMLOOP)/base/benches/#" signoff/ota1.toml > $$dir/ota1.toml; \
+	done
+	for name in $$(grep -v '^#' study/cmfb/cmloop.txt | cut -f1); do for run in $(CMLOOP_RUNS); do \
+	    echo $$name $${run%%:*} $${run#*:}; done; done | xargs -P $(JOBS) -n 3 sh -c \
+	    'signoff sim $(CMLOOP)/$$0/ota1.toml $$1 --schematic --corner $$2 --samples 0 --out $(CMLOOP)/$$0/$$1_$$2 \
+	        > $(CMLOOP)/$$0/$$1_$$2.log 2>&1; true'
+	for name in $$(grep -v '^#' study/cmfb/cmloop.txt | cut -f1); do for run in $(CMLOOP_RUNS); do \
+	    echo "== $$name"; grep "^$${run%%:*} $${run#*:}: " $(CMLOOP)/$$name/$${run%%:*}_$${run#*:}.log || exit 1; \
+	done; done
 
 # the integrator bench on the extracted top at ss with best-case resistors and capacitors, 1.08 V and 125 C, where
 # the bias generator draws most; the corner is the study's own and stays out of the sign-off configuration

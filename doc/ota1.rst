@@ -2000,6 +2000,32 @@ a few tens of nanoseconds.
      - 3.0 mV
      - 7.7 mV
 
+A sixth attempt (``make study-cmloop``, recorded in
+``study/cmfb/attempt_6.txt``) looks at attempt 5's common-mode loop on the
+schematic, with the recovery bench (Common-mode recovery), and did not go
+through the sizer or the layout. Attempt 5 already misses the recovery rows on
+the schematic: 276.1 to 313.3 ns at the corners, with an overshoot of 41 to
+50%. Its CMFB is a mirror-loaded amplifier, so the loop has two stages. The
+46 µm steered sources load ``cmc`` with several hundred fF, and beside that the
+compensation capacitors to the outputs are too small to split the two poles.
+Eleven hand variants of the core netlist, each a sed script in
+``study/cmfb/cmloop.txt``, show the trade:
+
+- Larger Miller capacitors shorten the recovery to 88.7 ns at best. They also
+  load each output, since ``cmc`` is a virtual ground for the differential
+  signal, so ``ft`` at ss_1v08_125c falls from 36.0 to 25 MHz.
+- With ``cmc`` a diode node and short steered sources, the loop has one stage.
+  The best variants recover in 47 to 67 ns at the three corners, ``ft`` rises
+  to 39 MHz and ``settle_fine`` reads 93 to 94 ns at tt. But the common mode
+  is then the CMFB's current error over its transconductance. It moves by 20 to
+  49 mV between ss and ff, and by 8 mV only in a variant that sits 67 to 75 mV
+  high.
+
+No variant meets the recovery rows and the common-mode rows at once, so none
+went into the design file. The next attempt takes the one-stage loop through
+the sizer, which must predict the common mode at each corner from the CMFB's
+current error and size it so that this error tracks the sinks.
+
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
 nothing fails must be removed, so a pending row cannot name one. Each therefore
