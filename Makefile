@@ -174,11 +174,17 @@ study-cmfb5:
 # Attempt 6 (study/cmfb/attempt_6.txt): hand variants of attempt 5's common-mode loop on the schematic. Each line
 # of study/cmfb/cmloop.txt is a sed script for the core netlist that the sizer and views write from
 # study/cmfb/design_5.toml; every variant runs the recovery bench at the three corners, the integrator at tt and
-# the ac bench at ss, $(JOBS) runs at a time. signoff sim exits non-zero on a missed row, so a run counts as done
-# when its log holds the bench's figures; a run without them, or a variant whose script changes nothing, stops
-# the target.
+# the ac bench at ss, and the variants of CMLOOP_FULL also the swing, core_swing and wake benches at the three
+# corners and the integrator and recovery benches over 20 mismatch samples at tt, $(JOBS) runs at a time.
+# signoff sim exits non-zero on a missed row, so a run counts as done when its log holds the bench's figures; a
+# run without them, or a variant whose script changes nothing, stops the target.
 CMLOOP := build/study/cmloop
-CMLOOP_RUNS := recovery:tt_1v20_27c recovery:ss_1v08_125c recovery:ff_1v32_m40c integrator:tt_1v20_27c ac:ss_1v08_125c
+CMLOOP_RUNS := recovery:tt_1v20_27c:0 recovery:ss_1v08_125c:0 recovery:ff_1v32_m40c:0 integrator:tt_1v20_27c:0 \
+    ac:ss_1v08_125c:0
+CMLOOP_FULL := diode_stack
+CMLOOP_CORNERS := tt_1v20_27c ss_1v08_125c ff_1v32_m40c
+CMLOOP_FULL_RUNS := $(foreach bench,swing core_swing wake,$(foreach corner,$(CMLOOP_CORNERS),$(bench):$(corner):0)) \
+    integrator:tt_1v20_27c:20 recovery:tt_1v20_27c:20
 
 study-cmloop:
 	@rm -rf $(CMLOOP) && mkdir -p $(CMLOOP)/base/design
@@ -194,13 +200,17 @@ study-cmloop:
 	    sed -e "1i name = \"cmloop_$$name\"" -e "s#\"netlist/#\"$$dir/netlist/#" \
 	        -e "s#\"benches/#\"$(CMLOOP)/base/benches/#" signoff/ota1.toml > $$dir/ota1.toml; \
 	done
-	for name in $$(grep -v '^#' study/cmfb/cmloop.txt | cut -f1); do for run in $(CMLOOP_RUNS); do \
-	    echo $$name $${run%%:*} $${run#*:}; done; done | xargs -P $(JOBS) -n 3 sh -c \
-	    'signoff sim $(CMLOOP)/$$0/ota1.toml $$1 --schematic --corner $$2 --samples 0 --out $(CMLOOP)/$$0/$$1_$$2 \
-	        > $(CMLOOP)/$$0/$$1_$$2.log 2>&1; true'
-	for name in $$(grep -v '^#' study/cmfb/cmloop.txt | cut -f1); do for run in $(CMLOOP_RUNS); do \
-	    echo "== $$name"; grep "^$${run%%:*} $${run#*:}: " $(CMLOOP)/$$name/$${run%%:*}_$${run#*:}.log || exit 1; \
-	done; done
+	{ for name in $$(grep -v '^#' study/cmfb/cmloop.txt | cut -f1); do for run in $(CMLOOP_RUNS); do \
+	    echo $$name $$run; done; done; \
+	  for name in $(CMLOOP_FULL); do for run in $(CMLOOP_FULL_RUNS); do echo $$name $$run; done; done; } \
+	    | tr : ' ' > $(CMLOOP)/runs.txt
+	xargs -P $(JOBS) -n 4 sh -c \
+	    'signoff sim $(CMLOOP)/$$0/ota1.toml $$1 --schematic --corner $$2 --samples $$3 \
+	        --out $(CMLOOP)/$$0/$$1_$$2_$$3 > $(CMLOOP)/$$0/$$1_$$2_$$3.log 2>&1; true' < $(CMLOOP)/runs.txt
+	while read -r name bench corner samples; do \
+	    echo "== $$name, $$samples samples"; grep "^$$bench $$corner" $(CMLOOP)/$$name/$${bench}_$${corner}_$$samples.log \
+	        || exit 1; grep "^row " $(CMLOOP)/$$name/$${bench}_$${corner}_$$samples.log; \
+	done < $(CMLOOP)/runs.txt
 
 # the integrator bench on the extracted top at ss with best-case resistors and capacitors, 1.08 V and 125 C, where
 # the bias generator draws most; the corner is the study's own and stays out of the sign-off configuration

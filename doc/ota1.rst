@@ -2008,7 +2008,7 @@ the schematic: 276.1 to 313.3 ns at the corners, with an overshoot of 41 to
 50%. Its CMFB is a mirror-loaded amplifier, so the loop has two stages. The
 46 µm steered sources load ``cmc`` with several hundred fF, and beside that the
 compensation capacitors to the outputs are too small to split the two poles.
-Eleven hand variants of the core netlist, each a sed script in
+Thirteen hand variants of the core netlist, each a sed script in
 ``study/cmfb/cmloop.txt``, show the trade:
 
 - Larger Miller capacitors shorten the recovery to 88.7 ns at best. They also
@@ -2021,10 +2021,27 @@ Eleven hand variants of the core netlist, each a sed script in
   49 mV between ss and ff, and by 8 mV only in a variant that sits 67 to 75 mV
   high.
 
-No variant meets the recovery rows and the common-mode rows at once, so none
-went into the design file. The next attempt takes the one-stage loop through
-the sizer, which must predict the common mode at each corner from the CMFB's
-current error and size it so that this error tracks the sinks.
+- The best one-stage variant, ``diode_stack``, has CMFB tails of two devices
+  in series. At the three corners it meets ``cm_recovery`` (52.5 to
+  61.9 ns), ``cm_balanced`` and the top cell's ``cm_swing`` rows, and over
+  20 samples ``settle_mismatch`` (62.0 to 79.0 ns). It misses the common mode
+  at the crossings (-83.1 to +40.3 mV on the top cell), the gain at the
+  range's ends at ss_1v08_125c (59.5 dB), and ``cm_recovery_mismatch`` and
+  ``i_active_mismatch`` in three samples each.
+
+The crossings fail because the current that the steered sources must supply
+is 4.5 µA a side at ss, 1.08 V and -40 °C and 12.4 µA at ff, 1.32 V and
+125 °C: the sinks, near the edge of saturation at the folding node, carry 10.0
+to 12.5 times the ``nbias`` diode's current against a drawn 12. A one-stage
+loop sets that current only by moving the common mode, 19 to 27 mV for each
+µA. Attempt 5's loop has about 60 dB of gain at low frequency and absorbs it,
+but with 23 degrees of phase margin at 9.8 MHz. No variant meets the recovery
+rows and the common-mode rows at once, so none went into the design file. The
+next attempt needs a loop as fast as ``diode_stack`` with the low-frequency
+gain of attempt 5: a steered current that tracks (more ``vds`` for the sinks,
+or a CMFB reference that copies them), or a slow second path of high gain.
+Either way the sizer must first model ``cmc`` as a diode node and predict the
+common mode at every corner and crossing.
 
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
