@@ -181,7 +181,7 @@ study-cmfb5:
 CMLOOP := build/study/cmloop
 CMLOOP_RUNS := recovery:tt_1v20_27c:0 recovery:ss_1v08_125c:0 recovery:ff_1v32_m40c:0 integrator:tt_1v20_27c:0 \
     ac:ss_1v08_125c:0
-CMLOOP_FULL := diode_stack
+CMLOOP_FULL := diode_stack two_path two_path_long
 CMLOOP_CORNERS := tt_1v20_27c ss_1v08_125c ff_1v32_m40c
 CMLOOP_FULL_RUNS := $(foreach bench,swing core_swing wake,$(foreach corner,$(CMLOOP_CORNERS),$(bench):$(corner):0)) \
     integrator:tt_1v20_27c:20 recovery:tt_1v20_27c:20

@@ -2008,7 +2008,7 @@ the schematic: 276.1 to 313.3 ns at the corners, with an overshoot of 41 to
 50%. Its CMFB is a mirror-loaded amplifier, so the loop has two stages. The
 46 µm steered sources load ``cmc`` with several hundred fF, and beside that the
 compensation capacitors to the outputs are too small to split the two poles.
-Thirteen hand variants of the core netlist, each a sed script in
+Fifteen hand variants of the core netlist, each a sed script in
 ``study/cmfb/cmloop.txt``, show the trade:
 
 - Larger Miller capacitors shorten the recovery to 88.7 ns at best. They also
@@ -2028,6 +2028,14 @@ Thirteen hand variants of the core netlist, each a sed script in
   at the crossings (-83.1 to +40.3 mV on the top cell), the gain at the
   range's ends at ss_1v08_125c (59.5 dB), and ``cm_recovery_mismatch`` and
   ``i_active_mismatch`` in three samples each.
+- Two variants add to it a slow path that integrates the CMFB's error on a
+  MOS capacitor and trims the top current. With balanced outputs the common
+  mode then stays within -11.5 to +3.0 mV over the whole crossing grid, but it
+  still falls to -32.8 mV at the range's ends, where the CMFB's halves run
+  out of linear range, and the wake fails at every corner, because the slow
+  path starts from its power-down state. With steered sources 0.25 µm long the
+  gain at the range's ends reaches 60.1 dB everywhere, and the recovery slows
+  to 90 to 101 ns.
 
 The crossings fail because the current that the steered sources must supply
 is 4.5 µA a side at ss, 1.08 V and -40 °C and 12.4 µA at ff, 1.32 V and
@@ -2039,9 +2047,10 @@ but with 23 degrees of phase margin at 9.8 MHz. No variant meets the recovery
 rows and the common-mode rows at once, so none went into the design file. The
 next attempt needs a loop as fast as ``diode_stack`` with the low-frequency
 gain of attempt 5: a steered current that tracks (more ``vds`` for the sinks,
-or a CMFB reference that copies them), or a slow second path of high gain.
-Either way the sizer must first model ``cmc`` as a diode node and predict the
-common mode at every corner and crossing.
+or a CMFB reference that copies them), or a slow second path of high gain
+with a sensor that stays linear at the range's ends and a start that does not
+wait for it. Either way the sizer must first model ``cmc`` as a diode node and
+predict the common mode at every corner and crossing.
 
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
