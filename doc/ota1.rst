@@ -2040,15 +2040,17 @@ Fifteen hand variants of the core netlist, each a sed script in
 The crossings fail because the current that the steered sources must supply
 is 4.5 µA a side at ss, 1.08 V and -40 °C and 12.4 µA at ff, 1.32 V and
 125 °C: the sinks carry 10.0 to 12.5 times the ``nbias`` diode's current
-against a drawn 12, probably because they sit at the folding node, at a lower
-``vds`` than the diode (widening every ``nbias`` device did not help). A one-stage
+against a drawn 12, because they sit at the folding node, 0.18 to 0.21 V,
+while the diode sits at its own ``vgs``, 0.17 V at ff, 1.32 V and 125 °C and
+0.35 V at ss, 1.08 V and -40 °C. A one-stage
 loop sets that current only by moving the common mode, 19 to 27 mV for each
 µA. Attempt 5's loop has about 60 dB of gain at low frequency and absorbs it,
 but with 23 degrees of phase margin at 9.8 MHz. No variant meets the recovery
 rows and the common-mode rows at once, so none went into the design file. The
 next attempt needs a loop as fast as ``diode_stack`` with the low-frequency
-gain of attempt 5: a steered current that tracks (a CMFB reference that
-copies the sinks at their own ``vds``), or a slow second path of high gain
+gain of attempt 5: a steered current that tracks (an ``nbias`` diode held at
+the folding node's ``vds``, or a CMFB reference that copies the sinks), or a
+slow second path of high gain
 with a sensor that stays linear at the range's ends and a start that does not
 wait for it. Either way the sizer must first model ``cmc`` as a diode node and
 predict the common mode at every corner and crossing.
