@@ -2048,9 +2048,10 @@ loop sets that current only by moving the common mode, 19 to 27 mV for each
 but with 23 degrees of phase margin at 9.8 MHz. No variant meets the recovery
 rows and the common-mode rows at once, so none went into the design file. The
 next attempt needs a loop as fast as ``diode_stack`` with the low-frequency
-gain of attempt 5: a steered current that tracks (an ``nbias`` diode held at
-the folding node's ``vds``, or a CMFB reference that copies the sinks), or a
-slow second path of high gain
+gain of attempt 5: a steered current that tracks (one line for the sinks and
+the CMFB's nominal current, its diode held at the folding node's ``vds``; a
+session run that gave such a line to the sinks alone made the crossings
+worse), or a slow second path of high gain
 with a sensor that stays linear at the range's ends and a start that does not
 wait for it. Either way the sizer must first model ``cmc`` as a diode node and
 predict the common mode at every corner and crossing.
