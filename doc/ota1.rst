@@ -2005,11 +2005,11 @@ A sixth attempt (``make study-cmloop``, recorded in
 schematic, with the recovery bench (Common-mode recovery), and did not go
 through the sizer or the layout. Attempt 5 already misses the recovery rows on
 the schematic: 276.1 to 313.3 ns at the corners, with an overshoot of 41 to
-50%. Its CMFB is a mirror-loaded amplifier, so the loop has two stages. The
-46 µm steered sources load ``cmc`` with several hundred fF, and beside that the
-compensation capacitors to the outputs are too small to split the two poles.
-Fifteen hand variants of the core netlist, each a sed script in
-``study/cmfb/cmloop.txt``, show the trade:
+50%. Its CMFB is a mirror-loaded amplifier, so the loop has two stages. By
+hand, the 46 µm steered sources load ``cmc`` with several hundred fF, and
+beside that the compensation capacitors to the outputs are too small to split
+the two poles. Fourteen hand variants of the core netlist, each a sed script in
+``study/cmfb/cmloop.txt`` beside attempt 5 itself, show the trade:
 
 - Larger Miller capacitors shorten the recovery to 88.7 ns at best. They also
   load each output, since ``cmc`` is a virtual ground for the differential
@@ -2031,30 +2031,29 @@ Fifteen hand variants of the core netlist, each a sed script in
 - Two variants add to it a slow path that integrates the CMFB's error on a
   MOS capacitor and trims the top current. With balanced outputs the common
   mode then stays within -11.5 to +3.0 mV over the whole crossing grid, but it
-  still falls to -32.8 mV at the range's ends, where the CMFB's halves run
-  out of linear range, and the wake fails at every corner, because the slow
+  still falls to -32.8 mV at the range's ends, where by hand the CMFB's
+  halves run out of linear range, and the wake fails at every corner, because the slow
   path starts from its power-down state. With steered sources 0.25 µm long the
   gain at the range's ends reaches 60.1 dB everywhere, and the recovery slows
   to 90 to 101 ns.
 
-The crossings fail because the current that the steered sources must supply
-is 4.5 µA a side at ss, 1.08 V and -40 °C and 12.4 µA at ff, 1.32 V and
-125 °C: the sinks carry 10.0 to 12.5 times the ``nbias`` diode's current
-against a drawn 12, because they sit at the folding node, 0.18 to 0.21 V,
-while the diode sits at its own ``vgs``, 0.17 V at ff, 1.32 V and 125 °C and
-0.35 V at ss, 1.08 V and -40 °C. A one-stage
-loop sets that current only by moving the common mode, 19 to 27 mV for each
-µA. Attempt 5's loop has about 60 dB of gain at low frequency and absorbs it,
-but with 23 degrees of phase margin at 9.8 MHz. No variant meets the recovery
-rows and the common-mode rows at once, so none went into the design file. The
-next attempt needs a loop as fast as ``diode_stack`` with the low-frequency
-gain of attempt 5: a steered current that tracks (one line for the sinks and
-the CMFB's nominal current, its diode held at the folding node's ``vds``; a
-session run that gave such a line to the sinks alone made the crossings
-worse), or a slow second path of high gain
-with a sensor that stays linear at the range's ends and a start that does not
-wait for it. Either way the sizer must first model ``cmc`` as a diode node and
-predict the common mode at every corner and crossing.
+The crossings fail because the current that the steered sources must supply is
+4.5 µA a side at ss, 1.08 V and -40 °C and 12.4 µA at ff, 1.32 V and 125 °C:
+the sinks carry 10.0 to 12.5 times the ``nbias`` diode's current against a
+drawn 12, because they sit at the folding node, 0.18 to 0.21 V, while the diode
+sits at its own ``vgs``, 0.17 V at ff, 1.32 V and 125 °C and 0.35 V at ss, 1.08
+V and -40 °C. A one-stage loop sets that current only by moving the common
+mode, 19 to 27 mV for each µA. Attempt 5's loop has about 60 dB of gain at low
+frequency and absorbs it, but with 23 degrees of phase margin at 9.8 MHz. No
+variant meets the recovery rows and the common-mode rows at once, so none went
+into the design file. The next attempt needs a loop as fast as ``diode_stack``
+with the low-frequency gain of attempt 5: a steered current that tracks (one
+line for the sinks and the CMFB's nominal current, its diode held at the
+folding node's ``vds``; a session run that gave such a line to the sinks alone
+made the crossings worse), or a slow second path of high gain with a sensor
+that stays linear at the range's ends and a start that does not wait for it.
+Either way the sizer must first model ``cmc`` as a diode node and predict the
+common mode at every corner and crossing.
 
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
