@@ -1580,7 +1580,10 @@ ln(100)/(2π·``cm_loop_mhz``), which the bench prints as
 power-up), and the estimate is 55.4 ns. The push down returns in 55.3 ns. The
 push up reads 81.3 ns, because it ends on an undershoot of 1.2% that hangs just
 outside the band. ``easystart-sizer agreement`` holds the push down within
-30% of the estimate in every ``make test``.
+30% of the estimate in every ``make test``. The estimate holds only for a loop of
+one pole. Attempt 5's loop has two stages, and its common-mode impedance rises
+before it falls, so on its schematic the bench reads 715 to 1479 MHz
+(``make study-cmloop``), a figure that means nothing there.
 
 .. list-table:: ``recovery`` on the extracted ``ota1`` (the sign-off run of ``make signoff`` with this bench, KLU, 2026-12-24, and of ``.ci/run`` at 433ce27 to the figures shown)
    :header-rows: 1
@@ -2005,11 +2008,12 @@ A sixth attempt (``make study-cmloop``, recorded in
 schematic, with the recovery bench (Common-mode recovery), and did not go
 through the sizer or the layout. Attempt 5 already misses the recovery rows on
 the schematic: 276.1 to 313.3 ns at the corners, with an overshoot of 41 to
-50%. Its CMFB is a mirror-loaded amplifier, so the loop has two stages. By
-hand, the 46 µm steered sources load ``cmc`` with several hundred fF, and
-beside that the compensation capacitors to the outputs are too small to split
-the two poles. Fourteen hand variants of the core netlist, each a sed script in
-``study/cmfb/cmloop.txt`` beside attempt 5 itself, show the trade:
+50%. Its CMFB is a mirror-loaded amplifier, so the loop has two stages. An
+estimate from their gate area, not simulated, puts several hundred fF of the 46
+µm steered sources on ``cmc``, and beside that the compensation capacitors to
+the outputs are too small to split the two poles. Fourteen hand variants of the
+core netlist, each a sed script in ``study/cmfb/cmloop.txt`` beside attempt 5
+itself, show the trade:
 
 - Larger Miller capacitors shorten the recovery to 88.7 ns at best. They also
   load each output, since ``cmc`` is a virtual ground for the differential
@@ -2031,9 +2035,10 @@ the two poles. Fourteen hand variants of the core netlist, each a sed script in
 - Two variants add to it a slow path that integrates the CMFB's error on a
   MOS capacitor and trims the top current. With balanced outputs the common
   mode then stays within -11.5 to +3.0 mV over the whole crossing grid, but it
-  still falls to -32.8 mV at the range's ends, where by hand the CMFB's
-  halves run out of linear range, and the wake fails at every corner, because the slow
-  path starts from its power-down state. With steered sources 0.25 µm long the
+  still falls to -32.8 mV at the range's ends, where the CMFB's halves run
+  out of linear range (an estimate from their tail current and degeneration,
+  not simulated), and the wake fails at every corner, because the slow path
+  starts from its power-down state. With steered sources 0.25 µm long the
   gain at the range's ends reaches 60.1 dB everywhere, and the recovery slows
   to 90 to 101 ns.
 

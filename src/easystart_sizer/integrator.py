@@ -149,11 +149,8 @@ def main():
              "start_drift_mv", "moving_starts"]
     for number in range(1, results["steps"] + 1):
         names += [f"step_{number}_v", f"settle_{number}_ns", f"start_drift_{number}_mv"]
-    for name in names:
-        if name not in results:
-            continue
-        value = results[name]
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # a figure that a step from a moving start leaves without a value is not printed, so its row fails
+    recorded.print_figures(results, names)
     return 0
 
 

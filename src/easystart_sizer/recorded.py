@@ -90,6 +90,14 @@ def settle_time(run, name, start, end, final, band, final_span):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start), True
 
 
+def print_figures(results, names):
+    """Prints each named figure that results hold as 'name = value', the form that the sign-off runs read."""
+    for name in names:
+        if name in results:
+            value = results[name]
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def numbered_files(folder, pattern):
     """Files pattern.format(1), pattern.format(2) and on, up to the first one missing."""
     paths = []

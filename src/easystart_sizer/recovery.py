@@ -117,10 +117,7 @@ def main():
              "moving_starts", "start_drift_mv"]
     for number in range(1, results["pushes"] + 1):
         names += [f"push_{number}_mv", f"recovery_{number}_ns", f"overshoot_{number}_pct"]
-    for name in names:
-        if name in results:
-            value = results[name]
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    recorded.print_figures(results, names)
     return 0
 
 

@@ -268,7 +268,7 @@ RAMPS = (0.01, 100.0)
 
 # CI form of the integrator bench: clock edges, gaps and the held steps' schedule (s, us for the run lengths).
 # After the .ic release a start at the range's end took until 0.3 us for its common mode to move less than
-# integrator.START_DRIFT in 50 ns, so the idle is 0.4 us.
+# recorded.START_DRIFT in 50 ns, so the idle is 0.4 us.
 INTEGRATOR = {
     "edge": 0.5e-9, "delay": 1e-9, "gap": 3e-9, "step": 2e-9,
     "idle": 0.4, "hold": 0.6, "light": 0.2, "periods": 10,

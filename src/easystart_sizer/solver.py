@@ -21,7 +21,8 @@ POST_TIMEOUT = 10 * 60
 
 # half a unit of the last digit that the documents print each kind of figure with
 TOLERANCES = {"_ns": 0.05, "_ua": 0.05, "_mv": 0.05, "_v": 5e-5, "_db": 0.05, "_mhz": 0.05, "_us": 0.0005}
-COUNTS = ("steps", "unsettled_steps", "moving_starts", "pushes", "unrecovered_pushes")
+# the integrator post script's counts, which must match exactly
+COUNTS = ("steps", "unsettled_steps", "moving_starts")
 WAVEFORM_TOLERANCE = 5e-5
 
 # a figure line holds a name, '=' and one word; meas lines go on with from= and to=

@@ -150,11 +150,10 @@ def main():
     except WakeError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
-    for name in ("t_wake_us", "stuck_cycles", "worst_cycle", "unsettled_cycles", "cycles", "t_wake_first_us",
-                 "t_wake_partial_us", "worst_partial", "stuck_partials",
-                 "i_reference_ua", "out_cm_reference_v", "line_band_mv"):
-        value = results[name]
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    recorded.print_figures(results, (
+        "t_wake_us", "stuck_cycles", "worst_cycle", "unsettled_cycles", "cycles", "t_wake_first_us",
+        "t_wake_partial_us", "worst_partial", "stuck_partials", "i_reference_ua", "out_cm_reference_v", "line_band_mv",
+    ))
     return 0
 
 
