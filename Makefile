@@ -12,7 +12,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all sizes views gen compare docs tables charts layout signoff solver test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 study-cmloop study-hot clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff solver test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 study-cmfb7 study-cmloop study-hot clean
 
 all: views layout signoff
 
@@ -151,25 +151,26 @@ study-cmfb:
 	signoff sim study/cmfb/ota1.toml integrator --schematic
 	signoff sim study/cmfb/ota1.toml wake --schematic
 
-# Attempt 5 (study/cmfb/attempt_5.txt): study/cmfb/design_5.toml through the sizer, the views and the layout into
-# build/study/cmfb5, then the layout checks and every bench of signoff/ota1.toml on its extraction. It takes about
-# half an hour on eight cores, mostly the integrator bench on the extracted core.
-CMFB5 := build/study/cmfb5
-
-study-cmfb5:
-	@rm -rf $(CMFB5) && mkdir -p $(CMFB5)/design $(CMFB5)/build/gds
-	cp study/cmfb/design_5.toml $(CMFB5)/design/ota1.toml
-	easystart-sizer size $(CMFB5)/design/ota1.toml --limits signoff/ota1.limits.toml --out $(CMFB5)
-	easystart-sizer views $(CMFB5)/sizes/ota1.toml --out $(CMFB5) > /dev/null
+# Attempts 5 and 7 (study/cmfb/attempt_5.txt, attempt_7.txt): study/cmfb/design_N.toml through the sizer, the
+# views and the layout into build/study/cmfbN, then the layout checks and every bench of signoff/ota1.toml on its
+# extraction. Attempt 5 takes about half an hour on eight cores, mostly the integrator bench on the extracted
+# core; attempt 7 longer, because its extracted core benches fall back to ngspice's transient operating point.
+study-cmfb5 study-cmfb7: study-cmfb%:
+	@rm -rf build/study/cmfb$* && mkdir -p build/study/cmfb$*/design build/study/cmfb$*/build/gds
+	cp study/cmfb/design_$*.toml build/study/cmfb$*/design/ota1.toml
+	easystart-sizer size build/study/cmfb$*/design/ota1.toml --limits signoff/ota1.limits.toml --out build/study/cmfb$*
+	easystart-sizer views build/study/cmfb$*/sizes/ota1.toml --out build/study/cmfb$* > /dev/null
 	for cell in $(CELLS); do \
-	    mkdir -p $(CMFB5)/build/mag/$$cell && \
-	    (cd $(CMFB5)/build/mag/$$cell && CELL=$$cell ROOT=$(ROOT)/$(CMFB5) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	        $(ROOT)/mk/gds.tcl > ../$$cell.log 2>&1) && grep "magic drc" $(CMFB5)/build/mag/$$cell.log && \
-	    klayout -b -r mk/extblock.py -rd gds=$(CMFB5)/build/gds/$$cell.gds || exit 1; \
+	    mkdir -p build/study/cmfb$*/build/mag/$$cell && \
+	    (cd build/study/cmfb$*/build/mag/$$cell && CELL=$$cell ROOT=$(ROOT)/build/study/cmfb$* magic -dnull -noconsole \
+	        -rcfile $(MAGICRC) $(ROOT)/mk/gds.tcl > ../$$cell.log 2>&1) && \
+	    grep "magic drc" build/study/cmfb$*/build/mag/$$cell.log && \
+	    klayout -b -r mk/extblock.py -rd gds=build/study/cmfb$*/build/gds/$$cell.gds || exit 1; \
 	done
-	sed -e '1i name = "ota1_cmfb5"' -e 's#"build/gds/#"$(CMFB5)/build/gds/#' -e 's#"netlist/#"$(CMFB5)/netlist/#' \
-	    -e 's#"benches/#"$(CMFB5)/benches/#' signoff/ota1.toml > $(CMFB5)/ota1.toml
-	signoff run $(CMFB5)/ota1.toml --only drc,lvs,pex,spec
+	sed -e '1i name = "ota1_cmfb$*"' -e 's#"build/gds/#"build/study/cmfb$*/build/gds/#' \
+	    -e 's#"netlist/#"build/study/cmfb$*/netlist/#' -e 's#"benches/#"build/study/cmfb$*/benches/#' \
+	    signoff/ota1.toml > build/study/cmfb$*/ota1.toml
+	signoff run build/study/cmfb$*/ota1.toml --only drc,lvs,pex,spec
 
 # Attempt 6 (study/cmfb/attempt_6.txt): hand variants of attempt 5's common-mode loop on the schematic. Each line
 # of study/cmfb/cmloop.txt is a sed script for the core netlist that the sizer and views write from

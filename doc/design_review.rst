@@ -310,6 +310,12 @@ R8). Each now has a row, and every row that is not met stands on
        common-mode loop rings for about 400 ns after the integrator bench lets
        go of its starting hold, and the row reads up to 600 ns, so the
        signed-off core keeps the row pending (``signoff/pending``).
+       Attempt 7 (``make study-cmfb7``, ``study/cmfb/attempt_7.txt``)
+       biases ``cmc`` from a replica of one folding node, so the common mode
+       follows the sinks less the pair in every sample (0.597 to 0.622 V
+       over 20 samples on the schematic). The sample with the least supply
+       current still settles in 109.7 ns there, and the extraction reads
+       112.7 to 147.6 ns.
 
 Review of the common-mode loop requirements
 -------------------------------------------

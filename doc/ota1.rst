@@ -2060,6 +2060,30 @@ that stays linear at the range's ends and a start that does not wait for it.
 Either way the sizer must first model ``cmc`` as a diode node and predict the
 common mode at every corner and crossing.
 
+Attempt 7 (``make study-cmfb7``, recorded in ``study/cmfb/attempt_7.txt``) takes
+the first lever through the sizer and the layout. ``cmc`` is a diode, cascoded
+on ``pcas`` like the steered sources so that it sits at their ``vds``, and a
+quarter-scale replica of one folding node (sink fingers on ``nbias``, half-tail
+fingers on ``pbias``, held under ``vbg`` by its own common-gate device) sinks
+its current, so the steered current tracks the sinks less the pair at every
+corner. The CMFB halves add only what the replica misses. The sizer solves this
+as the kind ``shifted_replica`` and predicts the common mode within 4 mV of the
+schematic (0.6075 against 0.6062 V at tt_1v20_27c, -10.6 against -14.4 mV at
+the range's ends at ss_1v08_m40c). On the schematic the top cell's swing rows
+hold over the whole crossing grid (balanced +2.7 to +11.5 mV, -6.9 to +2.5 mV
+at the range's ends, 60.6 dB at worst), the recovery takes 43.8 to 59.2 ns at
+the corners and the settling 75.6 to 94.3 ns. The extraction loses that margin.
+Its supply current is 7% lower than the schematic's, ``ft`` at ss_1v08_125c
+falls from 36.0 to 30.1 MHz with about 100 fF of wiring on each output (the
+straps and tracks of 64 µm of cascode width against 12 µm in the signed-off
+core), and the
+settling reads 113.8 to 154.6 ns, so ``settle`` misses at every corner and
+``wake`` at ss_1v08_125c (2.09 µs). The signed-off core meets both, so it stays.
+The sizer also reads the booster's signal-path pole 2.5 times too fast (92.5
+against 37.8 MHz at tt), below ``ft``, and the extracted core benches found no
+operating point before ngspice's transient fallback. Those are the next
+attempt's work.
+
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
 nothing fails must be removed, so a pending row cannot name one. Each therefore

@@ -102,10 +102,13 @@ def test_length_between_table_lengths_reads_only_at_a_gate_voltage(circuit):
         model.at_current(model.device("mncmoa"), sizer.corner, 1e-6, 0.4, 0.1)
 
 
+def drawn_lines(case, fingers):
+    choices = sizing.CellChoices("ota1_core", render.load_design(case)["ota1_core"])
+    return set(render.render_cell({"ota1_core": sizing.devices_of(choices, fingers)}, "ota1_core").splitlines())
+
+
 def test_template_draws_the_common_gate_core():
-    choices = sizing.CellChoices("ota1_core", render.load_design(CASE)["ota1_core"])
-    text = render.render_cell({"ota1_core": sizing.devices_of(choices, FINGERS)}, "ota1_core")
-    lines = set(text.splitlines())
+    lines = drawn_lines(CASE, FINGERS)
     assert "xmncgn dbn vbg foldn vss sg13_lv_nmos w=4u l=4.0u ng=2" in lines
     assert "xmpbmp ncgp dbp vddi vdd sg13_lv_pmos w=2u l=1.0u ng=1" in lines
     assert "xrshp sp outp vss rppd w=0.5u l=340u" in lines
@@ -171,3 +174,97 @@ def test_template_draws_the_vbg_resistor_and_bare_compensation():
     assert "xmnvbg vbgd vbgd vss vss sg13_lv_nmos w=2u l=10.0u ng=1" in lines
     assert "xccp cmc outp cap_cmim w=6u l=6u" in lines
     assert not [line for line in lines if line.startswith(("xrzp", "xrzn"))]
+
+
+# the one-stage loop: cmc is a cascoded diode, biased by a replica of one folding node
+REPLICA_CASE = Path(__file__).parent / "cases" / "ota1_replica.toml"
+# the sizer's fingers for that design file
+REPLICA_FINGERS = {
+    "mphdr": 13, "mptail": 35, "mpinp": 13, "mpinn": 13, "mnsinkn": 20, "mnsinkp": 20, "mncasn": 12, "mncasp": 12,
+    "mncgn": 4, "mncgp": 4, "mpbdn": 1, "mpbdp": 1, "mpbmn": 1, "mpbmp": 1, "mpvbg": 2, "mnvbg": 6, "mncompn": 1,
+    "mncompp": 1, "mpcmn": 12, "mpcmp": 12, "mpcasn": 20, "mpcasp": 20, "mpshp": 4, "mpshn": 4, "mpshr": 4,
+    "mpcmd": 3, "mpcmk": 5,
+}
+
+
+@pytest.fixture(scope="module")
+def replica(design_tables):
+    choices = sizing.CellChoices("ota1_core", render.load_design(REPLICA_CASE)["ota1_core"])
+    sizer = sizing.Sizer(Lookup(design_tables), load_spec(ROOT / "signoff" / "ota1.limits.toml"), choices)
+    model = sizer.model(REPLICA_FINGERS)
+    return model, sizer, model.operating_point(sizer.corner)
+
+
+def test_replica_case_is_the_replica_kind():
+    choices = sizing.CellChoices("ota1_core", render.load_design(REPLICA_CASE)["ota1_core"])
+    assert choices.cmfb == "shifted_replica" and choices.common_gate
+
+
+def test_cmc_balances_diode_replica_and_cmfb(replica):
+    model, _, point = replica
+    devices, nodes = point.devices, point.nodes
+    assert model.replica
+    # the replica's gate device carries its sink's current less its source's
+    gate = devices["mnrs"].current - devices["mprp"].current
+    assert devices["mnrc"].current == pytest.approx(gate, rel=1e-3)
+    # at cmc the diode and the mirror feed the replica and the reference devices
+    into = devices["mpcmd"].current + devices["mpcmm"].current
+    out = devices["mnrc"].current + devices["mncmra"].current + devices["mncmrb"].current
+    assert into == pytest.approx(out, rel=2e-3)
+    assert nodes["vbg"] - nodes["rf"] == pytest.approx(devices["mnrc"].vgs, abs=1e-6)
+
+
+def test_cascoded_diode_sits_at_the_steered_sources_vds(replica):
+    _, _, point = replica
+    devices = point.devices
+    assert devices["mpcmd"].vds == pytest.approx(devices["mpcmn"].vds, abs=0.01)
+    # so the steered sources carry four times the diode's current, as their fingers, within a few percent
+    ratio = devices["mpcmn"].current / devices["mpcmd"].current
+    assert ratio == pytest.approx(12 / 3, rel=0.05)
+
+
+def test_replica_node_sits_near_the_folding_nodes(replica):
+    _, _, point = replica
+    assert point.nodes["rf"] == pytest.approx(point.nodes["foldn"], abs=0.01)
+
+
+def test_replica_holds_the_common_mode_near_vcm(replica):
+    model, sizer, point = replica
+    assert abs(point.nodes["shift"]) < 0.015
+    # an unbalanced replica moves it: a sink finger more pulls cmc down and the outputs up
+    sizes = dict(model.sizes, mnrs=model.sizes["mnrs"][:2] + (6,) + model.sizes["mnrs"][3:])
+    heavier = common_gate.CommonGateCascode(model.lookup, sizes, model.lines, model.vcmi, model.passives)
+    assert heavier.operating_point(sizer.corner).nodes["shift"] > point.nodes["shift"] + 0.005
+
+
+def test_starved_replica_is_named(replica):
+    model, sizer, _ = replica
+    sizes = dict(model.sizes, mprp=model.sizes["mprp"][:2] + (12,) + model.sizes["mprp"][3:])
+    starved = common_gate.CommonGateCascode(model.lookup, sizes, model.lines, model.vcmi, model.passives)
+    with pytest.raises(folded.SolveError, match=r"the replica's source carries .* more than its sink"):
+        starved.operating_point(sizer.corner)
+
+
+def test_partial_replica_is_named(replica):
+    model, _, _ = replica
+    sizes = {name: size for name, size in model.sizes.items() if name != "mnrc"}
+    with pytest.raises(folded.SolveError, match=r"the replica CMFB has .* but no mnrc"):
+        common_gate.CommonGateCascode(model.lookup, sizes, model.lines, model.vcmi, model.passives)
+
+
+def test_replica_kind_still_needs_its_compensation_free_groups():
+    design = render.load_design(REPLICA_CASE)["ota1_core"]
+    broken = dict(design, fixed={name: entry for name, entry in design["fixed"].items() if name != "mprp"})
+    with pytest.raises(sizing.SizingError, match=r"cmfb 'shifted_replica' needs group replica_source \(mprp\)"):
+        sizing.CellChoices("ota1_core", broken)
+
+
+def test_template_draws_the_replica_and_no_compensation():
+    lines = drawn_lines(REPLICA_CASE, REPLICA_FINGERS)
+    assert "xmpcmd cmd cmc vddi vdd sg13_lv_pmos w=6u l=0.13u ng=3" in lines
+    assert "xmpcmk cmc pcas cmd vdd sg13_lv_pmos w=10u l=0.5u ng=5" in lines
+    assert "xmnrs rf nbias vss vss sg13_lv_nmos w=10u l=1.0u ng=5" in lines
+    assert "xmprp rf pbias vddi vdd sg13_lv_pmos w=10u l=1.0u ng=5" in lines
+    assert "xmnrc cmc vbg rf vss sg13_lv_nmos w=18u l=4.0u ng=9" in lines
+    assert "xmpcmm cmc cmx vddi vdd sg13_lv_pmos w=24u l=0.13u ng=12" in lines
+    assert not [line for line in lines if line.startswith(("xccp", "xccn", "xrzp", "xrzn"))]

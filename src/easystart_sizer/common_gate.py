@@ -1,4 +1,7 @@
-"""ota1_core with common-gate boosters, an all-steered top and a mirror-loaded CMFB whose inputs are shifted.
+"""ota1_core with common-gate boosters, an all-steered top and a CMFB whose inputs are shifted.
+
+The CMFB either drives cmc from a mirror load, compensated by capacitors to the outputs, or feeds a diode at cmc
+that a replica of one folding node biases, so that the loop has one stage.
 
 The core is solved as the core benches drive it, like the folded model beside it: bias lines from kit diodes,
 inputs at vcmi and the outputs held at vcm plus the CMFB's common-mode shift plus a differential swing.
@@ -29,6 +32,10 @@ SIDES = {
 }
 # fixed PMOS sources on pbias beside the steered ones, if the design has them
 SOURCES = {"n": "mpsrcn", "p": "mpsrcp"}
+# The replica kind: cmc is a diode, cascoded like the steered sources, and a scaled copy of one folding node
+# (sink less the pair's and the other currents, held under vbg like the folding nodes) sets its current.
+REPLICA = {"diode": "mpcmd", "cascode": "mpcmk", "sink": "mnrs", "source": "mprp", "gate": "mnrc"}
+OPTIONAL_DEVICES = sorted(SOURCES.values()) + sorted(REPLICA.values())
 PASSIVES = {
     "n": {"shift_resistor": "rshn", "bypass": "cbn", "nulling": "rzn", "compensation": "ccn"},
     "p": {"shift_resistor": "rshp", "bypass": "cbp", "nulling": "rzp", "compensation": "ccp"},
@@ -62,6 +69,7 @@ CAPACITORS = sorted(
     [PASSIVES[side][key] for side in PASSIVES for key in ("bypass", "compensation")]
     + [SINGLE_PASSIVES["reference_bypass"]]
 )
+COMPENSATION = sorted(PASSIVES[side]["compensation"] for side in PASSIVES)
 ITERATIONS = 400
 STARVED_PASSES = 30
 # kit resistor model: corner library and the rppd model's temperature coefficients
@@ -111,7 +119,13 @@ class CommonGateCascode(folded.FoldedCascode):
         missing = [name for name in DEVICES if name not in devices]
         if missing:
             raise SolveError(f"ota1_core: no size for {', '.join(missing)}")
-        missing = [name for name in RESISTORS + CAPACITORS if name not in passives]
+        self.replica = all(name in devices for name in REPLICA.values())
+        partial = [name for name in REPLICA.values() if name in devices]
+        if partial and not self.replica:
+            missing = [name for name in REPLICA.values() if name not in devices]
+            raise SolveError(f"ota1_core: the replica CMFB has {', '.join(partial)} but no {', '.join(missing)}")
+        capacitors = [name for name in CAPACITORS if not (self.replica and name in COMPENSATION)]
+        missing = [name for name in RESISTORS + capacitors if name not in passives]
         if missing:
             raise SolveError(f"ota1_core: no resistor or capacitor {', '.join(missing)}")
         nulling = [name for name in NULLING if name in passives]
@@ -119,7 +133,7 @@ class CommonGateCascode(folded.FoldedCascode):
             raise SolveError(f"ota1_core: nulling resistor {nulling[0]} has no partner on the other side")
         resistors = RESISTORS + nulling + ([VBG_RESISTOR] if VBG_RESISTOR in passives else [])
         wrong = [name for name in resistors if passives[name]["model"] != "rppd"]
-        wrong += [name for name in CAPACITORS if passives[name]["model"] != "cap_cmim"]
+        wrong += [name for name in CAPACITORS if name in passives and passives[name]["model"] != "cap_cmim"]
         if wrong:
             raise SolveError(f"ota1_core.{wrong[0]}: expected rppd for a resistor and cap_cmim for a capacitor")
         missing = [name for name in folded.LINES if name not in lines]
@@ -212,13 +226,39 @@ class CommonGateCascode(folded.FoldedCascode):
     def source_conductance(device):
         return device.total("gm") + device.total("gmb") + device.total("gds")
 
+    def replica_share(self, d, corner, nodes, lines, vddi, drop, iteration):
+        """Current of the cmc diode less the replica's, which the CMFB halves must make up.
+
+        The replica's sink, on nbias, carries its share of the pair's and the other currents, and the rest
+        passes its common-gate device, which holds the replica node under vbg as the boosters hold the folding
+        nodes, into cmc.
+        """
+        nbias, pbias, pcas = lines
+        sink = self.at_vgs(d[REPLICA["sink"]], corner, nbias, nodes["rf"], 0.0)
+        source = self.at_vgs(d[REPLICA["source"]], corner, pbias - drop, vddi - nodes["rf"], drop)
+        current = sink.current - source.current
+        # a replica still starved once the drop has settled stops the solve, even where the stand-in settled it
+        if current <= 0 and iteration >= STARVED_PASSES:
+            raise SolveError(
+                f"ota1_core at {corner.name}: the replica's source carries {-current * 1e6:.3g} uA more than its"
+                " sink, so nothing is left for the cmc diode"
+            )
+        if current <= 0:
+            current = 0.05 * sink.current
+        gate = self.at_current(d[REPLICA["gate"]], corner, current, nodes["cmc"] - nodes["rf"], nodes["rf"])
+        nodes["rf"] = nodes["vbg"] - gate.vgs
+        diode = self.at_vgs(d[REPLICA["diode"]], corner, vddi - nodes["cmc"], vddi - nodes["cmd"], drop)
+        cascode = d[REPLICA["cascode"]]
+        nodes["cmd"] = self.cascode_source(cascode, corner, diode.current, pcas, nodes["cmc"], nodes["cmd"])
+        return diode.current - current
+
     def operating_point(self, corner, swing=0.0):
         """Node voltages and device operating points with outp and outn at vcm + shift +- swing.
 
         The bench's servo holds the differential output, so the pair splits its current as the sides need. The
         steered sources carry what the sinks leave after the pair, the boosters and the shift currents, and the CMFB
         sets the shift where the sense devices' current, mirrored onto cmc by mpcmm at its own vds, meets the
-        reference devices'.
+        reference devices' (and, in the replica kind, the cmc diode's current less the replica's).
         """
         vdd = corner.vdd
         vcm = vdd / 2
@@ -234,7 +274,7 @@ class CommonGateCascode(folded.FoldedCascode):
         d = {name: self.device(name) for name in self.sizes}
         nodes = {
             "drop": 0.0, "tail": self.vcmi + 0.5, "vbg": 0.5, "vbgd": 0.5, "shift": 0.0, "cmx": vdd - 0.5,
-            "cmc": vdd - 0.5,
+            "cmc": vdd - 0.5, "rf": 0.2, "cmd": min(pcas + 0.45, vdd - 0.05),
         }
         # a resistor over the vbg diode sets the folding nodes by its drop once the diode matches the boosters
         vbg_resistance = self.resistance(VBG_RESISTOR, corner) if VBG_RESISTOR in self.passives else 0.0
@@ -325,8 +365,12 @@ class CommonGateCascode(folded.FoldedCascode):
             diode = self.at_current(d["mpcmx"], corner, sensed, vddi - nodes["cmx"], drop)
             nodes["cmx"] = vddi - diode.vgs
             mirrored = self.at_vgs(d["mpcmm"], corner, diode.vgs, vddi - nodes["cmc"], drop).current
-            # the outputs rise until the mirrored sense current meets the references'
-            nodes["shift"] += 0.5 * (references - mirrored) / slope
+            # the outputs rise until the mirrored sense current meets the references', less what the cmc diode
+            # draws beyond the replica's current
+            unbalance = references - mirrored
+            if self.replica:
+                unbalance -= self.replica_share(d, corner, nodes, (nbias, pbias, pcas), vddi, drop, iteration)
+            nodes["shift"] += 0.5 * unbalance / slope
 
             nodes["i_vdd"] = (
                 tail.current + vbg_source.current + diode.current + d["mpcmm"].current
@@ -336,10 +380,11 @@ class CommonGateCascode(folded.FoldedCascode):
                     for side in SIDES for key in ("steered", "booster_diode", "booster_mirror")
                 )
                 + (sum(d[name].current for name in SOURCES.values()) if self.sources else 0.0)
+                + (d[REPLICA["diode"]].current + d[REPLICA["source"]].current if self.replica else 0.0)
             )
             nodes["drop"] = self.header_drop(corner, nodes["i_vdd"])
             change = max(abs(nodes[key] - previous[key]) for key in previous)
-            if change < TOLERANCE:
+            if change < TOLERANCE and (not self.replica or iteration >= STARVED_PASSES):
                 break
         else:
             raise SolveError(f"ota1_core at {corner.name}: the operating point does not settle (swing {swing:g} V)")
@@ -353,7 +398,7 @@ class CommonGateCascode(folded.FoldedCascode):
         lines = {"nbias": nbias, "pbias": pbias, "pcas": vdd - pcas}
         passives = {
             name: self.resistance(name, corner) if name in RESISTORS else self.capacitance(name, corner)
-            for name in RESISTORS + CAPACITORS
+            for name in RESISTORS + CAPACITORS if name in self.passives
         }
         if VBG_RESISTOR in self.passives:
             passives[VBG_RESISTOR] = vbg_resistance
@@ -417,8 +462,9 @@ def half_circuit(point, frequency, load, side="n", held_output=False):
     stamp(matrix, frequency, devices[half["reference_tail"]], REFERENCE_SOURCE, GROUND, GROUND)
     stamp_conductance(matrix, SENSE_SOURCE, REFERENCE_SOURCE, 1 / values[half["degeneration"]])
 
-    # compensation from the output to cmc
-    stamp_conductance(matrix, OUT, NULL, omega * values[passives["compensation"]])
+    # compensation from the output to cmc, where the common-mode loop has two stages
+    if passives["compensation"] in values:
+        stamp_conductance(matrix, OUT, NULL, omega * values[passives["compensation"]])
     if passives["nulling"] in values:
         stamp_conductance(matrix, NULL, GROUND, 1 / values[passives["nulling"]])
     else:
@@ -469,7 +515,7 @@ def output_capacitance(point):
     devices = point.devices
     return (
         devices[names["cascode"]].total("cdd") + devices[names["pcascode"]].total("cdd")
-        + point.passives[PASSIVES["n"]["bypass"]] + point.passives[PASSIVES["n"]["compensation"]]
+        + point.passives[PASSIVES["n"]["bypass"]] + point.passives.get(PASSIVES["n"]["compensation"], 0.0)
     )
 
 

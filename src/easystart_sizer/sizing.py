@@ -29,9 +29,12 @@ CELL_KEYS = {
 LINE_KEYS = {"model", "w", "l", "current_ua"}
 TOPOLOGIES = ("folded_cascode",)
 BOOSTERS = ("nmos", "common_gate")
-CMFBS = ("diode", "shifted_mirror")
+CMFBS = ("diode", "shifted_mirror", "shifted_replica")
 # the booster and CMFB pairs that a model solves
-MODELS = {("nmos", "diode"): "folded", ("common_gate", "shifted_mirror"): "common_gate"}
+MODELS = {
+    ("nmos", "diode"): "folded", ("common_gate", "shifted_mirror"): "common_gate",
+    ("common_gate", "shifted_replica"): "common_gate",
+}
 RANGE_CHECKS = ("report", "stop")
 # devices that each kind needs, by group; a group may be left out where every one of its devices is fixed
 CORE_GROUPS = {
@@ -56,6 +59,13 @@ NEEDS = {
         "bypass": ["cbp", "cbn", "cbr"], "cmfb_tail": ["mncmtoa", "mncmtra", "mncmtob", "mncmtrb"],
         "degeneration": ["rdega", "rdegb"], "cmfb_pair": ["mncmoa", "mncmra", "mncmob", "mncmrb"],
         "cmfb_load": ["mpcmx", "mpcmm"], "compensation": ["ccp", "ccn"],
+    },
+    ("cmfb", "shifted_replica"): {
+        "shift": ["mpshp", "mpshn", "mpshr"], "shift_resistor": ["rshp", "rshn", "rshr"],
+        "bypass": ["cbp", "cbn", "cbr"], "cmfb_tail": ["mncmtoa", "mncmtra", "mncmtob", "mncmtrb"],
+        "degeneration": ["rdega", "rdegb"], "cmfb_pair": ["mncmoa", "mncmra", "mncmob", "mncmrb"],
+        "cmfb_load": ["mpcmx", "mpcmm"], "cmfb_diode": ["mpcmd"], "cmfb_cascode": ["mpcmk"],
+        "replica_sink": ["mnrs"], "replica_source": ["mprp"], "replica_gate": ["mnrc"],
     },
 }
 # the figures whose least value must fall at the sizing corner
@@ -407,7 +417,7 @@ class Sizer:
             for name, device in self.choices.fixed.items():
                 if device["model"] in PASSIVE_MODELS:
                     passives[name] = device
-                elif name in common_gate.DEVICES or name in common_gate.SOURCES.values():
+                elif name in common_gate.DEVICES or name in common_gate.OPTIONAL_DEVICES:
                     sizes[name] = (device["model"], device["l"], device["nf"], device["w"])
             return common_gate.CommonGateCascode(self.lookup, sizes, lines, self.choices.vcmi, passives)
         except folded.SolveError as error:

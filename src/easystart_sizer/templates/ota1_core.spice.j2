@@ -103,7 +103,15 @@ x{{ name }} {{ top }} {{ bottom }} {{ dev.model }} w={{ '%g' % dev.w }}u l={{ '%
 {{ mos("mncmrb", "cmc", "sr", "cmtrb", "vss") }}
 {{ mos("mpcmx", "cmx", "cmx", "vddi", "vdd") }}
 {{ mos("mpcmm", "cmc", "cmx", "vddi", "vdd") }}
-{% if "rzp" in devices %}
+{% if "mpcmd" in devices %}
+* cmc diode, cascoded like the steered sources, and a scaled replica of one folding node, held under vbg like the
+* folding nodes, that sets its current
+{{ mos("mpcmd", "cmd", "cmc", "vddi", "vdd") }}
+{{ mos("mpcmk", "cmc", "pcas", "cmd", "vdd") }}
+{{ mos("mnrs", "rf", "nbias", "vss", "vss") }}
+{{ mos("mprp", "rf", "pbias", "vddi", "vdd") }}
+{{ mos("mnrc", "cmc", "vbg", "rf", "vss") }}
+{%- elif "rzp" in devices %}
 * compensation: each capacitor in series with a nulling resistor
 {{- resistor("rzp", "cmc", "zp") }}
 {{- resistor("rzn", "cmc", "zn") }}
