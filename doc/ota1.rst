@@ -2081,8 +2081,12 @@ settling reads 113.8 to 154.6 ns, so ``settle`` misses at every corner and
 ``wake`` at ss_1v08_125c (2.09 µs). The signed-off core meets both, so it stays.
 The sizer also reads the booster's signal-path pole 2.5 times too fast (92.5
 against 37.8 MHz at tt), below ``ft``, and the extracted core benches found no
-operating point before ngspice's transient fallback. Those are the next
-attempt's work.
+operating point before ngspice's transient fallback. Session runs on variants
+of attempt 7 found two of the causes. The boosters' PMOS diode and mirror 0.5
+µm long instead of 1 µm bring the extracted settling to 102.8 to 129.8 ns. The
+rest is the common-mode loop, which on the extraction recovers in 93 to 106 ns
+with up to 36% overshoot, because the wiring on ``cmc`` (about 110 fF) roughly
+halves its diode's pole. Those are the next attempt's work.
 
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
