@@ -586,9 +586,9 @@ box 10.24 9.9 43.98 10.2; paint metal3
 box -28.85 11.3 35.6 11.6; paint metal3
 box 54.265 12.7 60.36 13; paint metal3
 box 54.14 14.1 61.74 14.4; paint metal3
-box -32.85 15.5 62.61 15.8; paint metal3
+box -32.85 15.15 62.61 16.15; paint metal3
 box 5.67 18.9 59.15 19.2; paint metal3
-box -31.25 20.3 60.02 20.6; paint metal3
+box -31.25 19.95 60.02 20.95; paint metal3
 box -30.45 21.7 54.565 22; paint metal3
 box 10.35 23.1 41.63 23.4; paint metal3
 box -32.05 24.5 17.79 24.8; paint metal3

@@ -1164,7 +1164,7 @@ box 0.62 14.1 1.32 14.4; paint metal3
 box 1.5 15.5 6.34 15.8; paint metal3
 box 10.24 16.9 123.1 17.2; paint metal3
 box 23.08 18.3 109.26 18.6; paint metal3
-box 2.37 19.7 126.57 20; paint metal3
+box 2.37 19.35 126.57 20.35; paint metal3
 box 71.58 21.1 104.25 21.4; paint metal3
 box 69.48 22.5 116.26 22.8; paint metal3
 box 16.16 23.9 117.06 24.2; paint metal3
@@ -1174,8 +1174,8 @@ box 53.34 30.1 56.4 30.4; paint metal3
 box 113.56 31.5 114.26 31.8; paint metal3
 box 60.64 32.9 71.5 33.2; paint metal3
 box 5.67 34.3 166.66 34.6; paint metal3
-box 1.13 35.7 168.91 36; paint metal3
-box 61.52 37.1 126.51 37.4; paint metal3
+box 1.13 35.35 168.91 36.35; paint metal3
+box 61.52 36.75 126.51 37.75; paint metal3
 box 24.32 38.5 157.76 38.8; paint metal3
 box 40.68 39.9 136.26 40.2; paint metal3
 box 0.62 41.3 4.75 41.6; paint metal3

@@ -233,3 +233,18 @@ def test_unreadable_resistor_line_names_it():
     text = text.replace("xrref3 rref_3 rref_4 vss rppd", "xrref3 rref_3 rppd")
     with pytest.raises(render.DesignError, match=r"xrref3: cannot read the rppd line"):
         render.netlist_passives(text)
+
+
+def test_bulk_nets_get_wide_tracks_and_signals_narrow_ones():
+    devices = [
+        {"name": "mn", "model": "sg13_lv_nmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "out", "g": "g", "s": "vss", "b": "vss"},
+        {"name": "mp", "model": "sg13_lv_pmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "out", "g": "g", "s": "vdd", "b": "vdd"},
+    ]
+    plan = layout.plan_cell("inverter", devices, ["vdd", "vss", "g", "out"])
+    assert plan.track_width("vss") == plan.track_width("vdd") == layout.SUPPLY_TRACK
+    assert plan.track_width("out") == plan.track_width("g") == layout.TRACK
+    tracks = boxes(section(layout.cell_tcl(plan, "test"), "tracks"), "metal3")
+    heights = sorted(round(top - bottom, 3) for _, bottom, _, top in tracks)
+    assert heights == sorted([layout.TRACK] * 4 + [layout.SUPPLY_TRACK] * 2)
+    # the wide track still clears its neighbours by more than the 0.21 um Metal3 spacing
+    assert layout.TRACK_PITCH - (layout.SUPPLY_TRACK + layout.TRACK) / 2 > 0.21

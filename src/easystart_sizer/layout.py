@@ -22,6 +22,10 @@ STRAP = 0.2
 PAD = 0.3
 CUT = 0.2
 TRACK = 0.3
+# The bulk nets carry the supply current along the rows: a 0.3 um Metal3 track left the far end of a 300 um vss
+# track 3.7 mV above the pin, which took 7% of the NMOS mirrors' current. Within the track pitch this leaves
+# 0.75 um to a neighbouring track.
+SUPPLY_TRACK = 1.0
 TRACK_PITCH = 1.4
 CHANNEL_CLEAR = 1.0
 MIN_TRACK = 0.4         # a track with one via still meets the Metal3 area rule
@@ -214,6 +218,10 @@ class CellPlan:
 
     def channels(self):
         return ((self.lower, "lower"), (self.upper, "upper"))
+
+    def track_width(self, net):
+        """Supply tracks (the devices' bulk nets) are wider than signal tracks."""
+        return SUPPLY_TRACK if any(device.nets["b"] == net for device in self.placed) else TRACK
 
     def track_xs(self, side, net):
         xs = self.spans.get((side, net), []) + ([self.bridge_x[net]] if net in self.bridge_x else [])
@@ -618,7 +626,8 @@ def cell_tcl(plan, header):
         for net in channel.nets:
             left, right = plan.track_ends(side, net)
             y = channel.tracks[net]
-            tcl.rect("metal3", left - PAD / 2, y - TRACK / 2, right + PAD / 2, y + TRACK / 2)
+            half = plan.track_width(net) / 2
+            tcl.rect("metal3", left - PAD / 2, y - half, right + PAD / 2, y + half)
 
     tcl.add()
     tcl.add("# bridges between the channels")
