@@ -12,7 +12,7 @@ ROOT := $(CURDIR)
 # each stage prints its elapsed time
 timed = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all sizes views gen compare docs tables charts layout signoff solver test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 study-cmfb7 study-cmloop study-hot clean
+.PHONY: all sizes views gen compare docs tables charts layout signoff solver test unit study study-fingers study-bias study-modulator study-swing study-cmfb study-cmfb5 study-cmfb7 study-cmfb8 study-cmloop study-hot clean
 
 all: views layout signoff
 
@@ -151,11 +151,12 @@ study-cmfb:
 	signoff sim study/cmfb/ota1.toml integrator --schematic
 	signoff sim study/cmfb/ota1.toml wake --schematic
 
-# Attempts 5 and 7 (study/cmfb/attempt_5.txt, attempt_7.txt): study/cmfb/design_N.toml through the sizer, the
-# views and the layout into build/study/cmfbN, then the layout checks and every bench of signoff/ota1.toml on its
-# extraction. Attempt 5 takes about half an hour on eight cores, mostly the integrator bench on the extracted
-# core; attempt 7 longer, because its extracted core benches fall back to ngspice's transient operating point.
-study-cmfb5 study-cmfb7: study-cmfb%:
+# Attempts 5, 7 and 8 (study/cmfb/attempt_5.txt, attempt_7.txt, attempt_8.txt): study/cmfb/design_N.toml through
+# the sizer, the views and the layout into build/study/cmfbN, then the layout checks and every bench of
+# signoff/ota1.toml on its extraction. Attempt 5 takes about half an hour on eight cores, mostly the integrator
+# bench on the extracted core; attempts 7 and 8 longer, because their extracted core benches fall back to
+# ngspice's transient operating point.
+study-cmfb5 study-cmfb7 study-cmfb8: study-cmfb%:
 	@rm -rf build/study/cmfb$* && mkdir -p build/study/cmfb$*/design build/study/cmfb$*/build/gds
 	cp study/cmfb/design_$*.toml build/study/cmfb$*/design/ota1.toml
 	easystart-sizer size build/study/cmfb$*/design/ota1.toml --limits signoff/ota1.limits.toml --out build/study/cmfb$*

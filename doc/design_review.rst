@@ -298,7 +298,10 @@ R8). Each now has a row, and every row that is not met stands on
        and lists its shortfalls. Attempt 5 (``make study-cmfb5``,
        ``study/cmfb/attempt_5.txt``) passes with ``"stop"``, and on its
        schematic the crossing grid of ``core_swing`` reads 61.3 dB and
-       -4.8 to +0.6 mV at worst.
+       -4.8 to +0.6 mV at worst. Attempt 8 (``study/cmfb/attempt_8.txt``)
+       passes with ``"stop"`` too, and on its extraction the top cell's
+       ``swing`` bench reads 60.08 dB and -9.8 mV at worst over the crossing
+       grid; ``core_swing`` on that extraction ran at tt only.
    * - 6
      - With all the PMOS current steered, the cascodes' share is a small
        difference of the sinks' and the pair's currents, and a bias generator
@@ -315,7 +318,10 @@ R8). Each now has a row, and every row that is not met stands on
        follows the sinks less the pair in every sample (0.597 to 0.622 V
        over 20 samples on the schematic). The sample with the least supply
        current still settles in 109.7 ns there, and the extraction reads
-       112.7 to 147.6 ns.
+       112.7 to 147.6 ns. Attempt 8 (``make study-cmfb8``,
+       ``study/cmfb/attempt_8.txt``), with wide supply tracks and shorter
+       booster mirrors, reads 87.8 to 132.1 ns over the same 20 samples on
+       its extraction, 10 of them over 100 ns, so the row stays pending.
 
 Review of the common-mode loop requirements
 -------------------------------------------

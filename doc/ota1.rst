@@ -816,7 +816,12 @@ and ``outn`` tracks added about 37 fF of coupling in the first layout and cut
 ``ft`` by 22%. In the lower channel the ``n`` side runs next to the NMOS row and
 in the upper channel the ``p`` side next to the PMOS row, so each side has its
 long straps in one channel only and the two sides load alike. Every port is labelled on Metal3, and ``vss`` is one net that
-ties every NMOS guard ring.
+ties every NMOS guard ring. The bulk nets (``vss`` and ``vdd``) run on 1 µm
+tracks, the others on 0.3 µm tracks. On attempt 7's extraction the narrow
+``vss`` track of the core rose 3.7 mV above the pin at its far end, which took
+the sinks' current down by about 7%. With every ``vss`` wiring resistor shorted,
+the supply current at tt went from 47.2 to 50.0 µA, against 50.9 µA on the
+schematic (session runs, 2026-12-24, ``study/cmfb/attempt_8.txt``).
 
 ``make layout`` runs Magic in batch with the kit's magicrc and writes
 ``build/gds/ota1_core.gds``. In the sign-off run of ``.ci/run`` at 5a65a00 the
@@ -2087,6 +2092,28 @@ of attempt 7 found two of the causes. The boosters' PMOS diode and mirror 0.5
 rest is the common-mode loop, which on the extraction recovers in 93 to 106 ns
 with up to 36% overshoot, because the wiring on ``cmc`` (about 110 fF) roughly
 halves its diode's pole. Those are the next attempt's work.
+
+Attempt 8 (``make study-cmfb8``, recorded in ``study/cmfb/attempt_8.txt``) is
+the third attempt through the sizer and the layout. It keeps attempt 7's loop,
+with the boosters' diode and mirror 0.5 µm long and the CMFB mirror and the
+replica beside the ``cmc`` diode, and the layout generator now draws ``vss`` and
+``vdd`` on 1 µm tracks (above). Before building it, the extracted integrator
+netlist was rerun with the wiring capacitors of one group of nets at a time
+removed. At ss_1v08_125c the worst step settles in 129.0 ns as extracted, in
+85.8 ns without any wiring capacitor (82.3 ns on the schematic), and in 104.7
+ns without the 22 to 25 fF on the boosters' diode nodes alone. No other group of
+nets is worth more than 10 ns, so the loss is spread over the whole signal and
+common-mode path. The ``vss`` wiring resistors cost 8 ns and 7% of the current.
+On its extraction attempt 8 meets every swing row of the top cell, at the
+range's ends and over the crossings (60.08 dB and -9.8 mV at worst), and
+``cm_balanced`` (+8.1 mV at worst). ``ft`` at ss_1v08_125c is 30.15 MHz, and
+``settle`` is met at tt and ff (98.6 and 91.9 ns). It misses ``settle`` at
+ss_1v08_125c (125.2 ns) and ``wake`` there (2.09 µs). The signed-off core meets
+both, so attempt 8 does not replace it. The wake's last line to settle is
+``pcas``, which carries 40 PMOS cascode fingers from a 0.75 µA diode. With that
+diode's current doubled, a rerun of the extracted bench reads 2.04 µs. The
+record gives every figure with its run, the variants tried after the attempt
+and the next step.
 
 Two stretch rows of the specification are missed. A stretch row gates
 nothing, and ``signoff help project`` says that a pending row under which
