@@ -2106,7 +2106,10 @@ nets is worth more than 10 ns, so the loss is spread over the whole signal and
 common-mode path. The ``vss`` wiring resistors cost 8 ns and 7% of the current.
 On its extraction attempt 8 meets every swing row of the top cell, at the
 range's ends and over the crossings (60.08 dB and -9.8 mV at worst), and
-``cm_balanced`` (+8.1 mV at worst). ``ft`` at ss_1v08_125c is 30.15 MHz, and
+``cm_balanced`` (+8.1 mV at worst). The core's ``core_swing`` bench holds the
+common mode within -13.0 mV over the corners and crossings, and its gain at the
+range's ends reads 59.93 dB at ss_1v08_125c and 59.69 dB at worst over the
+crossings. ``ft`` at ss_1v08_125c is 30.15 MHz, and
 ``settle`` is met at tt and ff (98.6 and 91.9 ns). It misses ``settle`` at
 ss_1v08_125c (125.2 ns) and ``wake`` there (2.09 µs). The signed-off core meets
 both, so attempt 8 does not replace it. The wake's last line to settle is
