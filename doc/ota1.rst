@@ -2112,7 +2112,10 @@ range's ends reads 59.93 dB at ss_1v08_125c and 59.69 dB at worst over the
 crossings. ``ft`` at ss_1v08_125c is 30.15 MHz, and
 ``settle`` is met at tt and ff (98.6 and 91.9 ns). It misses ``settle`` at
 ss_1v08_125c (125.2 ns) and ``wake`` there (2.09 µs). The signed-off core meets
-both, so attempt 8 does not replace it. The wake's last line to settle is
+both, so attempt 8 does not replace it. At ss, 1.08 V and -40 °C its
+extraction settles in 102.2 ns, and in 83.3 to 200.6 ns over 20 mismatch
+samples, 12 of them over 100 ns (worst sample 18; ``signoff sim`` with
+``--at temp=-40 --samples 20``). The wake's last line to settle is
 ``pcas``, which carries 40 PMOS cascode fingers from a 0.75 µA diode. With that
 diode's current doubled, a rerun of the extracted bench reads 2.04 µs. The
 record gives every figure with its run, the variants tried after the attempt
