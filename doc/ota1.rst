@@ -1717,6 +1717,21 @@ too small and read stuck, so ``startup_ramp`` gave no value and that run
 failed, while ``reltol`` 1e-4, or steps of at most 20 ns, read it starting at
 all three corners of that extraction.
 
+The core benches ``core_ac`` and ``core_swing`` run with a 1 pS conductance
+from every node to ground (``.option rshunt=1e12``). Two extractions of the
+same layout, one of ``.ci/run`` on a clean clone and one of ``make signoff`` in
+the working tree, numbered their nodes differently. On the first, ``core_ac`` at
+ff_1v32_m40c failed gmin and source stepping and ngspice's transient fallback
+had not finished after 20 minutes. The same deck with a 1 fS shunt fell back
+too and settled on an output common mode of 0.83 V against 0.675 V. With
+1 pS every case of both benches on both extractions found its operating
+point without the fallback, and the two extractions agreed within 0.01 mV and
+0.01 dB (``signoff sim signoff/ota1.toml core_ac core_swing``, 2026-12-24). Against
+the working tree's run without the shunt the figures moved by at most 0.72 mV and
+0.40 dB, except at tt, -40 °C and both supplies, where that run had fallen back
+too: there the high-output common mode read 155.8 against 102.6 mV at 1.32 V.
+The top cell's benches keep no shunt.
+
 The ``recovery`` bench simulates two runs of 600 ns after an operating point
 and an AC run. It takes 7.7 CPU seconds a run at tt with KLU (ngspice on an
 otherwise idle core) and runs 23 times (three corners and 20 samples), about

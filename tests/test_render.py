@@ -220,3 +220,18 @@ def test_recovery_bench_loads_the_outputs_as_the_integrator_does(design):
     assert re.findall(r"^alterparam push_sign = (\S+)$", recovery, flags=re.MULTILINE) == ["-1"]
     assert re.findall(r"^wrdata (recovery_\d\.txt) cm v\(push\) vdiff$", recovery, flags=re.MULTILINE) == [
         "recovery_1.txt", "recovery_2.txt"]
+
+
+
+@pytest.mark.parametrize("bench", ["core_ac", "core_swing"])
+def test_core_benches_shunt_every_node_with_one_picosiemens(design, bench):
+    text = render.render_bench(bench, design, "ota1_core", "sizes/ota1.toml")
+    options = [line for line in text.splitlines() if line.startswith(".option")]
+    assert options == [".option rshunt=1e12"]
+    assert text.index(".option rshunt=1e12") < text.index(".control")
+
+
+def test_committed_benches_shunt_only_the_core_ones():
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    shunted = sorted(path.stem for path in benches.glob("*.sp") if "rshunt" in path.read_text())
+    assert shunted == ["core_ac", "core_swing"]
