@@ -154,8 +154,9 @@ study-cmfb:
 # Attempts 5, 7 and 8 (study/cmfb/attempt_5.txt, attempt_7.txt, attempt_8.txt): study/cmfb/design_N.toml through
 # the sizer, the views and the layout into build/study/cmfbN, then the layout checks and every bench of
 # signoff/ota1.toml on its extraction. Attempt 5 takes about half an hour on eight cores, mostly the integrator
-# bench on the extracted core; attempts 7 and 8 longer, because their extracted core benches fall back to
-# ngspice's transient operating point.
+# bench on the extracted core. Attempt 7 took longer, because its extracted core benches fell back to ngspice's
+# transient operating point before those benches got their 1 pS shunt; on attempt 8's extraction, without the
+# shunt, core_swing took about 14 minutes a corner.
 study-cmfb5 study-cmfb7 study-cmfb8: study-cmfb%:
 	@rm -rf build/study/cmfb$* && mkdir -p build/study/cmfb$*/design build/study/cmfb$*/build/gds
 	cp study/cmfb/design_$*.toml build/study/cmfb$*/design/ota1.toml

@@ -301,7 +301,8 @@ R8). Each now has a row, and every row that is not met stands on
        -4.8 to +0.6 mV at worst. Attempt 8 (``study/cmfb/attempt_8.txt``)
        passes with ``"stop"`` too, and on its extraction the top cell's
        ``swing`` bench reads 60.08 dB and -9.8 mV at worst over the crossing
-       grid; ``core_swing`` on that extraction ran at tt only.
+       grid, and ``core_swing`` reads -13.0 mV and 59.69 dB at worst, so
+       the core's gain at the range's ends misses by up to 0.31 dB.
    * - 6
      - With all the PMOS current steered, the cascodes' share is a small
        difference of the sinks' and the pair's currents, and a bias generator

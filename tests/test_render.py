@@ -222,7 +222,6 @@ def test_recovery_bench_loads_the_outputs_as_the_integrator_does(design):
         "recovery_1.txt", "recovery_2.txt"]
 
 
-
 @pytest.mark.parametrize("bench", ["core_ac", "core_swing"])
 def test_core_benches_shunt_every_node_with_one_picosiemens(design, bench):
     text = render.render_bench(bench, design, "ota1_core", "sizes/ota1.toml")

@@ -15,7 +15,7 @@ Then
     make          # sizes, views, layout and sign-off of the default design, design/ota1.toml
     make test     # the tables the sizer reads, unit tests, the document check, the sizer against the schematic, then the layout and the sign-off run
 
-`make tables` sweeps the corners that sizing the design reads into `build/tables/` (`easystart-sizer tables --design design/ota1.toml`), and `make tables TABLE_CORNERS=default` sweeps every corner. `make charts` draws the design charts of `doc/gmid.rst` from the default set. `make views` runs `easystart-sizer size design/ota1.toml`, which writes `sizes/ota1.toml`, and then rewrites the committed netlists, layout scripts and benches from it (`easystart-sizer views sizes/ota1.toml`). `make gen` writes the sizes and views into `build/gen/`, and the sign-off run compares them with the committed ones, so a committed file that no longer follows the design file and the tables fails there. `make compare` simulates the core benches on the schematic through spicelib at the predicted corners and fails where the sizer's predicted gain, ft, poles, phase margins, currents or margins lie outside their tolerances, or where a device that the sizer finds off at the end of the output range carries current on the schematic (`easystart-sizer compare`). `make docs` renders `doc/*.rst` with docutils and fails on any warning. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`. `make study` runs the single-finger operating points behind the first sizes at the three corners of the specification (`make study-fingers`) and the operating point of the whole block over temperature and resistor corner (`make study-bias`), which `doc/bias_gen.rst` quotes. It also runs the behavioural model of the modulator loop (`make study-modulator`, `easystart-sizer modulator design/modulator.toml`), whose report of the first integrator's output range `doc/ota1.rst` quotes, the first attempts at holding the core's gain over that range on the schematic (`make study-swing`), recorded under `study/swing/`, and the fourth, a CMFB with shifted inputs on the schematic of the whole block (`make study-cmfb`), recorded under `study/cmfb/`. `make study-cmfb5` takes the fifth, that core as the design file `study/cmfb/design_5.toml`, through the sizer, the views and the layout into `build/study/cmfb5/` and runs the layout checks and every bench on its extraction (about half an hour on eight cores). `make study-cmloop` runs the sixth, hand variants of that core's common-mode loop written by `study/cmfb/cmloop.txt`, on the schematic: the `recovery`, `integrator` and `ac` benches for each, and every bench for the variants that the Makefile names in `CMLOOP_FULL` (about six minutes on six cores). `make study-cmfb7` takes the seventh, a one-stage common-mode loop whose `cmc` diode a replica of one folding node biases (`study/cmfb/design_7.toml`, the sizer's `cmfb = "shifted_replica"`), through the sizer, the views and the layout into `build/study/cmfb7/` and runs the layout checks and every bench on its extraction; the core benches on that extraction fall back to ngspice's transient operating point, so the target takes well over half an hour. `make study-cmfb8` does the same for the eighth, that loop with shorter booster mirrors and the CMFB mirror beside the `cmc` diode (`study/cmfb/design_8.toml`). `make study-hot` runs the `integrator` bench on the extracted top at ss with best-case resistors and capacitors, 1.08 V and 125 °C, a corner of the study's own in `study/hot/corner.toml`, at the corner and over 20 mismatch samples.
+`make tables` sweeps the corners that sizing the design reads into `build/tables/` (`easystart-sizer tables --design design/ota1.toml`), and `make tables TABLE_CORNERS=default` sweeps every corner. `make charts` draws the design charts of `doc/gmid.rst` from the default set. `make views` runs `easystart-sizer size design/ota1.toml`, which writes `sizes/ota1.toml`, and then rewrites the committed netlists, layout scripts and benches from it (`easystart-sizer views sizes/ota1.toml`). `make gen` writes the sizes and views into `build/gen/`, and the sign-off run compares them with the committed ones, so a committed file that no longer follows the design file and the tables fails there. `make compare` simulates the core benches on the schematic through spicelib at the predicted corners and fails where the sizer's predicted gain, ft, poles, phase margins, currents or margins lie outside their tolerances, or where a device that the sizer finds off at the end of the output range carries current on the schematic (`easystart-sizer compare`). `make docs` renders `doc/*.rst` with docutils and fails on any warning. `make layout` runs Magic in batch on the committed scripts and writes `build/gds/*.gds`. `make study` runs the single-finger operating points behind the first sizes at the three corners of the specification (`make study-fingers`) and the operating point of the whole block over temperature and resistor corner (`make study-bias`), which `doc/bias_gen.rst` quotes. It also runs the behavioural model of the modulator loop (`make study-modulator`, `easystart-sizer modulator design/modulator.toml`), whose report of the first integrator's output range `doc/ota1.rst` quotes, the first attempts at holding the core's gain over that range on the schematic (`make study-swing`), recorded under `study/swing/`, and the fourth, a CMFB with shifted inputs on the schematic of the whole block (`make study-cmfb`), recorded under `study/cmfb/`. `make study-cmfb5` takes the fifth, that core as the design file `study/cmfb/design_5.toml`, through the sizer, the views and the layout into `build/study/cmfb5/` and runs the layout checks and every bench on its extraction (about half an hour on eight cores). `make study-cmloop` runs the sixth, hand variants of that core's common-mode loop written by `study/cmfb/cmloop.txt`, on the schematic: the `recovery`, `integrator` and `ac` benches for each, and every bench for the variants that the Makefile names in `CMLOOP_FULL` (about six minutes on six cores). `make study-cmfb7` takes the seventh, a one-stage common-mode loop whose `cmc` diode a replica of one folding node biases (`study/cmfb/design_7.toml`, the sizer's `cmfb = "shifted_replica"`), through the sizer, the views and the layout into `build/study/cmfb7/` and runs the layout checks and every bench on its extraction; before the core benches got their 1 pS shunt, those benches fell back to ngspice's transient operating point on that extraction, and the target took well over half an hour. `make study-cmfb8` does the same for the eighth, that loop with shorter booster mirrors and the CMFB mirror beside the `cmc` diode (`study/cmfb/design_8.toml`). `make study-hot` runs the `integrator` bench on the extracted top at ss with best-case resistors and capacitors, 1.08 V and 125 °C, a corner of the study's own in `study/hot/corner.toml`, at the corner and over 20 mismatch samples.
 
 ## Sign-off
 
