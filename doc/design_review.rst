@@ -348,8 +348,9 @@ the benches rather than the circuit.
        before it gives no settling figure, and the project rows
        ``integrator_start`` and ``integrator_start_mismatch`` hold that
        change at the three corners and over 20 samples (``tests/test_integrator.py``
-       reads a recorded run that still moves and one just inside). The
-       signed-off block failed it at 250 ns, so the idle is now 0.4 µs. The
+       reads a recorded run that still moves and one just inside). Each
+       held step starts from outputs preset to the common mode that the block
+       holds there, with the summing nodes at ``vcmi``. The
        ``recovery`` bench pushes both outputs by about 0.1 V and the rows
        ``cm_recovery`` and ``cm_recovery_mismatch`` hold the return to
        68 ns. The signed-off block misses them (71.1 to 102.5 ns at the

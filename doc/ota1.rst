@@ -1151,9 +1151,9 @@ The bench first runs ten clocked periods at ``fclk`` from the middle of the
 range, with the sampled level changing sign every period, and prints
 ``i_active_ua``, the average ``vdd`` current over those ten periods, and
 ``out_cm_v``, the output common mode in the 50 ns before them. It then runs six
-held steps. Each starts from a differential output preset by ``.ic`` and
-settled for 0.25 µs in the sampling phase, holds the integration phase for
-0.6 µs and then the sampling phase for 0.2 µs.
+held steps. Each starts from the state that the clocked integrator holds (Start
+of the held steps), idles 0.1 µs in the sampling phase, holds the integration
+phase for 0.6 µs and then the sampling phase for 0.2 µs.
 
 .. list-table:: Held steps of the ``integrator`` bench
    :header-rows: 1
@@ -1502,39 +1502,46 @@ moves it most has not been simulated.
 Start of the held steps
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``integrator`` bench starts each held step from ``.ic`` values on the
-outputs and summing nodes and lets go at t = 0. Nothing else moves until
-``phi1`` falls at the end of the idle, so the block should have settled by
-then, and a step that starts from a common mode still on its way carries that
-motion into its settling. Each step now also records the output common mode,
-and the post script takes its peak-to-peak change over the 50 ns before
-``phi1`` falls (``start_drift_N_mv``). Above 1 mV the step gives no settling
-figure, and neither does the worst step, so ``settle`` and
-``settle_mismatch`` read no value and fail rather than take a figure from an
-unsettled start. The 1 mV is the band of the recovery row below, 1% of a
-0.1 V disturbance of the common mode. The project rows ``integrator_start``
-and ``integrator_start_mismatch`` hold ``start_drift_mv`` to it at the three
-corners and over the 20 samples that the bench runs anyway.
+In the sampling phase the summing nodes float and hang on the outputs through
+``ci``, so they follow the outputs' common mode. In a clocked integrator the
+sampling capacitors' right plates return to ``vcmi`` in every sampling phase
+and pull the summing nodes back within a few periods. A held step that starts
+from ``.ic`` values with the outputs at ``vdd/2`` does not get there. The block
+holds its outputs about 130 mV above ``vcm`` at the range's ends (Output range
+of the top cell), the release lifts the floating summing nodes by as much, and
+the step then starts with the input pair 0.13 V above ``vcmi``. On the
+extraction of 709f8e7 at tt that start read 78.1 ns for step 5, against
+104.9 ns from the start below.
 
-With the idle of 0.25 µs the signed-off block failed the check. In a sign-off
-run of ``make signoff`` with the check and that idle (KLU, 2026-12-24), the four
-steps that start from the range's ends read 1.2 to 1.8 mV at tt, at
-ss_1v08_125c and in 18 of the 20 samples. The release lifts the common mode to
-744 mV by 100 ns, where the block sits with its outputs 0.4 V apart (Output
-range of the top cell), and it then creeps down. A run of step 3 at tt with an
-idle of 4 µs gives the change over 50 ns as 2.05 mV at 0.2 µs, 1.52 mV at
-0.25 µs, 0.85 mV at 0.3 µs, 0.15 mV at 0.4 µs and 0.006 mV at 0.5 µs. The idle
-is now 0.4 µs, the first of these that passes everywhere. It adds 0.15 µs to
-each of the bench's seven transient runs, 1.05 µs to the 8.55 µs that a run
-simulated before. On an otherwise idle core the deck at tt took 67.4 CPU
-seconds with the default solver against 63.0 s with the old idle, and with KLU
-29.1 against 30.9 s, so with KLU the added time is within the spread of two
-runs. The post script's figure for step 3 at tt in that sign-off run,
-0.158 mV, agrees with the 0.15 mV that the separate run with the 4 µs idle
-gives at 0.4 µs. With it, the sign-off run of ``make signoff`` with
-this bench (KLU, 2026-12-24) and that of ``.ci/run`` at 433ce27 read at most
-0.62 mV at the corners and 0.73 mV over the samples, and every step gives its
-figure.
+Each of the three starts (0 and ±0.4 V) is therefore preset in two short runs
+with the steps' drive at zero. The first lets the outputs go from
+``vdd/2 ± start/2``, with the summing nodes at ``vcmi``, for 0.4 µs and takes the
+change of the output common mode as ``cm_shift``. The second lets them go from
+``vdd/2 + cm_shift`` for 0.1 µs and adds its own change, which is about 9 mV at
+the ends, because the output common mode depends on where the summing nodes sit.
+Each held step then starts by ``.ic`` with the outputs at
+``vdd/2 + cm_shift ± start/2`` and the summing nodes at ``vcmi``, and idles
+0.1 µs before ``phi1`` falls. On the extraction of 709f8e7 at tt the summing
+nodes then sat at 300.0 to 300.1 mV when the steps started. A variant of the
+deck that ran sixteen clocked periods of zero steps before each held step, in
+place of the presets, was run once at tt on the same extraction and not kept.
+Its summing nodes sat at 297.9 mV, and steps 3 and 5 read 95.73 and 105.05 ns
+against 95.70 and 104.90 ns from the presets. With four clocked periods they
+sat at 331.7 mV and step 5 read 101.6 ns, so a short clocked history is not
+enough.
+
+A step that starts from a common mode still on its way carries that motion into
+its settling. Each step records the output common mode, and the post script
+takes its peak-to-peak change over the 50 ns before ``phi1`` falls
+(``start_drift_N_mv``). Above 1 mV the step gives no settling figure, and
+neither does the worst step, so ``settle`` and ``settle_mismatch`` read no
+value and fail rather than take a figure from an unsettled start. The 1 mV is
+the band of the recovery row below, 1% of a 0.1 V disturbance of the common
+mode. The project rows ``integrator_start`` and ``integrator_start_mismatch``
+hold ``start_drift_mv`` to it at the three corners and over the 20 samples that
+the bench runs anyway. In the clocked variant above the change over those 50 ns
+was 1.2 to 1.4 mV, the recovery from the last clock edges, so that variant
+would have given no settling figure.
 
 Common-mode recovery
 ~~~~~~~~~~~~~~~~~~~~

@@ -234,3 +234,29 @@ def test_committed_benches_shunt_only_the_core_ones():
     benches = Path(__file__).resolve().parents[1] / "benches"
     shunted = sorted(path.stem for path in benches.glob("*.sp") if "rshunt" in path.read_text())
     assert shunted == ["core_ac", "core_swing"]
+
+
+def test_each_held_step_starts_from_the_preset_of_its_own_start(design):
+    text = render.render_top_bench("integrator", "sizes/ota1.toml", design)
+    control = text.split(".control", 1)[1]
+    presets, steps = control.split("* held steps:", 1)
+
+    # one preset a start, each released from vdd/2 and then from where the first release ended
+    preset_starts = [float(value) for value in re.findall(r"^alterparam start = (\S+)$", presets, flags=re.MULTILINE)]
+    assert preset_starts == [0.0, 0.4, -0.4]
+    assert presets.count("alterparam cm_shift = 0\n") == 3
+    assert presets.count("alterparam cm_shift = $shift\n") == 3
+    assert re.findall(r"^set (shift_\d) = ", presets, flags=re.MULTILINE) == ["shift_1", "shift_2", "shift_3"]
+
+    cases = re.findall(r"^alterparam start = (\S+)\nalterparam cm_shift = \$shift_(\d)$", steps, flags=re.MULTILINE)
+    assert [float(start) for start, _ in cases] == [case["start"] for case in render.integrator_cases(0.2)]
+    for start, preset in cases:
+        assert preset_starts[int(preset) - 1] == float(start)
+    assert ".ic v(outp)={vdd/2 + cm_shift + start/2} v(outn)={vdd/2 + cm_shift - start/2} " \
+        "v(sump)={vcmi} v(sumn)={vcmi}" in text
+
+
+def test_held_step_starts_are_listed_once_in_order_of_use():
+    cases = [{"start": 0.0}, {"start": 0.4}, {"start": 0.0}, {"start": -0.4}, {"start": 0.4}]
+    assert render.integrator_starts(cases) == [0.0, 0.4, -0.4]
+    assert render.integrator_starts(cases[::-1]) == [0.4, -0.4, 0.0]

@@ -267,11 +267,12 @@ RAMPS = (0.01, 100.0)
 
 
 # CI form of the integrator bench: clock edges, gaps and the held steps' schedule (s, us for the run lengths).
-# After the .ic release a start at the range's end took until 0.3 us for its common mode to move less than
-# recorded.START_DRIFT in 50 ns, so the idle is 0.4 us.
+# After the .ic release from vdd/2 a start at the range's end took until 0.3 us for its common mode to move less
+# than recorded.START_DRIFT in 50 ns, so the first idle is 0.4 us. From the preset common mode the held steps
+# start after a second, shorter one.
 INTEGRATOR = {
     "edge": 0.5e-9, "delay": 1e-9, "gap": 3e-9, "step": 2e-9,
-    "idle": 0.4, "hold": 0.6, "light": 0.2, "periods": 10,
+    "idle": 0.4, "settled_idle": 0.1, "hold": 0.6, "light": 0.2, "periods": 10,
 }
 
 
@@ -300,6 +301,15 @@ def integrator_cases(range_v):
     ]
 
 
+def integrator_starts(cases):
+    """The held steps' differential starts, each once, in the order that the steps first use them."""
+    starts = []
+    for case in cases:
+        if case["start"] not in starts:
+            starts.append(case["start"])
+    return starts
+
+
 def top_bench_data(design, source):
     """Values that the ac, swing and integrator benches take from the sizes file."""
     switches = design.get("integrator")
@@ -312,8 +322,10 @@ def top_bench_data(design, source):
     output_range = design.get("range_ends", {}).get(cell, {}).get("range_v")
     if output_range is None:
         raise DesignError(f"{source}: no output range of {cell!r} for the integrator")
+    cases = integrator_cases(output_range)
     return {
-        "vcmi": bias["vcmi"], "switches": switches, "cases": integrator_cases(output_range), "timing": INTEGRATOR,
+        "vcmi": bias["vcmi"], "switches": switches, "cases": cases, "starts": integrator_starts(cases),
+        "timing": INTEGRATOR,
         "output_range": output_range, "recovery": RECOVERY,
     }
 

@@ -52,7 +52,11 @@ xs{{ name }}{{ side }} {{ drain }}{{ side }} {{ gate }} {{ source if source == "
 {%- endfor %}
 {%- endfor %}
 
-.ic v(outp)={vdd/2 + start/2} v(outn)={vdd/2 - start/2} v(sump)={vcmi} v(sumn)={vcmi}
+* The summing nodes float in the sampling phase and follow the outputs' common mode through ci, while in a clocked
+* integrator the sampling capacitors take them back to vcmi every period. So a held step starts with the outputs
+* preset to the common mode that the block holds at its start (cm_shift above vdd/2) and the summing nodes at vcmi.
+.param cm_shift = 0
+.ic v(outp)={vdd/2 + cm_shift + start/2} v(outn)={vdd/2 + cm_shift - start/2} v(sump)={vcmi} v(sumn)={vcmi}
 
 * times for the control section, which cannot read parameters
 vtime_period time_period 0 {1/fclk}
@@ -85,16 +89,38 @@ let i_active_ua = i_average * 1e6
 echo "i_active_ua = $&i_active_ua"
 echo "out_cm_v = $&out_cm_v"
 
-* held steps: from the middle and from each end of the output range, by vfs and by the loop's largest step
+* output common mode at each start: released from vdd/2, then from where the first release ends
 alterparam clocked = 0
+alterparam drive_smp = 0
+alterparam drive_ref = 0
+{%- for start in starts %}
+
+alterparam start = {{ '%g' % start }}
+alterparam cm_shift = 0
+reset
+tran 1n $t_start 0 {{ '%g' % (timing.step * 1e9) }}n
+let cm = (v(outp) + v(outn)) / 2
+let shift = cm[length(cm) - 1] - cm[0]
+set shift = "$&shift"
+alterparam cm_shift = $shift
+reset
+tran 1n {{ '%g' % timing.settled_idle }}u 0 {{ '%g' % (timing.step * 1e9) }}n
+let cm = (v(outp) + v(outn)) / 2
+let shift = $shift + cm[length(cm) - 1] - cm[0]
+set shift_{{ loop.index }} = "$&shift"
+{%- endfor %}
+
+* held steps: from the middle and from each end of the output range, by vfs and by the loop's largest step
+alterparam ta = {{ '%g' % timing.settled_idle }}u
 {%- for case in cases %}
 
 * step {{ loop.index }}: {{ case.about }}
 alterparam start = {{ '%g' % case.start }}
+alterparam cm_shift = $shift_{{ starts.index(case.start) + 1 }}
 alterparam drive_smp = {{ '%g' % case.drive }}
 alterparam drive_ref = {{ '%g' % case.drive }}
 reset
-tran 1n {{ '%g' % (timing.idle + timing.hold + timing.light) }}u 0 {{ '%g' % (timing.step * 1e9) }}n
+tran 1n {{ '%g' % (timing.settled_idle + timing.hold + timing.light) }}u 0 {{ '%g' % (timing.step * 1e9) }}n
 let vdiff = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2
 wrdata integrator_step_{{ loop.index }}.txt vdiff v(phi1) v(phi2) v(target) cm
