@@ -1712,22 +1712,27 @@ of ``make signoff`` on 2026-12-24), and
 waveforms, equal within the precision these notes print them at: 0.05 ns,
 0.05 µA and 0.05 mV, and 0.05 mV at every point of a waveform.
 ``tests/test_solver.py`` holds a case just past each tolerance, a missing run,
-a missing or garbled figure and a deck without KLU. Three decks do not run
+a missing or garbled figure and a deck without KLU. Five decks do not run
 under KLU. On the extracted top the ``wake`` deck at tt had not finished after
 400 CPU seconds against 24 s with Sparse 1.3, ``ramp`` ran past 3 CPU minutes
 against about 15 s, and one ``swing`` case fell through gmin and source
-stepping into a transient operating point. These decks keep Sparse 1.3 on
-their own ``.options`` line, so the plan's KLU for every bench is not met for
-them. The ``ramp`` deck also runs at ``reltol`` 1e-4. At the default the fast
+stepping into a transient operating point. On one extraction of the core,
+``core_ac`` at ff_1v32_m40c fell through to ngspice's transient fallback under
+KLU even with the shunt below and ran for over 20 minutes, where Sparse 1.3 took
+15 CPU seconds. These decks, and ``core_swing``, keep Sparse 1.3 on their own
+``.options`` line, so the plan's KLU for every bench is not met for them. On that
+extraction Sparse and KLU agreed within 0.002 dB, 0.001 MHz and 0.03 mV in
+``core_ac`` and ``core_swing`` at the three corners, where KLU found its
+operating point (session runs of the sign-off run's decks, 2026-12-25). The ``ramp`` deck also runs at ``reltol`` 1e-4. At the default the fast
 ramp at tt on the extraction of ``.ci/run`` at 852c805 ended in a time step
 too small and read stuck, so ``startup_ramp`` gave no value and that run
 failed, while ``reltol`` 1e-4, or steps of at most 20 ns, read it starting at
 all three corners of that extraction.
 
-The core benches ``core_ac`` and ``core_swing`` run with a 1 pS conductance
-from every node to ground (``.option rshunt=1e12``). Two extractions of the
-same layout, one of ``.ci/run`` on a clean clone and one of ``make signoff`` in
-the working tree, numbered their nodes differently. On the first, ``core_ac`` at
+The core benches ``core_ac`` and ``core_swing`` and the top cell's ``wake``
+bench run with a 1 pS conductance from every node to ground (``.option
+rshunt=1e12``). Extractions of the same layout number their nodes differently,
+even two ``signoff run`` commands in one working tree. On the first, ``core_ac`` at
 ff_1v32_m40c failed gmin and source stepping and ngspice's transient fallback
 had not finished after 20 minutes. The same deck with a 1 fS shunt fell back
 too and settled on an output common mode of 0.83 V against 0.675 V. With
@@ -1737,7 +1742,13 @@ point without the fallback, and the two extractions agreed within 0.01 mV and
 the working tree's run without the shunt the figures moved by at most 0.72 mV and
 0.40 dB, except at tt, -40 °C and both supplies, where that run had fallen back
 too: there the high-output common mode read 155.8 against 102.6 mV at 1.32 V.
-The top cell's benches keep no shunt.
+On the extraction of the symmetric core (Layout) a partial run of ``wake`` at
+ff_1v32_m40c found no operating point without the shunt, and with it the deck
+gave every figure. On the signed-off block's extraction the shunt moved
+``t_wake_us`` by 15, 0 and 20 ns at the three corners and ``t_wake_partial_us``
+by at most 19 ns (session runs of the sign-off run's decks, 2026-12-25). The
+other benches of the top cell keep no shunt, and ``off`` must not take one,
+because the shunts would draw about a nanoampere from ``vdd``.
 
 The ``recovery`` bench simulates two runs of 600 ns after an operating point
 and an AC run. It takes 7.7 CPU seconds a run at tt with KLU (ngspice on an
@@ -2163,6 +2174,6 @@ and so are the recovery rows ``cm_recovery`` and ``cm_recovery_mismatch``
 (Common-mode recovery), which the signed-off block misses at every corner and
 in 11 of the 20 samples. The core redesign is judged by them and by the
 integrator bench's start check. Two more things are not done as the plan
-asks. The ``wake``, ``ramp`` and ``swing`` decks do not run under KLU
-(Simulation budget), and nothing checks those three decks against the default
-solver, because they run with it.
+asks. The ``wake``, ``ramp``, ``swing``, ``core_ac`` and ``core_swing`` decks
+do not run under KLU (Simulation budget), and nothing checks those decks against
+the default solver, because they run with it.

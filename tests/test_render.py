@@ -223,17 +223,17 @@ def test_recovery_bench_loads_the_outputs_as_the_integrator_does(design):
 
 
 @pytest.mark.parametrize("bench", ["core_ac", "core_swing"])
-def test_core_benches_shunt_every_node_with_one_picosiemens(design, bench):
+def test_core_benches_shunt_every_node_and_keep_sparse(design, bench):
     text = render.render_bench(bench, design, "ota1_core", "sizes/ota1.toml")
     options = [line for line in text.splitlines() if line.startswith(".option")]
-    assert options == [".option rshunt=1e12"]
-    assert text.index(".option rshunt=1e12") < text.index(".control")
+    assert options == [".option rshunt=1e12", ".options sparse"]
+    assert text.index(".options sparse") < text.index(".control")
 
 
-def test_committed_benches_shunt_only_the_core_ones():
+def test_committed_benches_shunt_the_core_and_wake_ones():
     benches = Path(__file__).resolve().parents[1] / "benches"
     shunted = sorted(path.stem for path in benches.glob("*.sp") if "rshunt" in path.read_text())
-    assert shunted == ["core_ac", "core_swing"]
+    assert shunted == ["core_ac", "core_swing", "wake"]
 
 
 def test_each_held_step_starts_from_the_preset_of_its_own_start(design):

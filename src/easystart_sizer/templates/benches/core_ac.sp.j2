@@ -13,7 +13,9 @@ xclpl outpl vss cap_cmim l={side_cl} w={side_cl}
 xclnl outnl vss cap_cmim l={side_cl} w={side_cl}
 {% with s = "l" %}{% include "benches/_core_servo.j2" %}{% endwith %}
 
-{% include "benches/_core_shunt.j2" %}
+{% include "benches/_shunt.j2" %}
+{% include "benches/_keeps_sparse.j2" %}
+.options sparse
 .control
 op
 let out_cm_v = (v(outp) + v(outn)) / 2

@@ -7,6 +7,8 @@ xdut vdd vss vdd inp inn outp outn vcm nbias pbias pcas ota1_core
 
 {% with s = "" %}{% include "benches/_core_servo.j2" %}{% endwith %}
 
-{% include "benches/_core_shunt.j2" %}
+{% include "benches/_shunt.j2" %}
+{% include "benches/_keeps_sparse.j2" %}
+.options sparse
 {% include "benches/_swing_sweep.j2" %}
 .end

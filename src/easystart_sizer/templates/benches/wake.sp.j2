@@ -46,6 +46,7 @@ xdut vdd vss en inp inn outp outn vcm vcmi ota1
 * cured that, left another extraction's partial run settled 0.3 mV off its lines.
 {% include "benches/_keeps_sparse.j2" %}
 .options method=gear noopiter sparse
+{% include "benches/_shunt.j2" %}
 .control
 * offset of this sample with the servo closed
 alterparam kick=0
