@@ -1723,11 +1723,21 @@ KLU even with the shunt below and ran for over 20 minutes, where Sparse 1.3 took
 ``.options`` line, so the plan's KLU for every bench is not met for them. On that
 extraction Sparse and KLU agreed within 0.002 dB, 0.001 MHz and 0.03 mV in
 ``core_ac`` and ``core_swing`` at the three corners, where KLU found its
-operating point (session runs of the sign-off run's decks, 2026-12-25). The ``ramp`` deck also runs at ``reltol`` 1e-4. At the default the fast
+operating point (session runs of the sign-off run's decks, 2026-12-25).
+
+The ``ramp`` deck also runs at ``reltol`` 1e-4. At the default the fast
 ramp at tt on the extraction of ``.ci/run`` at 852c805 ended in a time step
 too small and read stuck, so ``startup_ramp`` gave no value and that run
 failed, while ``reltol`` 1e-4, or steps of at most 20 ns, read it starting at
-all three corners of that extraction.
+all three corners of that extraction. The ``wake`` deck runs at ``reltol``
+1e-4 too. On the symmetric core's extraction (Layout) the reference run of
+sample 10 ended in a time step too small during its kick at the default, every
+time it was run, and sample 15 found two operating points only through
+ngspice's transient fallback. At 1e-4 all 23 runs of that extraction passed
+twice, in environments that differed only in their length, with no fallback.
+They took about a third longer (39 against 29 CPU seconds for sample 10), and
+``t_wake_us`` moved by at most 21 ns and ``t_wake_partial_us`` by at most 52 ns
+(session runs of the sign-off run's decks, 2026-12-25).
 
 The core benches ``core_ac`` and ``core_swing`` and the top cell's ``wake``
 bench run with a 1 pS conductance from every node to ground (``.option

@@ -44,8 +44,10 @@ xdut vdd vss en inp inn outp outn vcm vcmi ota1
 * noopiter: the preset operating point of a partial run goes straight to gmin stepping. On one extraction
 * the direct Newton start failed at ff_1v32_m40c with the start-up device removed, and a raised gmin, which
 * cured that, left another extraction's partial run settled 0.3 mV off its lines.
+* reltol 1e-4: at the default, the reference run of one mismatch sample on the symmetric core's extraction
+* ended in a time step too small during the kick, and another sample's operating point fell back to a transient.
 {% include "benches/_keeps_sparse.j2" %}
-.options method=gear noopiter sparse
+.options method=gear noopiter sparse reltol=1e-4
 {% include "benches/_shunt.j2" %}
 .control
 * offset of this sample with the servo closed
