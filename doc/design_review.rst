@@ -400,3 +400,19 @@ the benches rather than the circuit.
        current. The design notes (Current at the hot crossing) turn that
        into a bound of 44.8 µA on a redesign's extracted typical total, and
        ``i_active_mismatch`` holds the spread at tt.
+
+Found in use
+------------
+
+.. list-table:: Faults found after sign-off
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - failing case
+     - state
+   * - U1
+     - Held steps started with the summing nodes 0.13 V above ``vcmi``, which
+       hid a 105 ns ``settle`` at tt.
+     - Held. Steps start where the clocked integrator holds them, and the
+       core's two sides are mirror images: 83.6 ns.

@@ -805,27 +805,37 @@ Layout
 ``layout/ota1_core.tcl`` draws every device with the kit's Magic generator
 (``sg13g2::sg13_lv_nmos`` and ``sg13_lv_pmos``), each with a gate ring and its
 own guard ring. NMOS devices form a row at the bottom and PMOS devices a row at
-the top, in the order that ``[layout.ota1_core]`` of the design file gives,
-with the two halves of each differential pair placed mirror-wise about the
-input pair (PMOS) or the cascodes (NMOS). Every
-source, drain, gate and guard ring reaches a Metal3 track of its net in a
-channel beside its row through its own Metal2 strap. A net used in both rows is
-joined by a Metal4 bridge placed within the span of its tracks. The two sides of
-each differential net are kept on tracks far apart, because adjacent ``outp``
-and ``outn`` tracks added about 37 fF of coupling in the first layout and cut
-``ft`` by 22%. In the lower channel the ``n`` side runs next to the NMOS row and
-in the upper channel the ``p`` side next to the PMOS row, so each side has its
-long straps in one channel only and the two sides load alike. Every port is labelled on Metal3, and ``vss`` is one net that
-ties every NMOS guard ring. The bulk nets (``vss`` and ``vdd``) run on 1 µm
-tracks, the others on 0.3 µm tracks. On attempt 7's extraction the narrow
-``vss`` track of the core rose 3.7 mV above the pin at its far end, which took
-the sinks' current down by about 7%. With every ``vss`` wiring resistor shorted,
-the supply current at tt went from 47.2 to 50.0 µA, against 50.9 µA on the
-schematic (session runs, 2026-12-24, ``study/cmfb/attempt_8.txt``).
+the top, in the order that ``[layout.ota1_core]`` of the design file gives. Both
+orders are mirror images about an axis: each device of the ``n`` side (such as
+``mncasn``, ``mpinp`` and the half of the CMFB pair that senses ``outn``) has its
+partner of the ``p`` side at the same distance on the other side. The axis is
+the middle of the tail ``mptail`` in the PMOS row and the gap between the
+cascodes in the NMOS row, and the generator shifts the NMOS row so that the two
+axes coincide. The partner on the right is drawn mirrored left to right (Magic's
+``sideways``), so both devices of a pair have their gate and bulk taps on the
+outer side. The enable inverter, the header and the CMFB diodes are not paired
+and sit at the row ends.
+
+Every source, drain, gate and guard ring reaches a Metal3 track of its net in a
+channel beside its row through its own Metal2 strap, and a net used in both rows
+is joined by a Metal4 bridge within the span of its tracks. Each side of a
+differential net keeps to its own half of the rows, so both sides share one
+track height, nearest the row, each on its own half, and their straps, tracks
+and bridges are mirror images. The common-mode swing of a step then loads both
+sides alike and does not turn into a differential error (The first integrator).
+The two tracks of a pair end at least 1.3 µm apart at the axis, so ``outp`` and
+``outn`` couple by 0.01 fF on the extraction. A pair one of whose sides reaches
+into the other half would get two tracks instead, the ``n`` side next to the
+NMOS row and the ``p`` side next to the PMOS row. Every port is labelled on
+Metal3, and ``vss`` is one net that ties every NMOS guard ring. The bulk nets
+(``vss`` and ``vdd``) run on 1 µm tracks, the others on 0.3 µm tracks. On
+attempt 7's extraction the narrow ``vss`` track of the core rose 3.7 mV above the
+pin at its far end, which took the sinks' current down by about 7%.
 
 ``make layout`` runs Magic in batch with the kit's magicrc and writes
-``build/gds/ota1_core.gds``. In the sign-off run of ``.ci/run`` at 5a65a00 the
-cell is 10,102 µm².
+``build/gds/ota1_core.gds``. In the sign-off runs of ``make signoff`` on
+2026-12-25 the cell is 7,963 µm² and its extraction carries 510 fF of wiring
+capacitance.
 
 Sign-off of the extracted core
 ------------------------------
@@ -932,8 +942,8 @@ initialise them on the extracted netlist and under a layout fault. ``vcmi``
 connects to nothing inside the block. It is a pin on a Metal3 stub for the
 integrator's switches, and LVS accepts it. ``layout/ota1.tcl`` draws the two
 subcells again from their own scripts and places them, and ``make layout``
-writes ``build/gds/ota1.gds``. In the sign-off run of ``.ci/run`` at 5a65a00
-the cell is 19,151 µm².
+writes ``build/gds/ota1.gds``. In the sign-off runs of ``make signoff`` on
+2026-12-25 the cell is 15,523 µm².
 
 .. list-table:: Ports of ``ota1``
    :header-rows: 1
@@ -963,9 +973,9 @@ the cell is 19,151 µm².
      - input
      - input common-mode reference, about 0.3 V, passed through
 
-The sign-off run of ``.ci/run`` at 5a65a00 (described below) passed ``drc``,
-``lvs`` and ``pex`` on all three cells. With RC extraction the extracted wiring
-is 296 fF in ``bias_gen``, 559 fF in ``ota1_core`` and 873 fF in ``ota1``.
+The sign-off runs of ``make signoff`` on 2026-12-25 passed ``drc``, ``lvs``
+and ``pex`` on all three cells. With RC extraction the extracted wiring is
+300 fF in ``bias_gen``, 510 fF in ``ota1_core`` and 829 fF in ``ota1``.
 
 Wake-up
 ~~~~~~~
@@ -1193,7 +1203,7 @@ accuracy, 2 ns steps at ``reltol`` of 1e-4, gives 89.64 ns, while 2 ns steps
 at the default ``reltol`` gave 89.94 ns for the worst step but moved step 6 by
 16 ns, so the deck sets ``reltol``.
 
-.. list-table:: ``integrator`` on the extracted ``ota1`` (the sign-off run of ``.ci/run`` at e9e839e)
+.. list-table:: ``integrator`` on the extracted ``ota1`` (the sign-off runs of ``make signoff`` on 2026-12-25)
    :header-rows: 1
 
    * - corner
@@ -1204,33 +1214,42 @@ at the default ``reltol`` gave 89.94 ns for the worst step but moved step 6 by
      - ``i_active_ua``
      - ``out_cm_v``
    * - tt_1v20_27c
-     - 89.6
-     - 2
-     - 133.8
-     - 19.8
-     - 38.47
-     - 0.632
+     - 83.6
+     - 5
+     - 116.7
+     - 7.1
+     - 38.52
+     - 0.630
    * - ss_1v08_125c
-     - 89.1
-     - 2
-     - 129.9
-     - 22.0
-     - 35.77
-     - 0.575
+     - 74.3
+     - 5
+     - 117.3
+     - 7.9
+     - 35.81
+     - 0.573
    * - ff_1v32_m40c
-     - 87.0
-     - 6
-     - 133.6
-     - 17.5
-     - 41.11
-     - 0.691
+     - 77.1
+     - 4
+     - 100.8
+     - 5.7
+     - 41.19
+     - 0.689
 
-Under mismatch (20 samples at tt) ``i_active_ua`` lies between 34.6 and 42.1 µA. The
+The common mode rises by about 190 mV while the output slews and comes back
+over the next 100 ns. Where the two sides of the core carry unequal wiring,
+that swing drives unequal currents into them, and the last 0.1% of the
+differential output follows its return. An extraction of the earlier layout,
+whose outputs carried 35 and 27 fF of wiring, read 104.9 ns for step 5 at tt,
+against 61.1 ns on the schematic, and 100 ns after the start of a step out of
+either end its error was +0.6 mV whichever way the step went. The layout now
+draws the two sides as mirror images (Layout).
+
+Under mismatch (20 samples at tt) ``i_active_ua`` lies between 34.3 and 43.1 µA. The
 current of the whole block agrees with the design's branch currents. The
 design file gives the core ``tail + 2 * (cascode + booster_load + cmfb_tail)``,
 15 + 2 × (6.5 + 1.2 + 1.75) = 33.9 µA, and the bias generator draws 4.1 µA at
 tt (``make study-bias``, design notes of the bias generator), 38.0 µA in all
-against 38.47 µA from the bench.
+against 38.52 µA from the bench.
 
 For the settling time, a hand estimate at tt has three parts. The output first
 slews, then the boosters recover, then it settles linearly.
@@ -1257,9 +1276,10 @@ slews, then the boosters recover, then it settles linearly.
    constant ``1/(2*pi*beta*ft)``, 4.4 ns with ``ft`` of 58.0 MHz from the
    ``ac`` bench, so ln(720) of them, 29 ns.
 
-The estimate is 88 ns for a step of ``vfs`` from the middle, against 79.2 ns
-and 89.6 ns for steps 1 and 2 from the bench at tt. The slewing and linear
-parts alone give 43 ns, about half, so the booster term is needed. At the
+The estimate is 88 ns for a step of ``vfs`` from the middle, against 68.1 ns
+and 73.1 ns for steps 1 and 2 from the bench at tt, so on the symmetric layout
+it is about 20% high. The slewing and linear parts alone give 43 ns, so the
+booster term is needed. At the
 previous booster current of 0.63 µA, with three cascode fingers and the 3 µm
 MOS capacitor (66 fF), the same estimate gives 142 ns against 124 and 139 ns
 for steps 1 and 2 (``signoff sim signoff/ota1.toml integrator --samples 0`` on
@@ -1389,7 +1409,7 @@ prints the gain at 1 Hz, ``ft`` and the output common mode less ``vcm``. The
 0.4 V is twice ``range_v`` of the design file, the first integrator's range
 from the modulator model.
 
-.. list-table:: ``swing`` on the extracted ``ota1`` (the sign-off run of ``make signoff`` at ac35d4c)
+.. list-table:: ``swing`` on the extracted ``ota1`` (the sign-off runs of ``make signoff`` on 2026-12-25)
    :header-rows: 1
 
    * - case
@@ -1400,52 +1420,52 @@ from the modulator model.
      - the same, ``outn`` high (mV)
      - the same, ``outp`` high (mV)
    * - tt_1v20_27c
-     - 73.1
-     - 44.5
-     - 44.8
-     - +32.8
-     - +149.0
-     - +147.2
-   * - ss_1v08_125c
-     - 68.1
-     - 36.8
-     - 37.1
-     - +35.9
-     - +110.9
-     - +109.0
-   * - ff_1v32_m40c
-     - 75.4
-     - 53.4
-     - 53.6
+     - 73.3
+     - 45.0
+     - 44.9
      - +31.3
-     - +170.2
-     - +168.5
+     - +144.7
+     - +145.1
+   * - ss_1v08_125c
+     - 68.2
+     - 37.4
+     - 37.3
+     - +34.4
+     - +106.5
+     - +107.1
+   * - ff_1v32_m40c
+     - 75.7
+     - 54.2
+     - 54.0
+     - +29.7
+     - +166.1
+     - +166.5
    * - ss, 1.08 V, -40 °C
-     - 71.4
-     - 46.7
-     - 47.7
-     - +8.6
-     - +107.3
-     - +101.7
+     - 71.6
+     - 49.2
+     - 48.7
+     - +6.9
+     - +93.5
+     - +95.8
    * - ff, 1.08 V, 125 °C
-     - 67.1
-     - 34.4
-     - 34.7
-     - +43.8
-     - +124.3
-     - +122.6
+     - 67.3
+     - 35.0
+     - 34.9
+     - +42.3
+     - +120.2
+     - +120.8
 
 The rows ``cm_balanced`` (the common mode within 15 mV of ``vcm`` with
 balanced outputs), ``gain_swing_high`` and ``gain_swing_low`` (60 dB) and
 ``cm_swing_high`` and ``cm_swing_low`` (15 mV) hold the bench at the three
 corners. The ``_crossings`` copies run at -40 °C and 125 °C and at 1.08 V and
 1.32 V at every corner, the same grid as the core's. None of these is met. With
-balanced outputs the block's common mode sits 31 to 36 mV above ``vcm`` at the
-corners, and with the outputs 0.4 V apart it rises 102 to 170 mV above it in
-every case, while the gain falls to 34.4 to 58.1 dB. The core alone reads -80
-to +142 mV and 29.1 to 69.0 dB in the same cases. At ss_1v08_125c the core's
-common mode falls 41 mV below ``vcm`` at the range's ends while the block's
-rises 111 mV above it. Apart from the wiring between the cells and the ``ac``
+balanced outputs the block's common mode sits 30 to 35 mV above ``vcm`` at the
+corners, and with the outputs 0.4 V apart it rises 93 to 167 mV above it in
+every case, while the gain falls to 34.9 to 58.9 dB. The core alone, with its
+outputs 0.4 V apart, reads -88.7 to +132.7 mV and 28.6 to 66.2 dB in the same
+cases. At ss_1v08_125c the core's common mode falls 47 mV below ``vcm`` at the
+range's ends while the block's rises 107 mV above it. Apart from the wiring between the cells and the ``ac``
 load's 1 mΩ series resistors, the two benches differ only in where the bias
 lines come from, so once the CMFB leaves its linear range the bias generator's
 currents, and not the output stage alone, decide where the common mode goes. The core
@@ -1465,39 +1485,30 @@ Settling under mismatch
 The ``settle`` row of the specification runs at the corners only. The project
 row ``settle_mismatch`` holds ``settle_ns`` to the same 100 ns over the 20
 mismatch samples that ``i_active_mismatch`` already runs, so it adds no run.
-It is not met. In the sign-off run of ``make signoff`` at ac35d4c the samples
-settle in 60.3 to 125.2 ns, and six of them take longer than 100 ns.
+It is not met. In the sign-off runs of ``make signoff`` on 2026-12-25 the
+samples settle in 51.4 to 117.0 ns, and three of them take longer than 100 ns.
 
-.. list-table:: Samples over 100 ns (the sign-off run of ``make signoff`` at ac35d4c, fixed seeds of ``signoff``)
+.. list-table:: Samples over 100 ns (the sign-off runs of ``make signoff`` on 2026-12-25, fixed seeds of ``signoff``)
    :header-rows: 1
 
    * - sample
      - ``settle_ns``
+     - ``recovery_ns``
    * - 3
-     - 107.3
-   * - 5
-     - 111.1
-   * - 6
-     - 106.5
-   * - 9
-     - 111.4
+     - 113.7
+     - 142.6
    * - 14
-     - 125.2
-   * - 20
-     - 102.2
+     - 104.1
+     - 95.4
+   * - 17
+     - 117.0
+     - 158.8
 
-The review of main at d605055 found the same with a seed of its own, and the
-run was repeated here at ac35d4c (``signoff sim signoff/ota1.toml integrator
---corner tt_1v20_27c --samples 20 --seed 52817``, extracted). The samples
-settle in 59.8 to 126.1 ns, five of them over 100 ns (samples 7, 13, 14, 15
-and 16 of that seed at 100.5, 126.1, 108.5, 101.3 and 109.2 ns), and the
-output common mode of the clocked run lies between 0.595 and 0.674 V, as the
-review reported.
-
-The spread is wide for a block whose corners lie within 87 to 90 ns. At the
-corners the largest part of the settling time is the railed booster's return
-at its load current (Booster current for settling). Which device's mismatch
-moves it most has not been simulated.
+Samples 3 and 17 are two of the three slowest in ``cm_recovery_mismatch`` as
+well (Common-mode recovery), so the common-mode loop is the shared weak point.
+Mismatch also makes the two sides unequal, and a common-mode swing then turns
+into a differential error as it did on the earlier, asymmetric layout (The first
+integrator). Which device's mismatch moves it most has not been simulated.
 
 Start of the held steps
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1587,17 +1598,17 @@ and falls above it, so the frequency where it is 3 dB under its value at
 10 kHz is the unity-gain frequency (``cm_loop_mhz``). A loop of one pole at
 that frequency brings the common mode back within 1% in
 ln(100)/(2π·``cm_loop_mhz``), which the bench prints as
-``recovery_estimate_ns``. At tt the loop reads 13.2 MHz, a time constant of
-12.0 ns, close to the 12.8 ns of the hand estimate above (Common mode after
-power-up), and the estimate is 55.4 ns. The push down returns in 55.3 ns. The
-push up reads 81.3 ns, because it ends on an undershoot of 1.2% that hangs just
+``recovery_estimate_ns``. At tt the loop reads 13.6 MHz, a time constant of
+11.7 ns, close to the 12.8 ns of the hand estimate above (Common mode after
+power-up), and the estimate is 54.0 ns. The push down returns in 53.9 ns. The
+push up reads 81.8 ns, because it ends on an undershoot of 1.3% that hangs just
 outside the band. ``easystart-sizer agreement`` holds the push down within
 30% of the estimate in every ``make test``. The estimate holds only for a loop of
 one pole. Attempt 5's loop has two stages, and its common-mode impedance rises
 before it falls, so on its schematic the bench reads 715 to 1479 MHz
 (``make study-cmloop``), a figure that means nothing there.
 
-.. list-table:: ``recovery`` on the extracted ``ota1`` (the sign-off run of ``make signoff`` with this bench, KLU, 2026-12-24, and of ``.ci/run`` at 433ce27 to the figures shown)
+.. list-table:: ``recovery`` on the extracted ``ota1`` (the sign-off runs of ``make signoff`` on 2026-12-25)
    :header-rows: 1
 
    * - corner
@@ -1608,35 +1619,32 @@ before it falls, so on its schematic the bench reads 715 to 1479 MHz
      - ``cm_loop_mhz``
      - estimate (ns)
    * - tt_1v20_27c
-     - 85.2
-     - 81.3
-     - 55.3
-     - 1.2
-     - 13.2
-     - 55.4
+     - 86.5
+     - 81.8
+     - 53.9
+     - 1.3
+     - 13.6
+     - 54.0
    * - ss_1v08_125c
-     - 78.4
-     - 99.4
-     - 102.5
+     - 79.6
+     - 96.4
+     - 100.1
      - 0.2
-     - 7.7
-     - 95.3
+     - 7.9
+     - 92.9
    * - ff_1v32_m40c
-     - 93.0
-     - 71.1
-     - 59.0
-     - 3.8
-     - 21.0
-     - 34.9
+     - 94.5
+     - 69.9
+     - 58.3
+     - 4.0
+     - 21.6
+     - 34.0
 
 Neither row is met. The block's loop is slowest at ss_1v08_125c, where it
 follows the one-pole estimate, and at ff_1v32_m40c its faster loop rings
-(3.8% overshoot) and comes back later than the estimate. Over the 20 samples at
-tt the worst push takes 53.0 to 156.7 ns, 11 of them over 68 ns. The six
-samples over 100 ns (3, 5, 6, 9, 14 and 20) are exactly the six that miss
-``settle_mismatch`` in the same run, and they are among those whose common
-mode sits highest in the bench (0.646 to 0.687 V against 0.632 V at tt). The
-rows stay on ``signoff/pending`` until the core redesign.
+(4.0% overshoot) and comes back later than the estimate. Over the 20 samples at
+tt the worst push takes 51.4 to 169.9 ns, 14 of them over 68 ns, and the four
+over 100 ns are samples 3, 6, 12 and 17. The rows stay on ``signoff/pending``.
 
 Current at the hot crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2169,9 +2177,9 @@ nothing, and ``signoff help project`` says that a pending row under which
 nothing fails must be removed, so a pending row cannot name one. Each therefore
 has a binding project row on the same figure with the same limit, and
 ``signoff/pending`` lists those with their best figures. ``gain_stretch_binding``
-(70 dB) reads 68.1 dB at ss_1v08_125c, and ``settle_fine_binding`` (0.01%)
-reads 129.9 to 133.8 ns at the three corners against 100 ns (the sign-off run
-of ``make signoff`` at ac35d4c). In a probe of step 1 at tt on the extracted
+(70 dB) reads 68.2 dB at ss_1v08_125c, and ``settle_fine_binding`` (0.01%)
+reads 100.8 to 117.3 ns at the three corners against 100 ns (the sign-off runs
+of ``make signoff`` on 2026-12-25). In a probe of step 1 at tt on the extracted
 netlist at 5a65a00, which also recorded the common mode, the output common
 mode rose by 104 mV during the slew and 100 ns after the step still sat
 28 mV above where it started, close to the 24 mV of the new output. Meanwhile
@@ -2182,7 +2190,7 @@ The ``settle_mismatch`` row (Settling under mismatch) and the top cell's
 ``cm_balanced`` row are pending as well, each with its worst figure and case,
 and so are the recovery rows ``cm_recovery`` and ``cm_recovery_mismatch``
 (Common-mode recovery), which the signed-off block misses at every corner and
-in 11 of the 20 samples. The core redesign is judged by them and by the
+in 14 of the 20 samples. The core redesign is judged by them and by the
 integrator bench's start check. Two more things are not done as the plan
 asks. The ``wake``, ``ramp``, ``swing``, ``core_ac`` and ``core_swing`` decks
 do not run under KLU (Simulation budget), and nothing checks those decks against

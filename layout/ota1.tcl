@@ -22,141 +22,141 @@ box 59.87 20.3 65.02 20.6; paint metal3
 box 64.62 20.25 65.02 20.65; paint metal3
 box 64.62 20.25 65.02 20.65; paint metal4
 box 64.72 20.35 64.92 20.55; paint via3
-box 64.72 20.45 64.92 35.85; paint metal4
-box 64.62 35.65 65.02 36.05; paint metal4
-box 64.62 35.65 65.02 36.05; paint metal5
-box 64.72 35.75 64.92 35.95; paint via4
-box 64.82 35.7 70.82 36; paint metal5
-box 70.62 35.65 71.02 36.05; paint metal4
-box 70.62 35.65 71.02 36.05; paint metal5
-box 70.72 35.75 70.92 35.95; paint via4
-box 70.62 35.65 71.02 36.05; paint metal3
-box 70.62 35.65 71.02 36.05; paint metal4
-box 70.72 35.75 70.92 35.95; paint via3
-box 70.82 35.7 74.7 36; paint metal3
+box 64.72 20.45 64.92 23.25; paint metal4
+box 64.62 23.05 65.02 23.45; paint metal4
+box 64.62 23.05 65.02 23.45; paint metal5
+box 64.72 23.15 64.92 23.35; paint via4
+box 64.82 23.1 70.82 23.4; paint metal5
+box 70.62 23.05 71.02 23.45; paint metal4
+box 70.62 23.05 71.02 23.45; paint metal5
+box 70.72 23.15 70.92 23.35; paint via4
+box 70.62 23.05 71.02 23.45; paint metal3
+box 70.62 23.05 71.02 23.45; paint metal4
+box 70.72 23.15 70.92 23.35; paint via3
+box 70.82 23.1 74.7 23.4; paint metal3
 box 62.46 15.5 65.82 15.8; paint metal3
 box 65.42 15.45 65.82 15.85; paint metal3
 box 65.42 15.45 65.82 15.85; paint metal4
 box 65.52 15.55 65.72 15.75; paint via3
-box 65.52 15.65 65.72 19.85; paint metal4
-box 65.42 19.65 65.82 20.05; paint metal4
-box 65.42 19.65 65.82 20.05; paint metal5
-box 65.52 19.75 65.72 19.95; paint via4
-box 65.62 19.7 70.82 20; paint metal5
-box 70.62 19.65 71.02 20.05; paint metal4
-box 70.62 19.65 71.02 20.05; paint metal5
-box 70.72 19.75 70.92 19.95; paint via4
-box 70.62 19.65 71.02 20.05; paint metal3
-box 70.62 19.65 71.02 20.05; paint metal4
-box 70.72 19.75 70.92 19.95; paint via3
-box 70.82 19.7 75.94 20; paint metal3
+box 65.52 15.65 65.72 18.45; paint metal4
+box 65.42 18.25 65.82 18.65; paint metal4
+box 65.42 18.25 65.82 18.65; paint metal5
+box 65.52 18.35 65.72 18.55; paint via4
+box 65.62 18.3 70.82 18.6; paint metal5
+box 70.62 18.25 71.02 18.65; paint metal4
+box 70.62 18.25 71.02 18.65; paint metal5
+box 70.72 18.35 70.92 18.55; paint via4
+box 70.62 18.25 71.02 18.65; paint metal3
+box 70.62 18.25 71.02 18.65; paint metal4
+box 70.72 18.35 70.92 18.55; paint via3
+box 70.82 18.3 100.5 18.6; paint metal3
 box 4.97 2.9 66.62 3.2; paint metal3
 box 66.22 2.85 66.62 3.25; paint metal3
 box 66.22 2.85 66.62 3.25; paint metal4
 box 66.32 2.95 66.52 3.15; paint via3
-box 66.32 3.05 66.52 12.85; paint metal4
-box 66.22 12.65 66.62 13.05; paint metal4
-box 66.22 12.65 66.62 13.05; paint metal5
-box 66.32 12.75 66.52 12.95; paint via4
-box 66.42 12.7 70.82 13; paint metal5
-box 70.62 12.65 71.02 13.05; paint metal4
-box 70.62 12.65 71.02 13.05; paint metal5
-box 70.72 12.75 70.92 12.95; paint via4
-box 70.62 12.65 71.02 13.05; paint metal3
-box 70.62 12.65 71.02 13.05; paint metal4
-box 70.72 12.75 70.92 12.95; paint via3
-box 70.82 12.7 72.97 13; paint metal3
+box 66.32 3.05 66.52 30.25; paint metal4
+box 66.22 30.05 66.62 30.45; paint metal4
+box 66.22 30.05 66.62 30.45; paint metal5
+box 66.32 30.15 66.52 30.35; paint via4
+box 66.42 30.1 70.82 30.4; paint metal5
+box 70.62 30.05 71.02 30.45; paint metal4
+box 70.62 30.05 71.02 30.45; paint metal5
+box 70.72 30.15 70.92 30.35; paint via4
+box 70.62 30.05 71.02 30.45; paint metal3
+box 70.62 30.05 71.02 30.45; paint metal4
+box 70.72 30.15 70.92 30.35; paint via3
+box 70.82 30.1 72.97 30.4; paint metal3
 box 58.99 7.1 67.42 7.4; paint metal3
 box 67.02 7.05 67.42 7.45; paint metal3
 box 67.02 7.05 67.42 7.45; paint metal4
 box 67.12 7.15 67.32 7.35; paint via3
-box 67.12 7.25 67.32 17.05; paint metal4
-box 67.02 16.85 67.42 17.25; paint metal4
-box 67.02 16.85 67.42 17.25; paint metal5
-box 67.12 16.95 67.32 17.15; paint via4
-box 67.22 16.9 70.82 17.2; paint metal5
-box 70.62 16.85 71.02 17.25; paint metal4
-box 70.62 16.85 71.02 17.25; paint metal5
-box 70.72 16.95 70.92 17.15; paint via4
-box 70.62 16.85 71.02 17.25; paint metal3
-box 70.62 16.85 71.02 17.25; paint metal4
-box 70.72 16.95 70.92 17.15; paint via3
-box 70.82 16.9 83.81 17.2; paint metal3
+box 67.12 7.25 67.32 15.65; paint metal4
+box 67.02 15.45 67.42 15.85; paint metal4
+box 67.02 15.45 67.42 15.85; paint metal5
+box 67.12 15.55 67.32 15.75; paint via4
+box 67.22 15.5 70.82 15.8; paint metal5
+box 70.62 15.45 71.02 15.85; paint metal4
+box 70.62 15.45 71.02 15.85; paint metal5
+box 70.72 15.55 70.92 15.75; paint via4
+box 70.62 15.45 71.02 15.85; paint metal3
+box 70.62 15.45 71.02 15.85; paint metal4
+box 70.72 15.55 70.92 15.75; paint via3
+box 70.82 15.5 108.37 15.8; paint metal3
 box 41.48 23.1 68.22 23.4; paint metal3
 box 67.82 23.05 68.22 23.45; paint metal3
 box 67.82 23.05 68.22 23.45; paint metal4
 box 67.92 23.15 68.12 23.35; paint via3
-box 67.92 23.25 68.12 40.05; paint metal4
-box 67.82 39.85 68.22 40.25; paint metal4
-box 67.82 39.85 68.22 40.25; paint metal5
-box 67.92 39.95 68.12 40.15; paint via4
-box 68.02 39.9 70.82 40.2; paint metal5
-box 70.62 39.85 71.02 40.25; paint metal4
-box 70.62 39.85 71.02 40.25; paint metal5
-box 70.72 39.95 70.92 40.15; paint via4
-box 70.62 39.85 71.02 40.25; paint metal3
-box 70.62 39.85 71.02 40.25; paint metal4
-box 70.72 39.95 70.92 40.15; paint via3
-box 70.82 39.9 114.25 40.2; paint metal3
+box 67.92 23.25 68.12 27.45; paint metal4
+box 67.82 27.25 68.22 27.65; paint metal4
+box 67.82 27.25 68.22 27.65; paint metal5
+box 67.92 27.35 68.12 27.55; paint via4
+box 68.02 27.3 70.82 27.6; paint metal5
+box 70.62 27.25 71.02 27.65; paint metal4
+box 70.62 27.25 71.02 27.65; paint metal5
+box 70.72 27.35 70.92 27.55; paint via4
+box 70.62 27.25 71.02 27.65; paint metal3
+box 70.62 27.25 71.02 27.65; paint metal4
+box 70.72 27.35 70.92 27.55; paint via3
+box 70.82 27.3 114.25 27.6; paint metal3
 box 60.21 12.7 69.02 13; paint metal3
 box 68.62 12.65 69.02 13.05; paint metal3
 box 68.62 12.65 69.02 13.05; paint metal4
 box 68.72 12.75 68.92 12.95; paint via3
-box 68.72 12.85 68.92 38.65; paint metal4
-box 68.62 38.45 69.02 38.85; paint metal4
-box 68.62 38.45 69.02 38.85; paint metal5
-box 68.72 38.55 68.92 38.75; paint via4
-box 68.82 38.5 70.82 38.8; paint metal5
-box 70.62 38.45 71.02 38.85; paint metal4
-box 70.62 38.45 71.02 38.85; paint metal5
-box 70.72 38.55 70.92 38.75; paint via4
-box 70.62 38.45 71.02 38.85; paint metal3
-box 70.62 38.45 71.02 38.85; paint metal4
-box 70.72 38.55 70.92 38.75; paint via3
-box 70.82 38.5 97.89 38.8; paint metal3
+box 68.72 12.85 68.92 26.05; paint metal4
+box 68.62 25.85 69.02 26.25; paint metal4
+box 68.62 25.85 69.02 26.25; paint metal5
+box 68.72 25.95 68.92 26.15; paint via4
+box 68.82 25.9 70.82 26.2; paint metal5
+box 70.62 25.85 71.02 26.25; paint metal4
+box 70.62 25.85 71.02 26.25; paint metal5
+box 70.72 25.95 70.92 26.15; paint via4
+box 70.62 25.85 71.02 26.25; paint metal3
+box 70.62 25.85 71.02 26.25; paint metal4
+box 70.72 25.95 70.92 26.15; paint via3
+box 70.82 25.9 97.89 26.2; paint metal3
 
 # pins with no device
 box 64.82 -0.2 65.82 0.2; paint metal3
 
 # pins, then the inner nets that benches probe
-box 67.67 35.7 67.97 36
+box 67.67 23.1 67.97 23.4
 label vdd c metal5
 port make 1
-box 68.07 19.7 68.37 20
+box 68.07 18.3 68.37 18.6
 label vss c metal5
 port make 2
-box 68.47 12.7 68.77 13
+box 68.47 30.1 68.77 30.4
 label en c metal5
 port make 3
-box 132.84 51.1 133.14 51.4; paint metal3
-box 132.84 51.1 133.14 51.4
+box 132.84 38.5 133.14 38.8; paint metal3
+box 132.84 38.5 133.14 38.8
 label inp c metal3
 port make 4
-box 186.98 31.5 187.28 31.8; paint metal3
-box 186.98 31.5 187.28 31.8
+box 199.98 38.5 200.28 38.8; paint metal3
+box 199.98 38.5 200.28 38.8
 label inn c metal3
 port make 5
-box 89.58 23.9 89.88 24.2; paint metal3
-box 89.58 23.9 89.88 24.2
+box 168.68 7.1 168.98 7.4; paint metal3
+box 168.68 7.1 168.98 7.4
 label outp c metal3
 port make 6
-box 118.39 5.7 118.69 6; paint metal3
-box 118.39 5.7 118.69 6
+box 107.43 7.1 107.73 7.4; paint metal3
+box 107.43 7.1 107.73 7.4
 label outn c metal3
 port make 7
-box 96.5 18.3 96.8 18.6; paint metal3
-box 96.5 18.3 96.8 18.6
+box 121.06 16.9 121.36 17.2; paint metal3
+box 121.06 16.9 121.36 17.2
 label vcm c metal3
 port make 8
 box 65.12 -0.2 65.52 0.2; paint metal3
 box 65.12 -0.2 65.52 0.2
 label vcmi c metal3
 port make 9
-box 68.87 16.9 69.17 17.2
+box 68.87 15.5 69.17 15.8
 label nbias c metal5
-box 69.27 39.9 69.57 40.2
+box 69.27 27.3 69.57 27.6
 label pbias c metal5
-box 69.67 38.5 69.97 38.8
+box 69.67 25.9 69.97 26.2
 label pcas c metal5
 box -4.2 8.5 -3.9 8.8; paint metal3
 box -4.2 8.5 -3.9 8.8

@@ -115,6 +115,7 @@ def test_row_order_is_followed():
 def test_partner_and_track_order():
     assert layout.partner("outp") == "outn"
     assert layout.partner("foldn") == "foldp"
+    assert layout.partner("cmta") == "cmtb"
     assert layout.partner("vss") is None
     order = layout.order_nets({"outn", "vss", "outp", "nbias"})
     assert abs(order.index("outp") - order.index("outn")) == 3
@@ -123,17 +124,91 @@ def test_partner_and_track_order():
     assert layout.order_nets({"outn", "vss", "outp", "nbias"}, "n") == ["outn", "nbias", "vss", "outp"]
 
 
-def test_each_side_of_a_pair_runs_next_to_one_row():
+def device(name, model, drain, gate="g", nf=1, w=2.0):
+    bulk = "vss" if model.endswith("nmos") else "vdd"
+    return {"name": name, "model": model, "w": w, "l": 1.0, "nf": nf, "d": drain, "g": gate, "s": bulk, "b": bulk}
+
+
+def test_pair_sides_share_a_track_and_mirror():
     devices = [
-        {"name": "mn", "model": "sg13_lv_nmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "foldn", "g": "g", "s": "vss", "b": "vss"},
-        {"name": "mp", "model": "sg13_lv_nmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "foldp", "g": "g", "s": "vss", "b": "vss"},
-        {"name": "pn", "model": "sg13_lv_pmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "foldn", "g": "g", "s": "vdd", "b": "vdd"},
-        {"name": "pp", "model": "sg13_lv_pmos", "w": 2.0, "l": 1.0, "nf": 1, "d": "foldp", "g": "g", "s": "vdd", "b": "vdd"},
+        device("mnsinkn", "sg13_lv_nmos", "foldn", nf=2), device("mnsinkp", "sg13_lv_nmos", "foldp", nf=2),
+        device("mpinv", "sg13_lv_pmos", "g", nf=4), device("mpinn", "sg13_lv_pmos", "foldn", "inn", nf=2),
+        device("mpinp", "sg13_lv_pmos", "foldp", "inp", nf=2),
     ]
     plan = layout.plan_cell("pair", devices, ["vdd", "vss", "foldn", "foldp"])
-    # the NMOS row lies below the lower channel and the PMOS row above the upper one
+
+    # the PMOS row's extra device on the left moves the NMOS row until both pairs share one axis
+    axis = layout.row_axis(plan.nmos)
+    assert axis == layout.row_axis(plan.pmos)
+    assert [device.mirrored for device in plan.nmos] == [False, True]
+    assert [device.mirrored for device in plan.pmos] == [False, False, True]
+    for channel, side in plan.channels():
+        assert channel.tracks["foldn"] == channel.tracks["foldp"]
+        (_, _, left, right), = [track for track in plan.tracks("foldn") if track[0] == side]
+        (_, _, mirrored_left, mirrored_right), = [track for track in plan.tracks("foldp") if track[0] == side]
+        assert (mirrored_left, mirrored_right) == pytest.approx((2 * axis - right, 2 * axis - left))
+    assert plan.bridge_x["foldp"] == pytest.approx(2 * axis - plan.bridge_x["foldn"])
+
+    # a mirrored device keeps its gate via on the outer side
+    left, right = plan.nmos
+    assert left.gate_via() < left.x and right.gate_via() > right.x
+    assert [x for x, _ in right.strips()] == pytest.approx([2 * axis - x for x, _ in left.strips()])
+
+
+def test_pair_side_that_reaches_across_the_axis_gets_a_track_of_its_own():
+    devices = [
+        device("mnsinkn", "sg13_lv_nmos", "foldn"), device("mnsinkp", "sg13_lv_nmos", "foldp"),
+        device("mnx", "sg13_lv_nmos", "foldn"),
+        device("mpinn", "sg13_lv_pmos", "foldn"), device("mpinp", "sg13_lv_pmos", "foldp"),
+    ]
+    plan = layout.plan_cell("pair", devices, ["vdd", "vss", "foldn", "foldp"])
+    assert layout.row_axis(plan.nmos) == layout.row_axis(plan.pmos)
+    # foldn reaches mnx right of the axis, so the n side runs next to the NMOS row and the p side beyond it
     assert plan.lower.tracks["foldn"] < plan.lower.tracks["foldp"]
-    assert plan.upper.tracks["foldp"] > plan.upper.tracks["foldn"]
+    assert plan.upper.tracks["foldp"] == plan.upper.tracks["foldn"]
+
+
+def test_rows_whose_pairs_share_no_centre_are_neither_aligned_nor_mirrored():
+    devices = [
+        device("mnoutn", "sg13_lv_nmos", "outn"), device("mnoutp", "sg13_lv_nmos", "outp"),
+        device("mnfoldn", "sg13_lv_nmos", "foldn"), device("mnx", "sg13_lv_nmos", "x", nf=4),
+        device("mnfoldp", "sg13_lv_nmos", "foldp"),
+        device("mpoutn", "sg13_lv_pmos", "outn"), device("mpoutp", "sg13_lv_pmos", "outp"),
+    ]
+    plan = layout.plan_cell("pairs", devices, ["vdd", "vss", "outn", "outp"])
+    assert layout.row_axis(plan.nmos) is None
+    assert not any(device.mirrored for device in plan.placed)
+    assert plan.lower.tracks["outn"] < plan.lower.tracks["outp"]
+    assert plan.upper.tracks["outp"] > plan.upper.tracks["outn"]
+
+
+@pytest.mark.parametrize("xs, side", [
+    ([10.0, 18.99], -1), ([10.0, 19.0], 0), ([21.01, 30.0], 1), ([21.0, 30.0], 0), ([30.0, 10.0], 0),
+])
+def test_side_of_the_axis_keeps_the_channel_clearance(xs, side):
+    assert layout.side_of(xs, 20.0) == side
+
+
+@pytest.mark.parametrize("gap, fails", [(layout.CHANNEL_CLEAR + layout.PAD - 0.005, True),
+                                        (layout.CHANNEL_CLEAR + layout.PAD + 0.005, False)])
+def test_shared_track_just_past_its_clearance_fails(gap, fails):
+    devices = [device("mnsinkn", "sg13_lv_nmos", "foldn"), device("mnsinkp", "sg13_lv_nmos", "foldp"),
+               device("mpinn", "sg13_lv_pmos", "foldn"), device("mpinp", "sg13_lv_pmos", "foldp")]
+    plan = layout.plan_cell("pair", devices, ["vdd", "vss", "foldn", "foldp"])
+    right_start, _ = plan.track_ends("lower", "foldp")
+    plan.reach[("lower", "foldn")] = [right_start - gap]
+    if fails:
+        with pytest.raises(layout.LayoutError, match=r"pair: tracks of foldn and foldp meet in the lower channel"):
+            layout.check_shared_slots(plan)
+    else:
+        layout.check_shared_slots(plan)
+
+
+def test_bridge_mirrors_only_where_it_keeps_its_pitch():
+    axis = 50.0
+    assert layout.mirror_bridges({"outn": 20.0, "outp": 81.0}, [("outn", "outp")], axis) == {"outn": 20.0, "outp": 80.0}
+    crowded = {"outn": 20.0, "outp": 81.0, "cmx": 80.5}
+    assert layout.mirror_bridges(dict(crowded), [("outn", "outp")], axis) == crowded
 
 
 def test_bridges_keep_their_pitch_in_either_order():

@@ -103,6 +103,7 @@ class Placed:
     nets: dict
     x: float = 0.0
     y: float = 0.0
+    mirrored: bool = False
 
     @property
     def pitch(self):
@@ -120,18 +121,26 @@ class Placed:
     def half_height(self):
         return self.w / 2 + HALF_HEIGHT_EXTRA
 
+    @property
+    def facing(self):
+        """1, or -1 for a device drawn mirrored left to right."""
+        return -1 if self.mirrored else 1
+
     def strips(self):
-        """(x, net) of each source/drain strip, drain first from the left."""
+        """(x, net) of each source/drain strip, drain first from the left (from the right when mirrored)."""
         return [
-            (self.x + (index - self.nf / 2) * self.pitch, self.nets["d" if index % 2 == 0 else "s"])
+            (self.x + self.facing * (index - self.nf / 2) * self.pitch, self.nets["d" if index % 2 == 0 else "s"])
             for index in range(self.nf + 1)
         ]
 
     def gate_via(self):
-        return self.x - self.half_width - GATE_VIA_OUT
+        return self.x - self.facing * (self.half_width + GATE_VIA_OUT)
+
+    def gate_ring(self):
+        return self.x - self.facing * (self.last_strip + GATE_RING_FROM_STRIP)
 
     def bulk_via(self):
-        return self.x + self.half_width + BULK_VIA_OUT
+        return self.x + self.facing * (self.half_width + BULK_VIA_OUT)
 
     def terminals(self):
         return self.strips() + [(self.gate_via(), self.nets["g"]), (self.bulk_via(), self.nets["b"])]
@@ -139,13 +148,18 @@ class Placed:
 
 @dataclass
 class Channel:
-    nets: list
+    """Horizontal tracks, one y a slot. A slot holds one net, or the two sides of a pair that lie apart."""
+    slots: list
     base: float
     step: float
     tracks: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        self.tracks = {net: self.base + index * self.step for index, net in enumerate(self.nets)}
+        self.tracks = {net: self.base + index * self.step for index, slot in enumerate(self.slots) for net in slot}
+
+    @property
+    def nets(self):
+        return [net for slot in self.slots for net in slot]
 
 
 @dataclass
@@ -301,11 +315,11 @@ class Tcl:
         return "\n".join(self.lines) + "\n"
 
 
-def partner(net):
-    """The other side of a differential net (outp and outn), or None."""
-    for this, other in (("p", "n"), ("n", "p")):
-        if net.endswith(this) and len(net) > 1:
-            return net[:-1] + other
+def partner(name):
+    """The other side of a differential net or device (outp and outn, cmta and cmtb), or None."""
+    for this, other in (("p", "n"), ("n", "p"), ("a", "b"), ("b", "a")):
+        if name.endswith(this) and len(name) > 1:
+            return name[:-1] + other
     return None
 
 
@@ -316,6 +330,84 @@ def order_nets(nets, first_side="p"):
     first = [net for net in paired if net.endswith(first_side)]
     second = [net for net in paired if net not in first]
     return first + [net for net in nets if net not in paired] + second
+
+
+def row_axis(row):
+    """x about which a row's device pairs (mncasn and mncasp) are centred, or None if they share no centre."""
+    by_name = {device.name: device for device in row}
+    centres = [(device.x + by_name[partner(device.name)].x) / 2 for device in row if partner(device.name) in by_name]
+    if not centres or max(centres) - min(centres) > GRID / 2:
+        return None
+    return snap(centres[0])
+
+
+def align_rows(nmos, pmos):
+    """Shifts one row so that both rows' device pairs share one axis, and mirrors each pair's right device.
+
+    Returns the axis, or None where a row's pairs share no centre.
+    """
+    axes = [row_axis(row) for row in (nmos, pmos)]
+    if None in axes:
+        return None
+    low, high = sorted(axes)
+    for row, axis in zip((nmos, pmos), axes):
+        if axis == low:
+            for device in row:
+                device.x = snap(device.x + high - low)
+            break
+    for row in (nmos, pmos):
+        names = {device.name for device in row}
+        for device in row:
+            device.mirrored = partner(device.name) in names and device.x > high
+    return high
+
+
+def side_of(xs, axis):
+    """-1 or 1 where every x lies left or right of the axis by CHANNEL_CLEAR, else 0."""
+    if max(xs) < axis - CHANNEL_CLEAR:
+        return -1
+    if min(xs) > axis + CHANNEL_CLEAR:
+        return 1
+    return 0
+
+
+def channel_slots(nets, reach, axis, first_side="p"):
+    """Track slots of a channel from its row outward. The two sides of a pair that lie on either side of the
+    axis share a slot, nearest the row, so that each side's straps and tracks mirror the other's."""
+    slots = []
+    shared = set()
+    if axis is not None:
+        for net in sorted(nets):
+            other = partner(net)
+            if other in nets and net not in shared and other not in shared:
+                sides = (side_of(reach[net], axis), side_of(reach[other], axis))
+                if sorted(sides) == [-1, 1]:
+                    slots.append((net, other) if sides[0] < 0 else (other, net))
+                    shared |= {net, other}
+    return slots + [(net,) for net in order_nets(set(nets) - shared, first_side)]
+
+
+def mirror_bridges(positions, pairs, axis):
+    """Moves the right side's bridge of each pair to the mirror of the left side's, where it keeps its pitch."""
+    for left, right in pairs:
+        if left not in positions or right not in positions:
+            continue
+        mirrored = snap(2 * axis - positions[left])
+        others = [x for net, x in positions.items() if net != right]
+        if all(abs(x - mirrored) >= BRIDGE_PITCH for x in others):
+            positions[right] = mirrored
+    return positions
+
+
+def check_shared_slots(plan):
+    """The tracks of two nets on one y, pads included, must stay CHANNEL_CLEAR apart."""
+    for channel, side in plan.channels():
+        for slot in channel.slots:
+            if len(slot) < 2:
+                continue
+            (_, left_end), (right_start, _) = (plan.track_ends(side, net) for net in slot)
+            if right_start - left_end < CHANNEL_CLEAR + PAD:
+                raise LayoutError(f"{plan.name}: tracks of {slot[0]} and {slot[1]} meet in the {side} channel")
 
 
 def bridge_positions(lower, upper, spans):
@@ -510,6 +602,7 @@ def plan_cell(cell, devices, ports, rows=None, passives=()):
     arranged = arrange(cell, placed, rows)
     nmos = place_row(arranged["nmos"])
     pmos = place_row(arranged["pmos"])
+    axis = align_rows(nmos, pmos)
 
     passive_nets = {item[key] for item in passives for key in ("a", "b", "top", "bottom") if key in item}
     missing = sorted(set(ports) - {net for device in placed for net in device.nets.values()} - passive_nets)
@@ -522,23 +615,35 @@ def plan_cell(cell, devices, ports, rows=None, passives=()):
     n_reach = max((device.half_height for device in nmos), default=0) + WELL_BEYOND_GUARD
     p_reach = max((device.half_height for device in pmos), default=0) + WELL_BEYOND_GUARD
 
-    # The n side runs next to the NMOS row and the p side next to the PMOS row, so each side of a
-    # differential net has its long straps in one channel only and the two sides load alike. Nets that only
-    # passives reach go on top of the lower channel, nearest the middle of the passives.
-    lower = Channel(order_nets(nmos_nets, "n") + order_nets(loose, "n"), n_reach + CHANNEL_CLEAR, TRACK_PITCH)
-    p_base = lower.base + len(lower.nets) * TRACK_PITCH + 2 * CHANNEL_CLEAR
-    upper = Channel(order_nets(pmos_nets)[::-1], p_base, TRACK_PITCH)
-    p_row = snap(p_base + (len(upper.nets) - 1) * TRACK_PITCH + CHANNEL_CLEAR + p_reach)
-    for device in pmos:
-        device.y = p_row
-
     spans = {}
-    for row, channel, side in ((nmos, lower, "lower"), (pmos, upper, "upper")):
+    for row, side in ((nmos, "lower"), (pmos, "upper")):
         for device in row:
             for x, net in device.terminals():
                 spans.setdefault((side, net), []).append(x)
+    bridge_x = bridge_positions(nmos_nets | loose, pmos_nets, spans)
+    if axis is not None:
+        xs = {net: spans.get(("lower", net), []) + spans.get(("upper", net), []) for net in bridge_x}
+        pairs = [
+            (net, partner(net)) for net in sorted(bridge_x)
+            if side_of(xs[net], axis) < 0 and side_of(xs.get(partner(net), [axis]), axis) > 0
+        ]
+        bridge_x = mirror_bridges(bridge_x, pairs, axis)
 
-    bridge_x = bridge_positions(lower.nets, upper.nets, spans)
+    def reach(side, nets):
+        return {net: spans.get((side, net), []) + ([bridge_x[net]] if net in bridge_x else []) for net in nets}
+
+    # Each side of a differential pair keeps to its half of the rows, so both sides share a track y next to
+    # the row and load alike. A pair that does not split that way gets two tracks, the n side next to the NMOS
+    # row and the p side next to the PMOS row. Nets that only passives reach go on top of the lower channel,
+    # nearest the middle of the passives.
+    lower_slots = channel_slots(nmos_nets, reach("lower", nmos_nets), axis, "n")
+    lower = Channel(lower_slots + [(net,) for net in order_nets(loose, "n")], n_reach + CHANNEL_CLEAR, TRACK_PITCH)
+    p_base = lower.base + len(lower.slots) * TRACK_PITCH + 2 * CHANNEL_CLEAR
+    upper = Channel(channel_slots(pmos_nets, reach("upper", pmos_nets), axis)[::-1], p_base, TRACK_PITCH)
+    p_row = snap(p_base + (len(upper.slots) - 1) * TRACK_PITCH + CHANNEL_CLEAR + p_reach)
+    for device in pmos:
+        device.y = p_row
+
     plan = CellPlan(cell, list(ports), placed, nmos, pmos, lower, upper, spans, bridge_x)
     if passives:
         rows_left = min(plan.sides()[0], 0.0)
@@ -547,6 +652,7 @@ def plan_cell(cell, devices, ports, rows=None, passives=()):
     unlabelled = [net for net in ports if not plan.tracks(net)]
     if unlabelled:
         raise LayoutError(f"{cell}: port {unlabelled[0]} reaches no track")
+    check_shared_slots(plan)
     return plan
 
 
@@ -565,6 +671,8 @@ def cell_tcl(plan, header):
         kind = device.model.removeprefix("sg13_lv_")
         sizes = f"w {device.w:g} l {device.l:g} nf {device.nf}"
         tcl.place(device.name, f"sg13_lv_{kind}", device.x, device.y, f"{sizes} {GENERATOR_OPTIONS}")
+        if device.mirrored:
+            tcl.add(f"select cell {device.name}; sideways")
     if plan.segments:
         tcl.add()
         tcl.add("# resistor segments")
@@ -580,8 +688,8 @@ def cell_tcl(plan, header):
     tcl.add("# gate and bulk taps")
     for device in plan.placed:
         gate = device.gate_via()
-        ring = device.x - device.last_strip - GATE_RING_FROM_STRIP
-        tcl.rect("metal1", gate, device.y - STRAP / 2, ring + 0.08, device.y + STRAP / 2)
+        ring = device.gate_ring() + device.facing * 0.08
+        tcl.rect("metal1", gate, device.y - STRAP / 2, ring, device.y + STRAP / 2)
         tcl.via("via1", "metal1", "metal2", gate, device.y)
         tcl.via("via1", "metal1", "metal2", device.bulk_via(), device.y)
 
