@@ -72,11 +72,14 @@ In the zero-current state every PMOS gate line sits at ``vdd`` and every NMOS
 gate line at ``vss``. The start-up device ``mnstart`` is an NMOS diode from
 ``pbias`` down to ``nstart``. In the zero-current state it sees the whole
 supply and pulls ``pbias`` down and ``nstart`` up, which turns the loop on.
-Once the reference runs, ``pbias`` lies only 0 to 0.2 V above ``nstart``, below
-the threshold of a 0.5 µm by 8 µm device, so it carries no current there. Its
-leakage is listed in the table below. It is well under a nanoampere at tt and
-at ss_1v08_125c, 1.5 nA at ff_1v32_m40c, and rises to 23 nA only at the fast,
-hot crossing (ff, 1.08 V, 125 °C).
+Once the reference runs, ``pbias`` follows ``vdd`` while ``nstart`` is set by
+the sense device. At the corners of the table below ``pbias`` lies 0 to 0.2 V
+above ``nstart``, below the threshold of a 0.5 µm by 8 µm device. Its leakage is
+listed in the table. It is well under a nanoampere at tt and at ss_1v08_125c,
+1.5 nA at ff_1v32_m40c and 23 nA at ff, 1.08 V and 125 °C. At ff and 125 °C the
+gap grows with the supply, so above 1.08 V the device conducts while the
+reference runs and raises the reference current. The table holds only the
+1.08 V case.
 
 The header ``mphdr`` (two fingers of 2 µm, L 0.3 µm, gated by the inverted
 ``en``) cuts the generator from ``vdd``. Its drop of 4.6 mV at tt (``make
@@ -274,7 +277,9 @@ the total less the generator's.
      - 48.5
 
 The typical total stays under the plan's 40 µA, by 0.8 µA, and the worst
-crossing leaves 11.5 µA of the 60 µA row. Before 5a65a00 the sizer's sizes drew
+crossing of the table leaves 11.5 µA of the 60 µA row. Fast transistors at
+125 °C and the top of the supply draw more, because the start-up device then
+conducts. Before 5a65a00 the sizer's sizes drew
 36.9 and 45.5 µA in all, and the first sizes 0.1 to 0.2 µA less than that. These
 are operating points on the schematic. The sign-off figure of the ``i_active``
 row comes from the integrator bench on the extracted top cell, with the clocked

@@ -30,7 +30,8 @@ sources.
 
 Every PMOS source sits on ``vddi``, which the header ``mphdr`` connects to
 ``vdd`` while ``en`` is high. The NMOS devices draw their current only from
-``vddi``, so the header cuts every branch of the core. The only path from
+``vddi``, so with the outputs left free the header cuts every branch of the core
+from ``vdd``. The only path from
 ``vdd`` that does not pass through the header is the enable inverter
 (``mpinv``, ``mninv1``, ``mninv2``), whose NMOS stack is off while ``en`` is low.
 
@@ -54,7 +55,8 @@ Every PMOS source sits on ``vddi``, which the header ``mphdr`` connects to
      - differential output, common mode at ``vcm``
    * - ``vcm``
      - input
-     - output common-mode reference, ``vdd/2``
+     - output common-mode reference, ``vdd/2`` from a low-impedance reference
+       (the benches drive it from an ideal source)
    * - ``nbias``, ``pbias``, ``pcas``
      - input
      - bias lines: NMOS sinks, PMOS sources and booster loads, PMOS cascodes
@@ -968,7 +970,8 @@ writes ``build/gds/ota1.gds``. In the sign-off runs of ``make signoff`` on
      - OTA outputs
    * - ``vcm``
      - input
-     - output common-mode reference, ``vdd/2``
+     - output common-mode reference, ``vdd/2`` from a low-impedance reference
+       (the benches drive it from an ideal source)
    * - ``vcmi``
      - input
      - input common-mode reference, about 0.3 V, passed through
@@ -1089,8 +1092,12 @@ a kicked reference run (second review, case 3). In the sign-off run of
 the project row ``startup_ramp`` is met.
 
 The ``off`` bench starts live, lowers ``en`` at 1 µs and averages the supply
-current from 38 to 40 µs. On the extracted block it reads 0.44 nA at tt,
-against 10 nA, in the sign-off run at 5a65a00.
+current from 38 to 40 µs, with the outputs left on their load capacitors. On
+the extracted block it reads 0.44 nA at tt, against 10 nA, in the sign-off run
+at 5a65a00. While ``en`` is low the outputs must be left on their capacitors.
+No line of the block is clamped while ``en`` is low, so a reset or reference
+that holds the outputs near ``vcm`` draws current through the core, and the
+supply current then exceeds the powered-down limit.
 
 ``tests/faults/startup_removed.patch`` deletes ``mnstart`` from
 ``netlist/bias_gen.spice`` and ``layout/bias_gen.tcl``. Applied to a copy at
