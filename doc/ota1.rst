@@ -1546,7 +1546,9 @@ place of the presets, was run once at tt on the same extraction and not kept.
 Its summing nodes sat at 297.9 mV, and steps 3 and 5 read 95.73 and 105.05 ns
 against 95.70 and 104.90 ns from the presets. With four clocked periods they
 sat at 331.7 mV and step 5 read 101.6 ns, so a short clocked history is not
-enough.
+enough. The six preset runs cost about as much as the shorter idle saves. On the
+extraction of the symmetric core (Layout) the deck at tt took 36.4 CPU seconds,
+against 34.3 s for the deck of 709f8e7 (ngspice on one core, 2026-12-25).
 
 A step that starts from a common mode still on its way carries that motion into
 its settling. Each step records the output common mode, and the post script
