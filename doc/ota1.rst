@@ -826,7 +826,7 @@ track height, nearest the row, each on its own half, and their straps, tracks
 and bridges are mirror images. The common-mode swing of a step then loads both
 sides alike and does not turn into a differential error (The first integrator).
 The two tracks of a pair end at least 1.3 µm apart at the axis, so ``outp`` and
-``outn`` couple by 0.01 fF on the extraction. A pair one of whose sides reaches
+``outn`` couple by 0.01 fF on the extraction of the sign-off runs of 2026-12-25. A pair one of whose sides reaches
 into the other half would get two tracks instead, the ``n`` side next to the
 NMOS row and the ``p`` side next to the PMOS row. Every port is labelled on
 Metal3, and ``vss`` is one net that ties every NMOS guard ring. The bulk nets
@@ -1245,10 +1245,11 @@ at the default ``reltol`` gave 89.94 ns for the worst step but moved step 6 by
 The common mode rises by about 190 mV while the output slews and comes back
 over the next 100 ns. Where the two sides of the core carry unequal wiring,
 that swing drives unequal currents into them, and the last 0.1% of the
-differential output follows its return. An extraction of the earlier layout,
-whose outputs carried 35 and 27 fF of wiring, read 104.9 ns for step 5 at tt,
-against 61.1 ns on the schematic, and 100 ns after the start of a step out of
-either end its error was +0.6 mV whichever way the step went. The layout now
+differential output follows its return. The extraction of the earlier layout at
+709f8e7, whose outputs carried 35 and 27 fF of wiring, read 104.9 ns for step 5
+at tt, against 61.1 ns on the schematic, and 100 ns after the start of a step
+out of either end its error was +0.6 mV whichever way the step went (session
+runs of the integrator deck on both netlists, 2026-12-25). The layout now
 draws the two sides as mirror images (Layout).
 
 Under mismatch (20 samples at tt) ``i_active_ua`` lies between 34.3 and 43.1 µA. The

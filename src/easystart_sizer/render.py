@@ -303,11 +303,7 @@ def integrator_cases(range_v):
 
 def integrator_starts(cases):
     """The held steps' differential starts, each once, in the order that the steps first use them."""
-    starts = []
-    for case in cases:
-        if case["start"] not in starts:
-            starts.append(case["start"])
-    return starts
+    return list(dict.fromkeys(case["start"] for case in cases))
 
 
 def top_bench_data(design, source):
