@@ -375,7 +375,7 @@ the benches rather than the circuit.
        solver in every ``make test`` and holds each figure and waveform
        within the precision the notes print them at (``tests/test_solver.py``
        holds a case just past each tolerance). On the signed-off block KLU
-       took 29.1 CPU s on that deck against 67.4 s. The ``wake``, ``ramp``,
+       took 29.1 CPU s on that deck against 67.4 s. The ``ac``, ``wake``, ``ramp``,
        ``swing``, ``core_ac`` and ``core_swing`` decks stall under KLU on some
        extractions and keep Sparse 1.3 on their own ``.options`` line, so they
        do not run with KLU.

@@ -1730,14 +1730,18 @@ of ``make signoff`` on 2026-12-24), and
 waveforms, equal within the precision these notes print them at: 0.05 ns,
 0.05 µA and 0.05 mV, and 0.05 mV at every point of a waveform.
 ``tests/test_solver.py`` holds a case just past each tolerance, a missing run,
-a missing or garbled figure and a deck without KLU. Five decks do not run
+a missing or garbled figure and a deck without KLU. Six decks do not run
 under KLU. On the extracted top the ``wake`` deck at tt had not finished after
 400 CPU seconds against 24 s with Sparse 1.3, ``ramp`` ran past 3 CPU minutes
 against about 15 s, and one ``swing`` case fell through gmin and source
 stepping into a transient operating point. On one extraction of the core,
 ``core_ac`` at ff_1v32_m40c fell through to ngspice's transient fallback under
 KLU even with the shunt below and ran for over 20 minutes, where Sparse 1.3 took
-15 CPU seconds. These decks, and ``core_swing``, keep Sparse 1.3 on their own
+15 CPU seconds. On one of 16 extractions of the top cell, ``ac`` at
+ff_1v32_m40c fell through gmin and source stepping into the transient fallback
+under KLU and had not finished after 339 seconds, where Sparse 1.3 or the shunt
+alone took 4 to 6 seconds (session runs of the sign-off run's deck, 2026-12-25).
+These decks, and ``core_swing``, keep Sparse 1.3 on their own
 ``.options`` line, so the plan's KLU for every bench is not met for them. On that
 extraction Sparse and KLU agreed within 0.002 dB, 0.001 MHz and 0.03 mV in
 ``core_ac`` and ``core_swing`` at the three corners, where KLU found its
@@ -1757,8 +1761,8 @@ They took about a third longer (39 against 29 CPU seconds for sample 10), and
 ``t_wake_us`` moved by at most 21 ns and ``t_wake_partial_us`` by at most 52 ns
 (session runs of the sign-off run's decks, 2026-12-25).
 
-The core benches ``core_ac`` and ``core_swing`` and the top cell's ``wake``
-bench run with a 1 pS conductance from every node to ground (``.option
+The core benches ``core_ac`` and ``core_swing`` and the top cell's ``ac`` and
+``wake`` benches run with a 1 pS conductance from every node to ground (``.option
 rshunt=1e12``). Extractions of the same layout number their nodes differently,
 even two ``signoff run`` commands in one working tree. On the first, ``core_ac`` at
 ff_1v32_m40c failed gmin and source stepping and ngspice's transient fallback
@@ -1774,8 +1778,15 @@ On the extraction of the symmetric core (Layout) a partial run of ``wake`` at
 ff_1v32_m40c found no operating point without the shunt, and with it the deck
 gave every figure. On the signed-off block's extraction the shunt moved
 ``t_wake_us`` by 15, 0 and 20 ns at the three corners and ``t_wake_partial_us``
-by at most 19 ns (session runs of the sign-off run's decks, 2026-12-25). The
-other benches of the top cell keep no shunt, and ``off`` must not take one,
+by at most 19 ns (session runs of the sign-off run's decks, 2026-12-25). On
+the other 15 of the 16 extractions of the top cell above, the ``ac`` deck with
+the shunt and Sparse 1.3 moved its figures against KLU without the shunt by at
+most 0.006 dB in gain, 0.02 MHz in ft, 0.06 MHz in the ft without the
+integrating capacitors, 0.01 degrees in phase margin and 0.13 mV in the output
+common mode, over the three corners of 15 extractions and the 30 mismatch
+samples of eight of them (287 pairs of runs). A run
+took 3.9 seconds on average against 3.1 (eight runs at a time on eight cores).
+The other benches of the top cell keep no shunt, and ``off`` must not take one,
 because the shunts would draw about a nanoampere from ``vdd``.
 
 The ``recovery`` bench simulates two runs of 600 ns after an operating point

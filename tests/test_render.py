@@ -163,10 +163,10 @@ def test_capacitor_edges_pass(design):
 def test_swing_bench_is_the_ac_circuit_held_at_the_range_ends(design):
     ac = render.render_top_bench("ac", "sizes/ota1.toml", design)
     swing = render.render_top_bench("swing", "sizes/ota1.toml", design)
-    # the swing deck also picks its solver, which is not part of the circuit
+    # simulator options (the solver of both decks, the ac deck's 1 pS shunt) are not part of the circuit
     def circuit(deck):
         lines = deck.splitlines()[2:deck.splitlines().index(".control")]
-        return [line for line in lines if line.strip() and not line.startswith(("*", ".options"))]
+        return [line for line in lines if line.strip() and not line.startswith(("*", ".option"))]
 
     assert circuit(swing) == circuit(ac)
 
@@ -222,18 +222,21 @@ def test_recovery_bench_loads_the_outputs_as_the_integrator_does(design):
         "recovery_1.txt", "recovery_2.txt"]
 
 
-@pytest.mark.parametrize("bench", ["core_ac", "core_swing"])
-def test_core_benches_shunt_every_node_and_keep_sparse(design, bench):
-    text = render.render_bench(bench, design, "ota1_core", "sizes/ota1.toml")
+@pytest.mark.parametrize("bench", ["ac", "core_ac", "core_swing"])
+def test_open_loop_benches_shunt_every_node_and_keep_sparse(design, bench):
+    if bench == "ac":
+        text = render.render_top_bench(bench, "sizes/ota1.toml", design)
+    else:
+        text = render.render_bench(bench, design, "ota1_core", "sizes/ota1.toml")
     options = [line for line in text.splitlines() if line.startswith(".option")]
     assert options == [".option rshunt=1e12", ".options sparse"]
     assert text.index(".options sparse") < text.index(".control")
 
 
-def test_committed_benches_shunt_the_core_and_wake_ones():
+def test_committed_benches_shunt_the_open_loop_and_wake_ones():
     benches = Path(__file__).resolve().parents[1] / "benches"
     shunted = sorted(path.stem for path in benches.glob("*.sp") if "rshunt" in path.read_text())
-    assert shunted == ["core_ac", "core_swing", "wake"]
+    assert shunted == ["ac", "core_ac", "core_swing", "wake"]
 
 
 def test_each_held_step_starts_from_the_preset_of_its_own_start(design):

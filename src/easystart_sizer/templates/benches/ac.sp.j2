@@ -3,6 +3,10 @@
 {% include "benches/_top_open_loop.j2" %}
 {% with s = "" %}{% include "benches/_core_servo.j2" %}{% endwith %}
 
+{% include "benches/_shunt.j2" %}
+{% include "benches/_keeps_sparse.j2" %}
+.options sparse
+
 .control
 op
 let out_cm_v = (v(outp) + v(outn)) / 2
