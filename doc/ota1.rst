@@ -1786,6 +1786,11 @@ integrating capacitors, 0.01 degrees in phase margin and 0.13 mV in the output
 common mode, over the three corners of 15 extractions and the 30 mismatch
 samples of eight of them (287 pairs of runs). A run
 took 3.9 seconds on average against 3.1 (eight runs at a time on eight cores).
+On five of those extractions the ``integrator``, ``wake`` and ``recovery``
+decks of a sign-off run at 87d389d all finished at the three corners and 20
+samples (345 runs). One operating point, of ``wake`` in sample 4 on one
+extraction, came through ngspice's transient fallback, and its
+``t_wake_first_s`` agreed with the other extractions' within 0.002 ns.
 The other benches of the top cell keep no shunt, and ``off`` must not take one,
 because the shunts would draw about a nanoampere from ``vdd``.
 
