@@ -1728,9 +1728,16 @@ default solver (ngspice on an otherwise idle core, the deck of the sign-off run
 of ``make signoff`` on 2026-12-24), and
 ``make solver`` holds every figure that the deck prints, and its step
 waveforms, equal within the precision these notes print them at: 0.05 ns,
-0.05 µA and 0.05 mV, and 0.05 mV at every point of a waveform.
-``tests/test_solver.py`` holds a case just past each tolerance, a missing run,
-a missing or garbled figure and a deck without KLU. Six decks do not run
+0.05 µA and 0.05 mV, and 0.05 mV at every point of a waveform. The two runs
+take their time steps at different instants, so the KLU run is read between
+its samples to third order where it bends smoothly and along straight lines at
+the phases' corners. Read along straight lines, the output common mode of the
+second step, settling with samples 2 ns apart, lay 76.9 µV from the rerun on
+the clean clone's extraction at 642b6af, where every figure agreed; read to
+third order it lies 4.7 µV away (``.ci/run`` of 2026-12-25).
+``tests/test_solver.py`` holds a case just past each tolerance, that case of
+the common mode, a missing run, a missing or garbled figure and a deck without
+KLU. Six decks do not run
 under KLU. On the extracted top the ``wake`` deck at tt had not finished after
 400 CPU seconds against 24 s with Sparse 1.3, ``ramp`` ran past 3 CPU minutes
 against about 15 s, and one ``swing`` case fell through gmin and source

@@ -100,6 +100,52 @@ def test_waveform_just_past_its_tolerance_misses(runs, offset, met):
     assert row[3] == pytest.approx(offset) and row[-1] is met
 
 
+def test_interpolation_follows_a_smooth_bend_to_second_order():
+    # a common mode settling with an 8 ns time constant, sampled 2 ns apart, read between the samples
+    time = np.arange(0, 40e-9, 2e-9)
+    wave = 0.655 - 0.03 * np.exp(-time / 8e-9)
+    # the first and last intervals have one neighbour each and take the straight line
+    between = time[1:-2] + 1e-9
+    truth = 0.655 - 0.03 * np.exp(-between / 8e-9)
+    assert np.max(np.abs(np.interp(between, time, wave) - truth)) > solver.WAVEFORM_TOLERANCE
+    assert np.max(np.abs(solver.interpolate(time, wave, between) - truth)) < 0.1 * solver.WAVEFORM_TOLERANCE
+
+
+def test_interpolation_is_exact_on_a_quadratic_and_on_phase_corners():
+    time = np.array([0.0, 1.0, 1.5, 3.5, 4.0, 7.0])
+    at = np.linspace(1.0, 4.0, 13)
+    assert solver.interpolate(time, 2 * time**2 - time + 1, at) == pytest.approx(2 * at**2 - at + 1)
+    # a phase: low, a 1 ns edge, one long high interval, a fall; every corner on a sample
+    time = np.array([0.0, 100.0, 101.0, 150.0, 300.0, 301.0, 400.0])
+    phase = np.array([0.0, 0.0, 1.2, 1.2, 1.2, 0.0, 0.0])
+    at = np.linspace(0.0, 400.0, 801)
+    assert solver.interpolate(time, phase, at) == pytest.approx(np.interp(at, time, phase), abs=1e-12)
+
+
+BEND = CASES / "bend"
+
+
+def test_settling_bend_between_samples_agrees():
+    # KLU and the default solver sampled the common mode's settling 2 ns apart at different times
+    assert solver.waveform_row("integrator_step_2.txt", BEND / "klu", BEND / "default")[-1] is True
+    klu = solver.read_waveforms(BEND / "klu" / "integrator_step_2.txt")
+    default = solver.read_waveforms(BEND / "default" / "integrator_step_2.txt")
+    bent = solver.interpolate(klu["time"], klu["value 5"], default["time"])
+    straight = np.interp(default["time"], klu["time"], klu["value 5"])
+    assert np.max(np.abs(default["value 5"] - bent)) < 1e-5
+    assert np.max(np.abs(default["value 5"] - straight)) > solver.WAVEFORM_TOLERANCE
+
+
+@pytest.mark.parametrize("offset, met", [(0.043e-3, True), (0.051e-3, False), (-0.051e-3, False)])
+def test_settling_bend_just_past_its_tolerance_misses(tmp_path, offset, met):
+    path = tmp_path / "integrator_step_2.txt"
+    data = np.loadtxt(BEND / "default" / "integrator_step_2.txt")
+    data[:, 9] += offset
+    np.savetxt(path, data, fmt="%.10e")
+    row = solver.waveform_row("integrator_step_2.txt", BEND / "klu", tmp_path)
+    assert row[-1] is met
+
+
 @pytest.mark.parametrize("side, name, value", [
     ("rerun", "settle_2_ns", None), ("reference", "settle_fine_ns", None), ("rerun", "extra_ns", 1.0),
 ])

@@ -171,6 +171,29 @@ def read_waveforms(path):
     return recorded.read_run(path, columns, SolverError)
 
 
+# neighbouring second divided differences within this factor of each other mark a smooth bend
+SMOOTH_BEND = 2.0
+
+
+def interpolate(time, values, at):
+    """A waveform between its samples, to third order where it bends smoothly. Each point takes the straight line
+    through the interval that holds it plus a bend: the mean of the second divided differences of the interval with
+    the sample before it and with the sample after it (on even samples the cubic through all four), where both
+    bend the same way and neither is over SMOOTH_BEND times the other. Elsewhere, as at the corners of a
+    piecewise-linear phase, which fall on samples, and in the first and last interval, it takes the straight line.
+    A settling waveform sampled 2 ns apart bends too much between samples for a straight line to hold it within
+    the tolerance. time rises and holds at least three samples (recorded.read_run)."""
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    first = np.diff(values) / np.diff(time)
+    second = np.concatenate(([0.0], np.diff(first) / (time[2:] - time[:-2]), [0.0]))
+    before, after = second[index], second[index + 1]
+    smaller, larger = np.minimum(np.abs(before), np.abs(after)), np.maximum(np.abs(before), np.abs(after))
+    smooth = (before * after > 0) & (larger <= SMOOTH_BEND * smaller)
+    curve = np.where(smooth, (before + after) / 2, 0.0)
+    start = time[index]
+    return values[index] + first[index] * (at - start) + curve * (at - start) * (at - time[index + 1])
+
+
 def waveform_row(name, reference, rerun):
     """The largest difference over the rerun's samples, against the KLU run interpolated at each."""
     klu = read_waveforms(Path(reference) / name)
@@ -183,7 +206,7 @@ def waveform_row(name, reference, rerun):
                           f"the KLU run only from {klu['time'][0]:g} to {klu['time'][-1]:g} s")
     worst = None
     for column in list(klu)[1:]:
-        expected = np.interp(time, klu["time"], klu[column])
+        expected = interpolate(klu["time"], klu[column], time)
         index = int(np.argmax(np.abs(default[column] - expected)))
         difference = abs(default[column][index] - expected[index])
         if worst is None or difference > worst[0]:
