@@ -178,7 +178,8 @@ SMOOTH_BEND = 2.0
 def interpolate(time, values, at):
     """A waveform between its samples, to third order where it bends smoothly. Each point takes the straight line
     through the interval that holds it plus a bend: the mean of the second divided differences of the interval with
-    the sample before it and with the sample after it (on even samples the cubic through all four), where both
+    the sample before it and with the sample after it (on evenly spaced samples, the cubic through all four at the
+    interval's middle), where both
     bend the same way and neither is over SMOOTH_BEND times the other. Elsewhere, as at the corners of a
     piecewise-linear phase, which fall on samples, and in the first and last interval, it takes the straight line.
     A settling waveform sampled 2 ns apart bends too much between samples for a straight line to hold it within
