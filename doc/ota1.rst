@@ -1744,15 +1744,15 @@ against about 15 s, and one ``swing`` case fell through gmin and source
 stepping into a transient operating point. On one extraction of the core,
 ``core_ac`` at ff_1v32_m40c fell through to ngspice's transient fallback under
 KLU even with the shunt below and ran for over 20 minutes, where Sparse 1.3 took
-15 CPU seconds. On one of 16 extractions of the top cell, ``ac`` at
-ff_1v32_m40c fell through gmin and source stepping into the transient fallback
-under KLU and had not finished after 339 seconds, where Sparse 1.3 or the shunt
-alone took 4 to 6 seconds (session runs of the sign-off run's deck, 2026-12-25).
-These decks, and ``core_swing``, keep Sparse 1.3 on their own
+15 CPU seconds. These decks, and ``core_swing``, keep Sparse 1.3 on their own
 ``.options`` line, so the plan's KLU for every bench is not met for them. On that
 extraction Sparse and KLU agreed within 0.002 dB, 0.001 MHz and 0.03 mV in
 ``core_ac`` and ``core_swing`` at the three corners, where KLU found its
 operating point (session runs of the sign-off run's decks, 2026-12-25).
+On one of 16 extractions of the top cell, ``ac`` at
+ff_1v32_m40c fell through gmin and source stepping into the transient fallback
+under KLU and had not finished after 339 seconds, where Sparse 1.3 or the shunt
+alone took 4 to 6 seconds (session runs of the sign-off run's deck, 2026-12-25).
 
 The ``ramp`` deck also runs at ``reltol`` 1e-4. At the default the fast
 ramp at tt on the extraction of ``.ci/run`` at 852c805 ended in a time step

@@ -100,7 +100,7 @@ def test_waveform_just_past_its_tolerance_misses(runs, offset, met):
     assert row[3] == pytest.approx(offset) and row[-1] is met
 
 
-def test_interpolation_follows_a_smooth_bend_to_second_order():
+def test_interpolation_follows_a_smooth_bend_between_samples():
     # a common mode settling with an 8 ns time constant, sampled 2 ns apart, read between the samples
     time = np.arange(0, 40e-9, 2e-9)
     wave = 0.655 - 0.03 * np.exp(-time / 8e-9)
@@ -120,6 +120,17 @@ def test_interpolation_is_exact_on_a_quadratic_and_on_phase_corners():
     phase = np.array([0.0, 0.0, 1.2, 1.2, 1.2, 0.0, 0.0])
     at = np.linspace(0.0, 400.0, 801)
     assert solver.interpolate(time, phase, at) == pytest.approx(np.interp(at, time, phase), abs=1e-12)
+
+
+@pytest.mark.parametrize("ratio, bent", [(1.99, True), (2.01, False), (1 / 1.99, True), (1 / 2.01, False), (-1.0, False)])
+def test_interpolation_bends_only_where_both_neighbours_agree_within_the_factor(ratio, bent):
+    # even samples whose second divided differences are 1 at the middle interval's start and ratio at its end
+    time = np.arange(5.0)
+    values = np.array([0.0, 0.0, 2.0, 4.0 + 2 * ratio, 4.0 + 2 * ratio])
+    at = np.array([1.5])
+    straight = np.interp(at, time, values)
+    expected = straight - (1.0 + ratio) / 2 * 0.25 if bent else straight
+    assert solver.interpolate(time, values, at) == pytest.approx(expected)
 
 
 BEND = CASES / "bend"

@@ -179,11 +179,10 @@ def interpolate(time, values, at):
     """A waveform between its samples, to third order where it bends smoothly. Each point takes the straight line
     through the interval that holds it plus a bend: the mean of the second divided differences of the interval with
     the sample before it and with the sample after it (on evenly spaced samples, the cubic through all four at the
-    interval's middle), where both
-    bend the same way and neither is over SMOOTH_BEND times the other. Elsewhere, as at the corners of a
-    piecewise-linear phase, which fall on samples, and in the first and last interval, it takes the straight line.
-    A settling waveform sampled 2 ns apart bends too much between samples for a straight line to hold it within
-    the tolerance. time rises and holds at least three samples (recorded.read_run)."""
+    interval's middle), where both bend the same way and neither is over SMOOTH_BEND times the other. Elsewhere, as
+    at the corners of a piecewise-linear phase, which fall on samples, and in the first and last interval, it takes
+    the straight line. A settling waveform sampled 2 ns apart bends too much between samples for a straight line to
+    hold it within the tolerance. time rises and holds at least three samples (recorded.read_run)."""
     index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
     first = np.diff(values) / np.diff(time)
     second = np.concatenate(([0.0], np.diff(first) / (time[2:] - time[:-2]), [0.0]))
