@@ -1752,7 +1752,8 @@ operating point (session runs of the sign-off run's decks, 2026-12-25).
 On one of 16 extractions of the top cell, ``ac`` at
 ff_1v32_m40c fell through gmin and source stepping into the transient fallback
 under KLU and had not finished after 339 seconds, where Sparse 1.3 or the shunt
-alone took 4 to 6 seconds (session runs of the sign-off run's deck, 2026-12-25).
+alone took 4 to 6 seconds (session runs of the sign-off run's deck, 2026-12-25),
+so ``ac`` keeps Sparse 1.3 too, with the shunt below.
 
 The ``ramp`` deck also runs at ``reltol`` 1e-4. At the default the fast
 ramp at tt on the extraction of ``.ci/run`` at 852c805 ended in a time step
